@@ -1,0 +1,35 @@
+# make       builds every test cell layout and netlist from source and signs them off
+# make test  runs the tests and every signoff run
+
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := .venv
+BIN := $(VENV)/bin
+HOME_XSCHEM := $(HOME)/.xschem
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all layouts signoff test clean
+
+all: signoff
+
+$(BIN)/mallard: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(BIN)/python -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+# xschem can exit 1 with no netlist when HOME has no .xschem
+$(HOME_XSCHEM):
+	mkdir -p $@
+
+layouts: $(BIN)/mallard | $(HOME_XSCHEM)
+	$(BIN)/mallard build
+
+signoff: layouts
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: layouts
+	$(BIN)/python -m pytest -q
+	signoff lock
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+"""The `mallard` command."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .device import Device
+from .kit import ParameterError
+from .magic import MagicScript, run_magic
+from .ring import GuardRing, SubstrateTap
+from .stack import StackedArray
+from .testcells import PORTS, load
+
+DEFAULT_CELLS = Path("cells/primitives/testcells.toml")
+DEFAULT_BUILD = Path("build/primitives")
+
+
+def _parameters(pairs: list[str]) -> dict[str, str]:
+    found = {}
+    for pair in pairs:
+        key, sep, value = pair.partition("=")
+        if not sep or not key:
+            raise ParameterError(f"{pair!r} is not key=value")
+        found[key] = value
+    return found
+
+
+def primitive_tcl(kind: str, parameters: dict[str, str], workdir: Path) -> str:
+    """Magic Tcl that draws one primitive into a cell of its own name."""
+    kit = parameters.pop("kit", "sky130")
+    try:
+        if kind == "device":
+            primitive = Device.create(parameters.pop("device"), parameters.pop("w"), parameters.pop("l"),
+                                      parameters.pop("nf", 1), kit=kit)
+            drawing, name, ports = primitive.draw(workdir), primitive.name, ["D", "G", "S"]
+        elif kind == "stacked_array":
+            primitive = StackedArray.create(parameters.pop("device"), parameters.pop("w"), parameters.pop("l"),
+                                            parameters.pop("series"), parameters.pop("columns", 1), kit=kit)
+            drawing, name, ports = primitive.draw(), primitive.name, PORTS
+        elif kind == "substrate_tap":
+            primitive = SubstrateTap.create(parameters.pop("w", 0.5), parameters.pop("h", 0.5),
+                                            parameters.pop("thick_oxide", "0") in ("1", "true"), kit=kit)
+            drawing, name, ports = primitive.draw(), "substrate_tap", ["B"]
+        elif kind == "guard_ring":
+            from .geometry import Rect
+            from .kit import device_type, length_nm
+            device = device_type(parameters.pop("device"))
+            inside = Rect(0, 0, length_nm("width", parameters.pop("width")),
+                          length_nm("height", parameters.pop("height")))
+            drawing, name, ports = GuardRing.around(device, inside, kit=kit).draw(), "guard_ring", ["B"]
+        else:
+            raise ParameterError(f"unknown primitive {kind!r}")
+    except KeyError as missing:
+        raise ParameterError(f"{kind}: missing parameter {missing}") from None
+    if parameters:
+        raise ParameterError(f"{kind}: unknown parameters {sorted(parameters)}")
+    script = MagicScript(name)
+    drawing.write(script, ports)
+    return script.text()
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="mallard", description="SKY130 layout primitives for Magic")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    tcl = commands.add_parser("tcl", help="print the Magic Tcl of one primitive")
+    tcl.add_argument("primitive", choices=["device", "stacked_array", "guard_ring", "substrate_tap"])
+    tcl.add_argument("parameters", nargs="*", help="key=value, lengths in microns")
+    tcl.add_argument("--run", action="store_true", help="also run Magic on it in --out")
+    tcl.add_argument("--out", type=Path, default=DEFAULT_BUILD / "single")
+
+    build = commands.add_parser("build", help="build test cells: layout, schematic and netlist")
+    build.add_argument("names", nargs="*", help="test cells to build (default: all)")
+    build.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
+    build.add_argument("--out", type=Path, default=DEFAULT_BUILD)
+
+    listing = commands.add_parser("list", help="list the test cells")
+    listing.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "tcl":
+            text = primitive_tcl(args.primitive, _parameters(args.parameters), args.out / "probes")
+            print(text)
+            if args.run:
+                run_magic(text, args.out, args.primitive)
+        elif args.command == "list":
+            for cell in load(args.cells):
+                print(cell.name)
+        else:
+            cells = load(args.cells)
+            wanted = set(args.names)
+            unknown = wanted - {cell.name for cell in cells}
+            if unknown:
+                raise ParameterError(f"no test cell named {', '.join(sorted(unknown))}")
+            for cell in cells:
+                if not wanted or cell.name in wanted:
+                    paths = cell.build(args.out)
+                    print(f"{cell.name}: {paths['mag']} {paths['spice']}")
+    except ParameterError as error:
+        print(f"mallard: {error}", file=sys.stderr)
+        return 2
+    except RuntimeError as error:
+        print(f"mallard: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,159 @@
+"""One transistor from the kit generator, with its fingers strapped to D, G and S."""
+
+from __future__ import annotations
+
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import rules
+from .drawing import Drawing, Gencell, Transistor
+from .geometry import Rect, bounding
+from .kit import DeviceType, ParameterError, check_gate, check_kit, count, device_type, length_nm
+from .magic import read_mag, run_magic
+
+
+@dataclass(frozen=True)
+class DeviceShape:
+    """Where the kit generator put the contacts of a device, around its own origin."""
+
+    diffusion: Rect
+    columns: tuple[Rect, ...]   # metal 1 over each source or drain contact, left to right
+    gate_pads: tuple[Rect, ...]  # metal 1 over each gate contact
+    extent: Rect
+
+    def to_json(self) -> dict:
+        def flat(rect):
+            return [rect.x0, rect.y0, rect.x1, rect.y1]
+        return {"diffusion": flat(self.diffusion), "columns": [flat(r) for r in self.columns],
+                "gate_pads": [flat(r) for r in self.gate_pads], "extent": flat(self.extent)}
+
+    @staticmethod
+    def from_json(data: dict) -> DeviceShape:
+        return DeviceShape(Rect(*data["diffusion"]), tuple(Rect(*r) for r in data["columns"]),
+                           tuple(Rect(*r) for r in data["gate_pads"]), Rect(*data["extent"]))
+
+
+def gencell_params(finger_w_nm: int, l_nm: int, fingers: int) -> tuple[tuple[str, str], ...]:
+    # gate contacts on top only, so the source strap can run underneath
+    return (("w", f"{finger_w_nm / 1000:g}"), ("l", f"{l_nm / 1000:g}"), ("nf", str(fingers)),
+            ("m", "1"), ("guard", "0"), ("topc", "1"), ("botc", "0"))
+
+
+def _metal_over(cell, rect: Rect) -> Rect:
+    pieces = [piece for piece in cell.rects("metal1", "viali")
+              if piece.x0 < rect.x1 and rect.x0 < piece.x1 and piece.y0 < rect.y1 and rect.y0 < piece.y1]
+    if not pieces:
+        raise RuntimeError(f"{cell.name}: no metal 1 over the contact at {rect}")
+    return bounding(pieces)
+
+
+def probe(device: DeviceType, finger_w_nm: int, l_nm: int, fingers: int, workdir: Path) -> DeviceShape:
+    """Draw the device once with the kit generator and read back where its contacts are."""
+    key = f"{device.model}_w{finger_w_nm}_l{l_nm}_nf{fingers}"
+    cache = workdir / f"{key}.json"
+    if cache.exists():
+        return DeviceShape.from_json(json.loads(cache.read_text()))
+    args = " ".join(f"{name} {value}" for name, value in gencell_params(finger_w_nm, l_nm, fingers))
+    script = "\n".join([
+        f"load probe_{key} -silent",
+        "box values 0 0 0 0",
+        f"magic::gencell sky130::{device.name} xprobe {args}",
+        "select cell xprobe",
+        'puts "MALLARD_DEF [instance list celldef]"',
+        "writeall force",
+    ])
+    log = run_magic(script, workdir, f"probe_{key}")
+    found = re.search(r"^MALLARD_DEF (\S+)$", log, re.M)
+    if not found:
+        raise RuntimeError(f"the kit generator gave no cell for {key}")
+    cell = read_mag(workdir / f"{found.group(1)}.mag")
+    contacts = sorted(cell.rects(device.diff_contact), key=lambda rect: rect.x0)
+    pads = sorted(cell.rects("polycont"), key=lambda rect: rect.x0)
+    if len(contacts) != fingers + 1 or len(pads) != fingers:
+        raise RuntimeError(f"{key}: expected {fingers + 1} diffusion contacts and {fingers} gate "
+                           f"contacts, found {len(contacts)} and {len(pads)}")
+    shape = DeviceShape(
+        diffusion=bounding(cell.rects(device.diff, device.diff_contact)),
+        columns=tuple(_metal_over(cell, rect) for rect in contacts),
+        gate_pads=tuple(_metal_over(cell, rect) for rect in pads),
+        extent=bounding([rect for rects in cell.layers.values() for rect in rects]),
+    )
+    cache.write_text(json.dumps(shape.to_json()))
+    return shape
+
+
+@dataclass(frozen=True)
+class Device:
+    """A single transistor: total width W split into nf fingers of W/nf."""
+
+    device: DeviceType
+    w_nm: int
+    l_nm: int
+    fingers: int
+
+    @staticmethod
+    def create(device: str, w, l, nf=1, kit: str = "sky130") -> Device:
+        check_kit(kit)
+        kind = device_type(device)
+        w_nm = length_nm("W", w)
+        l_nm = length_nm("L", l)
+        fingers = count("nf", nf)
+        if w_nm % fingers:
+            raise ParameterError(f"W = {w_nm / 1000:g} um does not split into {fingers} equal fingers")
+        finger_nm = w_nm // fingers
+        if finger_nm % 5:
+            raise ParameterError(f"W/nf = {finger_nm / 1000:g} um is off the 5 nm grid")
+        check_gate(kind, finger_nm, l_nm, "one finger" if fingers > 1 else "")
+        if fingers > 1 and l_nm < kind.l_min_fingers_nm:
+            raise ParameterError(
+                f"{kind.model}: L = {l_nm / 1000:g} um with {fingers} fingers is under "
+                f"{kind.l_min_fingers_nm / 1000:g} um, where the kit generator staggers the gate contacts")
+        return Device(kind, w_nm, l_nm, fingers)
+
+    @property
+    def finger_w_nm(self) -> int:
+        return self.w_nm // self.fingers
+
+    @property
+    def name(self) -> str:
+        return f"{self.device.model}_w{self.w_nm}_l{self.l_nm}_nf{self.fingers}"
+
+    def transistors(self, nets: dict[str, str]) -> list[Transistor]:
+        return [Transistor("M1", self.device.model, nets["D"], nets["G"], nets["S"], nets["B"],
+                           self.w_nm, self.l_nm, self.fingers)]
+
+    def draw(self, workdir: Path) -> Drawing:
+        shape = probe(self.device, self.finger_w_nm, self.l_nm, self.fingers, workdir)
+        drawing = Drawing()
+        drawing.gencells.append(Gencell(self.device.name, "xdevice",
+                                        gencell_params(self.finger_w_nm, self.l_nm, self.fingers),
+                                        0, 0, shape.extent))
+        columns = shape.columns
+        left, right = columns[0].x0, columns[-1].x1
+
+        # gate strap over every gate contact
+        pads = bounding(shape.gate_pads)
+        gate = Rect(min(left, pads.x0), pads.y0, max(right, pads.x1), pads.y1)
+        drawing.paint("metal1", gate)
+
+        # source strap under the device, sources are the odd columns
+        top = shape.diffusion.y0 - 170
+        source = Rect(left, top - rules.BAR, right, top)
+        drawing.paint("metal1", source)
+        for column in columns[1::2]:
+            drawing.paint("metal1", Rect(column.x0, source.y0, column.x1, column.y0))
+
+        # drain strap on metal 2 over the even columns
+        vias = [Rect.centred(column.cx, column.cy, rules.VIA1, rules.VIA1) for column in columns[0::2]]
+        for via in vias:
+            drawing.paint("metal1", via.grown(0, rules.METAL_AROUND_VIA1))
+        drain = Rect(vias[0].x0, vias[0].y0 - rules.METAL_AROUND_VIA1,
+                     vias[-1].x1, vias[0].y1 + rules.METAL_AROUND_VIA1)
+        drawing.paint("metal2", drain)
+        drawing.paint("via1", *vias)
+
+        drawing.pins = {"D": ("metal2", drain), "G": ("metal1", gate), "S": ("metal1", source)}
+        return drawing
+

@@ -1,0 +1,120 @@
+"""xschem schematics of the primitives and their test cells, and batch netlisting."""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .drawing import Transistor
+from .kit import DEVICES, xschem_symbol, xschemrc
+
+SYMBOLS = Path(__file__).parent / "symbols"
+XSCHEM_TIMEOUT_S = 300
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)")
+
+
+def symbol_pins(path: Path) -> dict[str, tuple[float, float]]:
+    """Centre of each pin box of an xschem symbol, by pin name, in symbol order."""
+    pins = {}
+    for line in Path(path).read_text().splitlines():
+        match = _PIN.match(line)
+        if match:
+            x0, y0, x1, y1 = (float(value) for value in match.group(1, 2, 3, 4))
+            pins[match.group(5)] = ((x0 + x1) / 2, (y0 + y1) / 2)
+    if not pins:
+        raise ValueError(f"{path}: no pins")
+    return pins
+
+
+def _number(value: float) -> str:
+    return f"{value:g}"
+
+
+def _microns(nm: int) -> str:
+    return f"{nm / 1000:g}"
+
+
+@dataclass
+class Schematic:
+    lines: list[str] = field(default_factory=list)
+    labels: int = 0
+
+    def pin(self, net: str, x: float, y: float) -> None:
+        self.labels += 1
+        self.lines.append(f"C {{iopin.sym}} {_number(x)} {_number(y)} 0 0 {{name=p{self.labels} lab={net}}}")
+
+    def place(self, symbol: str, x: float, y: float, attributes: dict[str, str],
+              nets: dict[str, str], pins: dict[str, tuple[float, float]]) -> None:
+        text = " ".join(f"{key}={value}" for key, value in attributes.items())
+        self.lines.append(f"C {{{symbol}}} {_number(x)} {_number(y)} 0 0 {{{text}}}")
+        for pin, (px, py) in pins.items():
+            self.labels += 1
+            flip = 1 if px < 0 else 0
+            self.lines.append(f"C {{lab_pin.sym}} {_number(x + px)} {_number(y + py)} 0 {flip} "
+                              f"{{name=l{self.labels} lab={nets[pin]}}}")
+
+    def text(self, title: str) -> str:
+        return HEADER + f"T {{{title}}} 0 -200 0 0 0.4 0.4 {{}}\n" + "\n".join(self.lines) + "\n"
+
+
+def primitive_schematic(title: str, ports: list[str], transistors: list[Transistor]) -> str:
+    """The kit devices of a primitive, each pin tied to its net by a label."""
+    sheet = Schematic()
+    for index, net in enumerate(ports):
+        sheet.pin(net, -200, index * 40)
+    for index, device in enumerate(transistors):
+        kind = DEVICES["sky130_fd_pr__" + device.model]
+        pins = symbol_pins(xschem_symbol(kind))
+        nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
+        attributes = {"name": device.name, "L": _microns(device.l_nm), "W": _microns(device.w_nm),
+                      "nf": str(device.fingers), "mult": "1", "model": device.model, "spiceprefix": "X"}
+        column, row = index % 8, index // 8
+        sheet.place(f"sky130_fd_pr/{device.model}.sym", column * 200, row * 160, attributes, nets, pins)
+    return sheet.text(title)
+
+
+def testcell_schematic(title: str, ports: list[str], instances: list[tuple[str, dict, dict]]) -> str:
+    """A test cell: its ports and one instance of each primitive symbol in it."""
+    sheet = Schematic()
+    for index, net in enumerate(ports):
+        sheet.pin(net, -200, index * 40)
+    for index, (symbol, attributes, nets) in enumerate(instances):
+        path = SYMBOLS / f"{symbol}.sym"
+        sheet.place(str(path), index * 300, 0, attributes, nets, symbol_pins(path))
+    return sheet.text(title)
+
+
+def netlist(schematic: Path, outdir: Path) -> Path:
+    """Netlist a schematic with xschem in batch, for LVS, with the top level as a subcircuit."""
+    outdir.mkdir(parents=True, exist_ok=True)
+    home = Path(os.environ.get("HOME", "/tmp"))
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    target = outdir / f"{schematic.stem}.spice"
+    target.unlink(missing_ok=True)
+    log_path = outdir / f"{schematic.stem}.xschem.log"
+    log_path.unlink(missing_ok=True)
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()),
+               "--tcl", "set lvs_netlist 1; set top_subckt 1; set spiceprefix 1; set undo_type memory",
+               "--log", str(log_path), "-o", str(outdir.resolve()), str(schematic.resolve())]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S)
+    except FileNotFoundError:
+        raise RuntimeError("xschem is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"xschem timed out after {XSCHEM_TIMEOUT_S} s on {schematic}") from None
+    log = result.stdout + result.stderr
+    if log_path.exists():
+        log += log_path.read_text()
+    errors = [line for line in log.splitlines()
+              if line.startswith("Error") or "Symbol not found" in line]
+    if result.returncode != 0 or not target.exists() or errors:
+        raise RuntimeError(f"xschem gave no netlist for {schematic} (exit {result.returncode}):\n{log[-2000:]}")
+    text = target.read_text()
+    if f".subckt {schematic.stem}" not in text or "IS MISSING" in text:
+        raise RuntimeError(f"xschem netlist of {schematic} is incomplete:\n{log[-2000:]}")
+    return target

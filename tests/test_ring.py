@@ -1,0 +1,38 @@
+from mallard_cells.geometry import Rect
+from mallard_cells.kit import device_type
+from mallard_cells.ring import CLEARANCE, GuardRing, SubstrateTap
+
+
+def closed(sides, outer):
+    """The four sides cover the outline's whole perimeter band."""
+    width = sides[0].height
+    band_area = outer.width * outer.height - (outer.width - 2 * width) * (outer.height - 2 * width)
+    covered = sum(rect.width * rect.height for rect in sides)
+    return covered == band_area and all(outer.x0 <= r.x0 and r.x1 <= outer.x1 for r in sides)
+
+
+def test_p_ring_around_nfet():
+    inside = Rect(0, 0, 3000, 2000)
+    ring = GuardRing.around(device_type("nfet_01v8"), inside)
+    drawing = ring.draw()
+    taps = [rect for layer, rect in drawing.shapes if layer == "psubdiff"]
+    assert closed(taps, ring.outer)
+    assert min(rect.x0 for rect in taps) == inside.x0 - CLEARANCE - ring.tap_width
+    assert [kind for kind, _ in drawing.markers] == ["guard_ring"]
+    assert not [layer for layer, _ in drawing.shapes if layer == "nwell"]
+
+
+def test_n_ring_in_nwell_around_pfet():
+    ring = GuardRing.around(device_type("pfet_g5v0d10v5"), Rect(0, 0, 1000, 1000))
+    drawing = ring.draw()
+    taps = [rect for layer, rect in drawing.shapes if layer == "mvnsubdiff"]
+    assert closed(taps, ring.outer)
+    wells = [rect for layer, rect in drawing.shapes if layer == "nwell"]
+    assert wells == [ring.outer.grown(330)]
+
+
+def test_substrate_tap():
+    drawing = SubstrateTap.create(0.5, 0.6).draw()
+    layers = {layer for layer, _ in drawing.shapes}
+    assert {"psubdiff", "psubdiffcont", "locali", "viali", "metal1"} <= layers
+    assert drawing.pins["B"][0] == "metal1"
