@@ -1,0 +1,266 @@
+Design review
+=============
+
+The plan of mallard-cells was reviewed before any design work, for normal operation, for limits
+and mode changes, and for budgets. Each finding came with a failing case, and the plan was
+changed where it was wrong. No limit was changed. The table below is the project's record of
+those findings and of the check that covers each one. A check marked "not built" does not
+exist yet, and the part that it guards stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 6 22 20 8
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - ngspice's default gmin hides picoamp currents
+     - At gmin = 1e-12 each junction conducts 1 pA/V. Stage one at tt, 0 C and 1.2 V showed
+       VO = 0.216 V instead of 0.380 V, and VP at 0 C showed 0.050 V instead of 0.114 V.
+     - high
+     - gmin of 1e-15 or lower in every configuration and sizing run
+     - ``signoff/primitives.toml`` sets ``gmin=1e-15``; the operating-point rerun at ten times
+       lower gmin (VREF within 0.1 mV, current within 1 %)
+     - gmin set; rerun test not built
+   * - R2
+     - the body effect of M15 keeps VO under its floor
+     - M15 (3 x 60/0.5, body at VSS) carries 5.3 pA with its source at 0.45 V against 115 pA at
+       0 V, so VO is 0.366 V at ss, 0 C and 1.2 V before M13 takes its share.
+     - high
+     - stage-one variants with bodies at VSS or in isolated p-wells tied to the sources; the
+       current budget from runs with the source at VO
+     - VO floor per variant in the sizing report; ls row at ss
+     - not built
+   * - R3
+     - junction leakage outgrows the PTAT branch at 85 C
+     - Thin n+ junctions leak about 1 pA/um2 at 85 C, three to four and a half times what M2
+       conducts at VGS = 0, and VREF falls from 32.8 to 21.0 mV at tt once areas are present.
+     - high
+     - drawn AD, AS, PD and PS in the sizing and the schematic; leakage at most 3 % of each
+       branch at ss and 85 C; shared diffusions; minimal inner diffusions in stacks
+     - leakage table of the sizing report; tc row after extraction; the stacked array draws
+       its inner diffusions at the poly spacing (``tests/test_stack.py``)
+     - stack built; the rest not built
+   * - R4
+     - a leakage that hardly moves with temperature bends VREF at the cold end
+     - At the document's sizes the stage-two branches carry 50 to 75 fA at 0 C, of which 20 fA
+       leaves M2's drain into the substrate; the best box TC is 706 ppm/C at tt and 1551 ppm/C
+       at ss.
+     - high
+     - each branch at least 20 times its node leakage at ss, 0 C and -20 C; TC minimised over
+       M1 to M4 at tt, ss and ff together; n and alpha at the operating current density
+     - tc and tc_wide rows at ss; the crossings run
+     - not built
+   * - R5
+     - the locked pending list could not hold a planted fault
+     - With the tc row open, the M3 fault catches nothing and needs a row that the lock refused.
+     - high
+     - ``vref:faults:*`` and ``comparator:faults:*`` on the locked list; DRC, LVS and extraction
+       have no row, so a layout joins its configuration only when clean
+     - ``signoff lock`` in ``make test``
+     - built
+   * - R6
+     - equations 5, 6, 8 and 11 to 13 omit the source terms of M2, M4, M12 and M15
+     - VP is 0.136 V with a slope of 0.663 mV/C with M2's body at VSS and 0.184 V with
+       0.744 mV/C with it at VP; the slope error moves K by about a factor of 2.
+     - medium
+     - source terms in every equation, n per device at its own VSB, M3 swept four times either
+       side of the prediction
+     - sizing tests against a hand calculation of K
+     - not built
+   * - R7
+     - equation 18 has no solution with M15 at L = 0.5 um
+     - lambda of M12 must be about 2.5 times that of M15, and L12 cannot go below 0.5 um.
+     - medium
+     - L15 from equation 18 first (0.7 to 0.8 um); an infeasible case is reported, not clipped
+     - sizing test of the infeasible case
+     - not built
+   * - R8
+     - marker shapes never reach the GDS
+     - The kit's GDS style drops Magic's comment layer, so a check of the GDS sees no marker
+       and a removed ring could not fail it.
+     - medium
+     - markers kept in the .mag files; the check reads them with KLayout's Magic reader, its
+       scale tested
+     - the marker check and the guard_ring_removed fault; the primitives draw the markers
+       (``tests/test_flow.py``)
+     - markers built; check not built
+   * - R9
+     - the PSRR budget aimed at CO, but the coupling from VDD to VREF sets it
+     - VREF holds about 250 fF with gigaohms to ground, so VREF/VDD at 10 kHz is about
+       c2/(c1 + c2); 150 um2 of VDD metal 2 under a VREF metal 3 plate gives 13 fF and -38 dB.
+     - medium
+     - c2 at most 0.5 % of VREF's capacitance; CR over stage two with its metal 3 plate on
+       VSS; no VDD under CR or beside VREF; CO only if the bench needs it
+     - psrr row after extraction
+     - not built
+   * - R10
+     - start-up takes 0.4 to 0.9 s
+     - About 1.2 pF of M4 gate hangs on VP and the PTAT branch carries about 1 pA, so VREF
+       reaches 1 % after 0.61 s at tt and 0.94 s at ss.
+     - medium
+     - the start-up bench in the sizing loop at ss; C x V / I under 2 ms at VP and VREF, or a
+       precharge counted in the leakage budget
+     - startup stretch row
+     - not built
+   * - R11
+     - the well spacing fault had no well to act on in the reference
+     - The reference draws only substrate nfets, MIM capacitors and p+ rings.
+     - medium
+     - the fault moves an edge of the comparator's pfet n-wells, or of the deep n-well if
+       variant B is kept
+     - the well_spacing_cut fault
+     - not built
+   * - R12
+     - the 85 C current row fails by design
+     - M15 rises 28 to 36 times from 27 to 85 C; 1 nA at ff and 85 C leaves 14 pA at tt and
+       27 C, which breaks R3 and R10.
+     - low
+     - the current is set by R3 and R10; the row is measured and, if unmet after three
+       attempts, recorded with its analysis and best figure
+     - supply_current_hot stretch row
+     - not built
+   * - R13
+     - the comparator misses 10 us at 50 nA
+     - At a common mode of 0 or 3.3 V one pair conducts; a 10 mV step gives 1.6 nA into about
+       20 fF, and a 2.4 V swing from an idle rail takes about 30 us.
+     - low
+     - the decision node clamped near the second stage's trip point; each tail at 11 nA or
+       more; both edges at 0 and 3.3 V in the bench
+     - delay stretch row
+     - not built
+   * - R14
+     - the ff current factor was misstated
+     - ff draws 2.5 times tt at 27 C, not ten times.
+     - low
+     - budget of 100 to 350 pA at tt
+     - supply_current row at ff
+     - not built
+   * - R15
+     - the PTAT cell loses VP at the hot end with M2 and M4 in the substrate
+     - With junction areas on every device, VP rose from 0.117 V at 0 C to 0.142 V at 68 C and
+       fell to 0.132 V at 85 C, and the box TC stayed above 1400 ppm/C. With M2 and M4 in
+       p-wells tied to their sources, VP ran linear from 0.157 to 0.230 V and the box TC
+       reached about 200 ppm/C.
+     - high
+     - variant C in the sizing study; the p-well to deep n-well diode, which Magic does not
+       extract, added in the sizing runs and in a re-simulation of the extracted netlist
+     - variant table of the sizing report; tc row after extraction; the added-diode
+       re-simulation
+     - not built
+
+Found while building the primitives
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 6 22 20 8
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R16
+     - a 4 x 5 um stack is not a 20 um device
+     - The kit bins L = 5 um and L = 20 um apart. Diode-connected at 0.3 V, the extracted
+       4 x 5 um array carries 0.53, 0.71 and 0.92 times the current of one L = 20 um device
+       at tt and -20, 27 and 85 C (``signoff sim signoff/primitives.toml binning --at
+       temp=-20,27,85``).
+     - high
+     - the sizing and the schematics simulate M1, M4 and M14 as the series devices that the
+       array draws, never as one long device
+     - the sizing study and the schematic of the reference
+     - not built
+   * - R17
+     - a dummy tied to the body conducts in parallel with the stack
+     - A dummy whose outer diffusion is on B is a device at VGS = 0 from D to B, a quarter of
+       the array's length long.
+     - medium
+     - the outer diffusion of each dummy is bridged to the terminal that it abuts, and its
+       gate goes to B
+     - the schematic of the array gives each dummy one net on source and drain
+       (``tests/test_stack.py``), and LVS holds the layout to it
+     - built
+   * - R18
+     - Magic counts the drain diffusion of a shorted dummy twice
+     - In the extracted 4 x 5 um array the drain node carries 0.426 um2 of junction area
+       against 0.244 um2 drawn, so its leakage reads about 1.75 times too high.
+     - low
+     - the sizing takes junction areas from the layout generator, not from extraction; the
+       extracted leakage is read as an upper bound
+     - the leakage table of the sizing report
+     - not built
+   * - R19
+     - a transistor with no junction area is not free of leakage
+     - ``ngspice -b benches/review/zero_area_leakage.sp``: a shorted L = 5 um dummy at 0.15 V
+       (tt, 27 C) leaks 20.1 fA with ad, as, pd and ps at zero or left out, and 2.39 fA with
+       the areas that the layout draws.
+     - medium
+     - every device of the sizing runs and the schematics carries its drawn areas, as R3
+       asks; the chain without areas in the ``stack_current`` bench is compared only at
+       16 pA and 27 C, where the whole difference is 0.14 % at tt
+     - the sizing study and the schematic of the reference
+     - not built
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with no simulation, gave four cases. Each
+was checked here with the shortest run or calculation that shows it. All four held for the
+plan, and every part that they concern is still to be built, so each case is entered below as a
+rule for that part. The parts stand in ``signoff/pending`` as ``unbuilt:vref:benches``,
+``unbuilt:vref:layout``, ``unbuilt:vref:views``, ``unbuilt:vref:sizing`` and
+``unbuilt:comparator:benches``, and the rows that they serve under ``vref:spec:*`` and
+``comparator:spec:*``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 30 16
+
+   * - id
+     - case
+     - check made here
+     - rule for the part
+     - state
+   * - S1
+     - in variant C the deep n-well around M4, if it is on VDD, couples VDD into VREF, and
+       the psrr row cannot see it because Magic does not extract that junction
+     - ``ngspice -b benches/review/pw2dn_capacitance.sp``: the kit's p-well to deep n-well
+       diode of 250 um2 and 64 um perimeter holds 66 fF with 3.2 V across it and 120 fF at
+       0 V (tt), against a c2 budget of 5 to 10 fF
+     - every deep n-well has a named net; the one around M2 and M4 sits on VO, not VDD; the
+       PSRR bench includes every well junction capacitance, and CO and CR are sized with them
+     - not built
+   * - S2
+     - a user's VDD metal 5 may run over CR, whose metal 4 plate is VREF
+     - Magic's sky130A extraction rules give 68.33 aF/um2 from metal 5 to metal 4 at nominal
+       corner, so 500 um2 under full cover adds 34 fF, near -30 dB at 10 kHz with 1 pF of CR
+     - a metal 5 shield on VSS over CR and all VREF metal, present in the extraction, and the
+       LEF blocks metal 5 there
+     - not built
+   * - S3
+     - the comparator's supply current can be read where the block draws least
+     - none run; the comparator does not exist yet
+     - the op bench feeds ``ibias`` from VDD, runs both output states at common modes of 0,
+       1.65 and 3.3 V, and reports the largest VDD current
+     - not built
+   * - S4
+     - the start-up budget, the 10 % rule for stage two and the 1 nA limit contradict
+     - hand calculation: 1.2 pF x 0.12 V / 2 ms = 72 pA for VP and 1 pF x 0.08 V / 2 ms =
+       40 pA for VREF, so stage two draws 112 pA and the 10 % rule needs I15 above 1.1 nA,
+       over the 1 nA limit
+     - the 10 % rule is dropped; stage one is sized with stage two's real current as part of
+       its load, and M4's gate area and CR are limited so that start-up holds at ss within the
+       current limit
+     - not built
