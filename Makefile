@@ -1,6 +1,3 @@
-# make       builds every test cell layout and netlist from source and signs them off
-# make test  runs the tests and every signoff run
-
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := .venv
 BIN := $(VENV)/bin

@@ -1,5 +1,3 @@
-"""The `mallard` command."""
-
 from __future__ import annotations
 
 import argparse
@@ -7,7 +5,8 @@ import sys
 from pathlib import Path
 
 from .device import Device
-from .kit import ParameterError
+from .geometry import Rect
+from .kit import ParameterError, device_type, length_nm
 from .magic import MagicScript, run_magic
 from .ring import GuardRing, SubstrateTap
 from .stack import StackedArray
@@ -44,8 +43,6 @@ def primitive_tcl(kind: str, parameters: dict[str, str], workdir: Path) -> str:
                                             parameters.pop("thick_oxide", "0") in ("1", "true"), kit=kit)
             drawing, name, ports = primitive.draw(), "substrate_tap", ["B"]
         elif kind == "guard_ring":
-            from .geometry import Rect
-            from .kit import device_type, length_nm
             device = device_type(parameters.pop("device"))
             inside = Rect(0, 0, length_nm("width", parameters.pop("width")),
                           length_nm("height", parameters.pop("height")))

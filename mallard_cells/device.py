@@ -1,5 +1,3 @@
-"""One transistor from the kit generator, with its fingers strapped to D, G and S."""
-
 from __future__ import annotations
 
 import json

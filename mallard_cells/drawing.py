@@ -1,5 +1,3 @@
-"""What a primitive draws: paint, kit devices, port shapes and markers."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass, field

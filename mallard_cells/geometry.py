@@ -1,5 +1,3 @@
-"""Rectangles on the manufacturing grid, in integer nanometres."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass

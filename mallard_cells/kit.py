@@ -1,5 +1,3 @@
-"""The SKY130 devices that the primitives draw, and the checks on their sizes."""
-
 from __future__ import annotations
 
 import math

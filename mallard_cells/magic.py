@@ -1,5 +1,3 @@
-"""Magic Tcl writing, batch runs of Magic and a reader for .mag files."""
-
 from __future__ import annotations
 
 import re

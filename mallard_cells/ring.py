@@ -1,5 +1,3 @@
-"""Guard rings and substrate taps."""
-
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -1,6 +1,4 @@
-"""SKY130 layout rules used by the primitives, in nanometres, with the rule each one meets."""
-
-CONTACT = 170              # licon.1, mcon.1
+CONTACT = 170              # licon.1, mcon.1; all lengths here in nm
 DIFF_BEYOND_CONTACT = 60   # licon.5c
 CONTACT_TO_GATE = 60       # licon.11, as the kit generator draws it
 POLY_SPACE = 210           # poly.2

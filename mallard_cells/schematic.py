@@ -1,5 +1,3 @@
-"""xschem schematics of the primitives and their test cells, and batch netlisting."""
-
 from __future__ import annotations
 
 import os

@@ -1,10 +1,3 @@
-"""Series stacks of long-channel devices, with a dummy gate at each end of every column.
-
-The kit generator contacts every diffusion between its fingers, so the stack is drawn here
-on one diffusion strip: the inner diffusions are uncontacted and at the poly spacing, which
-keeps the junction area that leaks at 85 C to the least the rules allow.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -24,7 +17,12 @@ NWELL_AROUND_MV_PDIFF = 330
 
 @dataclass(frozen=True)
 class StackedArray:
-    """columns x series devices of width W; each column is L long in all, L/series a device."""
+    """columns x series devices of width W; each column is L long in all, L/series a device.
+
+    The kit generator contacts every diffusion between its fingers, so the array is drawn here
+    on one diffusion strip: the inner diffusions are uncontacted and at the poly spacing, which
+    keeps the junction area that leaks at 85 C to the least the rules allow.
+    """
 
     device: DeviceType
     w_nm: int

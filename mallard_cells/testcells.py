@@ -1,5 +1,3 @@
-"""Test cells of the primitives: a primitive, its guard ring or tap, ports on metal, and a schematic."""
-
 from __future__ import annotations
 
 import tomllib
@@ -50,8 +48,10 @@ class TestCell:
                 raise ParameterError(f"unknown primitive {kind!r}")
         except KeyError as missing:
             raise ParameterError(f"test cell {name}: missing parameter {missing}") from None
-        guard_ring = bool(entry.get("guard_ring", True))
-        substrate_tap = bool(entry.get("substrate_tap", False))
+        guard_ring = entry.get("guard_ring", True)
+        substrate_tap = entry.get("substrate_tap", False)
+        if not isinstance(guard_ring, bool) or not isinstance(substrate_tap, bool):
+            raise ParameterError(f"test cell {name}: guard_ring and substrate_tap must be true or false")
         if not guard_ring:
             if primitive.device.in_nwell:
                 raise ParameterError(f"test cell {name}: a pfet needs its n+ guard ring to tie the n-well")
@@ -63,7 +63,6 @@ class TestCell:
 
     def layout(self, workdir: Path) -> Drawing:
         inner = self.primitive.draw(workdir / "probes")
-        inner.pins = dict(inner.pins)
         top = Drawing()
         top.add(inner)
         content = inner.bbox()

@@ -81,7 +81,9 @@ def test_stack_series_and_columns():
 def test_stack_columns_need_span():
     # two columns need 0.51 um of gates: 0.15 + 0.21 + 0.15 = 0.51 is just enough
     StackedArray.create("nfet_01v8", 0.42, 0.3, 2, 2)
-    refused(StackedArray.create, "nfet_01v8", 0.42, 0.15, 1, 2, match="span")
+    StackedArray.create("nfet_01v8", 0.42, 0.51, 1, 2)
+    refused(StackedArray.create, "nfet_01v8", 0.42, 0.505, 1, 2, match="span")
+    StackedArray.create("nfet_01v8", 0.42, 0.505, 1, 1)
 
 
 def test_substrate_tap_size():

@@ -38,6 +38,7 @@ def test_test_cells_cover_the_first_primitives():
     ({"guard_ring": False}, "guard ring or a substrate tap"),
     ({"primitive": "stacked_array", "series": 2, "guard_ring": False, "substrate_tap": True}, "guard ring"),
     ({"kit": "nokit"}, "nokit"),
+    ({"guard_ring": "no"}, "true or false"),
 ])
 def test_bad_entries_fail(change, match):
     with pytest.raises(ParameterError, match=match):
