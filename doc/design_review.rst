@@ -5,7 +5,10 @@ The plan of mallard-cells was reviewed before any design work, for normal operat
 and mode changes, and for budgets. Each finding came with a failing case, and the plan was
 changed where it was wrong. No limit was changed. The table below is the project's record of
 those findings and of the check that covers each one. A check marked "not built" does not
-exist yet, and the part that it guards stands in ``signoff/pending``.
+exist yet, and the part that it guards stands in ``signoff/pending``. The figures of the first
+review are those of the review's own runs and were not rerun here, except that the review
+itself reran and reproduced R1 and R2. The figures of R16 to R19 and of the second review name
+the run that made them.
 
 First review
 ------------

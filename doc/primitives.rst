@@ -207,7 +207,8 @@ schematic gives each dummy one net on its source and drain.
      - -0.07 %
      - +0.63 %
 
-At 85 C the junctions of the drawn diffusions add current, as design review R3 expects. At
+The stretch row ``stack_current_wide`` prints these hot and cold figures in every run and gates
+nothing. At 85 C the junctions of the drawn diffusions add current, as design review R3 expects. At
 -20 C the array carries less than the chain, because the chain is not free of leakage: the
 kit's transistor with no junction area leaks more at its drain than with the area that the
 layout draws. ``ngspice -b benches/review/zero_area_leakage.sp`` gives 20.1 fA for a shorted

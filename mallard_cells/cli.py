@@ -39,8 +39,11 @@ def primitive_tcl(kind: str, parameters: dict[str, str], workdir: Path) -> str:
                                             parameters.pop("series"), parameters.pop("columns", 1), kit=kit)
             drawing, name, ports = primitive.draw(), primitive.name, PORTS
         elif kind == "substrate_tap":
+            thick = parameters.pop("thick_oxide", "0")
+            if thick not in ("0", "1"):
+                raise ParameterError(f"thick_oxide = {thick!r} must be 0 or 1")
             primitive = SubstrateTap.create(parameters.pop("w", 0.5), parameters.pop("h", 0.5),
-                                            parameters.pop("thick_oxide", "0") in ("1", "true"), kit=kit)
+                                            thick == "1", kit=kit)
             drawing, name, ports = primitive.draw(), "substrate_tap", ["B"]
         elif kind == "guard_ring":
             device = device_type(parameters.pop("device"))

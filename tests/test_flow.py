@@ -69,6 +69,7 @@ def test_command_refuses_bad_parameters(capsys):
     assert main(["tcl", "device", "device=nfet_01v8", "w=1"]) == 2
     assert main(["tcl", "stacked_array", "device=nfet_01v8", "w=0.42", "l=20", "series=4", "bogus=1"]) == 2
     assert main(["build", "no_such_cell"]) == 2
+    assert main(["tcl", "substrate_tap", "thick_oxide=yes"]) == 2
 
 
 def test_command_prints_tcl(capsys, tmp_path):
