@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 HOME_XSCHEM := $(HOME)/.xschem
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts signoff test clean
+.PHONY: all layouts signoff test sizing clean
 
 all: signoff
 
@@ -27,6 +27,10 @@ test: layouts
 	$(BIN)/python -m pytest -q
 	signoff lock
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the sizing study is run by hand and its outputs committed; CI runs its tests only
+sizing: $(BIN)/mallard
+	$(BIN)/python -m mallard_cells.sizing
 
 clean:
 	rm -rf build

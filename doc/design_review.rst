@@ -30,9 +30,11 @@ First review
        VO = 0.216 V instead of 0.380 V, and VP at 0 C showed 0.050 V instead of 0.114 V.
      - high
      - gmin of 1e-15 or lower in every configuration and sizing run
-     - ``signoff/primitives.toml`` sets ``gmin=1e-15``; the operating-point rerun at ten times
-       lower gmin (VREF within 0.1 mV, current within 1 %)
-     - gmin set; rerun test not built
+     - ``signoff/primitives.toml`` sets ``gmin=1e-15``, and every sizing run sets it
+       (``mallard_cells.sizing.ngspice.header`` refuses more); the operating-point rerun at ten
+       times lower gmin on the kept sizing (``test_gmin_rerun_of_the_kept_sizing``, VREF within
+       0.1 mV, current within 1 %) and its figure in the sizing report, section gmin
+     - built for the sizing; the benches are not built
    * - R2
      - the body effect of M15 keeps VO under its floor
      - M15 (3 x 60/0.5, body at VSS) carries 5.3 pA with its source at 0.45 V against 115 pA at
@@ -40,8 +42,8 @@ First review
      - high
      - stage-one variants with bodies at VSS or in isolated p-wells tied to the sources; the
        current budget from runs with the source at VO
-     - VO floor per variant in the sizing report; ls row at ss
-     - not built
+     - VO floor per variant in the sizing report (section Variants); ls row at ss
+     - sizing built; ls row after extraction not built
    * - R3
      - junction leakage outgrows the PTAT branch at 85 C
      - Thin n+ junctions leak about 1 pA/um2 at 85 C, three to four and a half times what M2
@@ -49,9 +51,11 @@ First review
      - high
      - drawn AD, AS, PD and PS in the sizing and the schematic; leakage at most 3 % of each
        branch at ss and 85 C; shared diffusions; minimal inner diffusions in stacks
-     - leakage table of the sizing report; tc row after extraction; the stacked array draws
-       its inner diffusions at the poly spacing (``tests/test_stack.py``)
-     - stack built; the rest not built
+     - every sizing netlist carries the junctions of the drawn layout
+       (``test_junctions_in_the_netlist_match_the_drawn_layout``); the bound table of the
+       sizing report (section Bounds of the search); tc row after extraction; the stacked array
+       draws its inner diffusions at the poly spacing (``tests/test_stack.py``)
+     - sizing built; tc row after extraction not built
    * - R4
      - a leakage that hardly moves with temperature bends VREF at the cold end
      - At the document's sizes the stage-two branches carry 50 to 75 fA at 0 C, of which 20 fA
@@ -60,8 +64,10 @@ First review
      - high
      - each branch at least 20 times its node leakage at ss, 0 C and -20 C; TC minimised over
        M1 to M4 at tt, ss and ff together; n and alpha at the operating current density
-     - tc and tc_wide rows at ss; the crossings run
-     - not built
+     - the branch floor in the search's bounds (``tests/test_sizing_study.py``, each bound at
+       its limit) and the sizing report's bound table; the search scores the worst box TC of tt,
+       ss and ff; tc and tc_wide rows at ss; the crossings run
+     - sizing built; rows and crossings not built
    * - R5
      - the locked pending list could not hold a planted fault
      - With the tc row open, the M3 fault catches nothing and needs a row that the lock refused.
@@ -77,15 +83,17 @@ First review
      - medium
      - source terms in every equation, n per device at its own VSB, M3 swept four times either
        side of the prediction
-     - sizing tests against a hand calculation of K
-     - not built
+     - ``tests/test_sizing_equations.py`` (K against a hand calculation, the source terms against
+       a direct solve); the predicted and swept K in the sizing report
+     - built
    * - R7
      - equation 18 has no solution with M15 at L = 0.5 um
      - lambda of M12 must be about 2.5 times that of M15, and L12 cannot go below 0.5 um.
      - medium
      - L15 from equation 18 first (0.7 to 0.8 um); an infeasible case is reported, not clipped
-     - sizing test of the infeasible case
-     - not built
+     - ``tests/test_sizing_equations.py`` (the infeasible cases raise); section Stage one and
+       equation 18 of the sizing report
+     - built
    * - R8
      - marker shapes never reach the GDS
      - The kit's GDS style drops Magic's comment layer, so a check of the GDS sees no marker
@@ -112,8 +120,9 @@ First review
      - medium
      - the start-up bench in the sizing loop at ss; C x V / I under 2 ms at VP and VREF, or a
        precharge counted in the leakage budget
-     - startup stretch row
-     - not built
+     - the start-up runs and C x V / I estimates of the sizing report (section Start-up); startup
+       stretch row
+     - figures in the sizing report; bench and row not built
    * - R11
      - the well spacing fault had no well to act on in the reference
      - The reference draws only substrate nfets, MIM capacitors and p+ rings.
@@ -129,8 +138,9 @@ First review
      - low
      - the current is set by R3 and R10; the row is measured and, if unmet after three
        attempts, recorded with its analysis and best figure
-     - supply_current_hot stretch row
-     - not built
+     - the 85 C currents of the sizing report (section Operating points); supply_current_hot
+       stretch row
+     - figures in the sizing report; row not built
    * - R13
      - the comparator misses 10 us at 50 nA
      - At a common mode of 0 or 3.3 V one pair conducts; a 10 mV step gives 1.6 nA into about
@@ -145,8 +155,9 @@ First review
      - ff draws 2.5 times tt at 27 C, not ten times.
      - low
      - budget of 100 to 350 pA at tt
-     - supply_current row at ff
-     - not built
+     - the search's bound on the ff current (``tests/test_sizing_study.py``); supply_current row
+       at ff
+     - bound built; row not built
    * - R15
      - the PTAT cell loses VP at the hot end with M2 and M4 in the substrate
      - With junction areas on every device, VP rose from 0.117 V at 0 C to 0.142 V at 68 C and
@@ -156,9 +167,10 @@ First review
      - high
      - variant C in the sizing study; the p-well to deep n-well diode, which Magic does not
        extract, added in the sizing runs and in a re-simulation of the extracted netlist
-     - variant table of the sizing report; tc row after extraction; the added-diode
-       re-simulation
-     - not built
+     - variant table of the sizing report; every sizing netlist adds the pw2dn and ps2dn diodes
+       (``test_well_diodes_of_variant_c_on_named_nets``); tc row after extraction; the
+       added-diode re-simulation of the extracted netlist
+     - sizing built; extraction not built
 
 Found while building the primitives
 -----------------------------------
@@ -244,7 +256,9 @@ rule for that part. The parts stand in ``signoff/pending`` as ``unbuilt:vref:ben
        0 V (tt), against a c2 budget of 5 to 10 fF
      - every deep n-well has a named net; the one around M2 and M4 sits on VO, not VDD; the
        PSRR bench includes every well junction capacitance, and CO and CR are sized with them
-     - not built
+     - built in the sizing: ``test_well_diodes_of_variant_c_on_named_nets``,
+       ``test_stage_two_pocket_moved_to_vdd_is_refused``, and the .ac runs of section CO, CR
+       and supply rejection; the benches are not built
    * - S2
      - a user's VDD metal 5 may run over CR, whose metal 4 plate is VREF
      - Magic's sky130A extraction rules give 68.33 aF/um2 from metal 5 to metal 4 at nominal
@@ -266,4 +280,97 @@ rule for that part. The parts stand in ``signoff/pending`` as ``unbuilt:vref:ben
      - the 10 % rule is dropped; stage one is sized with stage two's real current as part of
        its load, and M4's gate area and CR are limited so that start-up holds at ss within the
        current limit
-     - not built
+     - built: every sizing run simulates the whole reference, and the start-up figures are in
+       the sizing report
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the second review: stage two as the load of stage one, named deep
+n-well nets, probe pins with the well diodes added in every bench, the metal 5 plate and the
+comparator's worst-state current. A reviewer with the requirements and the changed plan gave
+three more cases. The sizing study covers them as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 30 16
+
+   * - id
+     - case
+     - check made here
+     - rule for the part
+     - state
+   * - T1
+     - VO follows VDD above 100 Hz through the junctions of M15 and its pocket, so a pocket on
+       VO does not keep VDD off VREF
+     - the .ac runs of the sizing study, with every pocket diode and the direct c2 in place,
+       give VO/VDD and VREF/VO at 10 kHz with and without CO (sizing report, section CO, CR and
+       supply rejection)
+     - CO and CR are the smallest pair that holds -46 dB at tt, ss and ff; both pocket nets of
+       M15 and M12 are compared in the variant table
+     - built in the sizing; the psrr row after extraction is not built
+   * - T2
+     - the 3 % leakage rule cannot hold at VO, where the pocket of M2 and M4 leaks to the
+       substrate
+     - the search holds the 3 % rule at VP, VREF and VX only, and the leakage at VO at ss and
+       85 C is recorded in the sizing report (section Bounds of the search)
+     - the VO pocket's leakage is held by the VO floor
+     - built
+   * - T3
+     - start-up was estimated and measured only at 27 C
+     - the sizing report gives C x V / I at VO, VP and VREF at ss with 27 C and with 0 C, and
+       start-up runs at tt, ss and ff at 27 C and at ss and 0 C
+     - the start-up run at ss and -20 C goes with the crossings
+     - built in the sizing; the run at -20 C is part of ``unbuilt:vref:crossings``
+
+Found in the sizing study
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 6 22 20 8
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R20
+     - ngspice loses the current of the kit's well diodes
+     - The diode cards inside sky130_fd_pr__model__parasitic__diode_pw2dn and
+       sky130_fd_pr__model__parasitic__diode_ps2dn carry rs = 9e-10 per unit area, a picoohm
+       for a pocket of a few hundred um2. ngspice then solves the junction but drops its current
+       at the anode. ``ngspice -b benches/review/pw2dn_series_resistance.sp`` (tt, 27 C): 750 um2
+       of pw2dn with 2.8 V across it draws 10.6 fA from the cathode and 0 A into the anode, and
+       M15 (nine fingers of 60/0.75 um, body on VO) over M14 with such a pocket from VO to VDD
+       settles at VO = -2 uV, where the current of M15 has nowhere to go. With the series
+       resistance set as below, the anode carries 10.6 fA and VO is 0.590 V.
+     - high
+     - every sizing deck gives each well diode rs = 1e6 per unit area with ``altermod`` before
+       it runs (a kiloohm or so, which drops microvolts at these currents); the benches and the
+       extracted-netlist checks of the reference need the same
+     - ``tests/test_sizing_study.py``; the benches when they are built
+     - sizing built; benches not built
+   * - R21
+     - the first review's device table does not hold for the extraction's conditions
+     - ``make sizing`` (devices.json): nfet_g5v0d10v5 at L = 0.5 um has VT = 0.783 V at
+       VDS = 0.1 V against 0.70 to 0.76 V (0.681 V at 3.3 V), its DIBL at L of 5 um and more
+       is 2.3 mV/V against under 1 mV/V, and the thick devices up to L = 2 um have n of 2.1 to
+       2.2 against 1.4 to 1.5 from L = 5 um up
+     - low
+     - the sizing reads every figure from its own extraction, never from the review's table
+     - the extraction table of the sizing report
+     - built
+   * - R22
+     - Magic's own check of a ring cell disagrees with the GDS that signoff judges
+     - Magic's drc(full) of the .mag of the smallest test cell (nfet_01v8 0.42/0.15 in its p+
+       ring) reports eight mcon.2 errors where two sides of the ring meet
+       (``test_ring_corners_are_clean_in_magic``, a listed miss), while signoff's KLayout and
+       Magic checks of the written GDS pass.
+     - low
+     - none yet; the ring's corners are to be drawn so that the .mag is clean too, since users
+       check their cells in Magic
+     - the listed miss in ``tests/test_ring.py``, which fails CI once it passes
+     - open

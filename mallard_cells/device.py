@@ -20,17 +20,24 @@ class DeviceShape:
     columns: tuple[Rect, ...]   # metal 1 over each source or drain contact, left to right
     gate_pads: tuple[Rect, ...]  # metal 1 over each gate contact
     extent: Rect
+    gates: tuple[Rect, ...] = ()  # channel of each finger, left to right
 
     def to_json(self) -> dict:
         def flat(rect):
             return [rect.x0, rect.y0, rect.x1, rect.y1]
         return {"diffusion": flat(self.diffusion), "columns": [flat(r) for r in self.columns],
-                "gate_pads": [flat(r) for r in self.gate_pads], "extent": flat(self.extent)}
+                "gate_pads": [flat(r) for r in self.gate_pads], "extent": flat(self.extent),
+                "gates": [flat(r) for r in self.gates]}
 
     @staticmethod
     def from_json(data: dict) -> DeviceShape:
         return DeviceShape(Rect(*data["diffusion"]), tuple(Rect(*r) for r in data["columns"]),
-                           tuple(Rect(*r) for r in data["gate_pads"]), Rect(*data["extent"]))
+                           tuple(Rect(*r) for r in data["gate_pads"]), Rect(*data["extent"]),
+                           tuple(Rect(*r) for r in data.get("gates", ())))
+
+
+# the channel layer that Magic writes where poly crosses the diffusion
+GATE_LAYERS = {"nfet_01v8": "nmos", "nfet_g5v0d10v5": "mvnmos", "pfet_g5v0d10v5": "mvpmos"}
 
 
 def gencell_params(finger_w_nm: int, l_nm: int, fingers: int) -> tuple[tuple[str, str], ...]:
@@ -47,14 +54,26 @@ def _metal_over(cell, rect: Rect) -> Rect:
     return bounding(pieces)
 
 
+def _channels(cell, layer: str) -> tuple[Rect, ...]:
+    # Magic may cut one channel into several rects; those of one finger share their x span
+    spans: dict[tuple[int, int], list[Rect]] = {}
+    for rect in cell.rects(layer):
+        spans.setdefault((rect.x0, rect.x1), []).append(rect)
+    return tuple(bounding(rects) for _, rects in sorted(spans.items()))
+
+
 def probe(device: DeviceType, finger_w_nm: int, l_nm: int, fingers: int, workdir: Path) -> DeviceShape:
     """Draw the device once with the kit generator and read back where its contacts are."""
     key = f"{device.model}_w{finger_w_nm}_l{l_nm}_nf{fingers}"
     cache = workdir / f"{key}.json"
     if cache.exists():
-        return DeviceShape.from_json(json.loads(cache.read_text()))
+        # a cache written before the gates were recorded is probed again
+        data = json.loads(cache.read_text())
+        if "gates" in data:
+            return DeviceShape.from_json(data)
     args = " ".join(f"{name} {value}" for name, value in gencell_params(finger_w_nm, l_nm, fingers))
     script = "\n".join([
+        f"file delete -force probe_{key}.mag",
         f"load probe_{key} -silent",
         "box values 0 0 0 0",
         f"magic::gencell sky130::{device.name} xprobe {args}",
@@ -72,11 +91,15 @@ def probe(device: DeviceType, finger_w_nm: int, l_nm: int, fingers: int, workdir
     if len(contacts) != fingers + 1 or len(pads) != fingers:
         raise RuntimeError(f"{key}: expected {fingers + 1} diffusion contacts and {fingers} gate "
                            f"contacts, found {len(contacts)} and {len(pads)}")
+    gates = _channels(cell, GATE_LAYERS[device.model])
+    if len(gates) != fingers:
+        raise RuntimeError(f"{key}: expected {fingers} gates, found {len(gates)}")
     shape = DeviceShape(
         diffusion=bounding(cell.rects(device.diff, device.diff_contact)),
         columns=tuple(_metal_over(cell, rect) for rect in contacts),
         gate_pads=tuple(_metal_over(cell, rect) for rect in pads),
         extent=bounding([rect for rects in cell.layers.values() for rect in rects]),
+        gates=gates,
     )
     cache.write_text(json.dumps(shape.to_json()))
     return shape

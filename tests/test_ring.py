@@ -1,6 +1,13 @@
+import re
+
+import pytest
+
+from conftest import need
 from mallard_cells.geometry import Rect
 from mallard_cells.kit import device_type
+from mallard_cells.magic import run_magic
 from mallard_cells.ring import CLEARANCE, GuardRing, SubstrateTap
+from mallard_cells.testcells import TestCell
 
 
 def closed(sides, outer):
@@ -36,3 +43,20 @@ def test_substrate_tap():
     layers = {layer for layer, _ in drawing.shapes}
     assert {"psubdiff", "psubdiffcont", "locali", "viali", "metal1"} <= layers
     assert drawing.pins["B"][0] == "metal1"
+
+
+# listed miss: Magic's own rule check of the .mag finds mcon.2 where two sides of the ring meet.
+# signoff judges the GDS that Magic writes, which is clean, but a user who checks the cell in
+# Magic sees eight errors on the smallest test cell.
+@pytest.mark.xfail(strict=True, reason="listed miss: mcon.2 at the guard ring corners in Magic's drc(full) of the .mag")
+def test_ring_corners_are_clean_in_magic(tmp_path):
+    need("magic")
+    cell = TestCell.from_entry({"name": "ring_corners", "primitive": "device", "device": "nfet_01v8",
+                                "w": 0.42, "l": 0.15})
+    paths = cell.build(tmp_path)
+    script = "\n".join(["load ring_corners", "select top cell", "drc style drc(full)", "drc check",
+                        "drc catchup", 'puts "MALLARD_DRC [drc list count total]"'])
+    log = run_magic(script, paths["mag"].parent, "drc_ring_corners")
+    found = re.search(r"^MALLARD_DRC (\d+)$", log, re.M)
+    assert found, "Magic printed no DRC count"
+    assert int(found.group(1)) == 0

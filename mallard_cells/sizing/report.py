@@ -1,0 +1,383 @@
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+from . import equations
+from .circuit import ROLES
+from .netlist import Layout
+from .study import CORNERS, PROBES, k_of
+
+COMMAND = "make sizing"
+TC_LIMIT = 150.0
+LS_LIMIT = 1000.0
+PSRR_LIMIT = -40.0
+CURRENT_LIMIT = 1.0
+AREA_LIMIT = 8000.0
+MC_LIMIT = 0.10
+STARTUP_LIMIT = 10.0
+
+
+def _table(header: list[str], rows: list[list], widths: str | None = None) -> list[str]:
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def _f(value: float, digits: int = 3) -> str:
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        return "none"
+    return f"{value:.{digits}g}"
+
+
+def _range(value: float, low: float, high: float) -> str:
+    return "met" if low <= value <= high else "not met"
+
+
+def _verdict(value: float, limit: float, sense: str = "max") -> str:
+    holds = value <= limit if sense == "max" else value >= limit
+    return "met" if holds else "not met"
+
+
+def sizing_table(report: dict) -> dict:
+    """The committed sizing table: every drawn size, junction and pocket, and the figures that chose them."""
+    sizing = report["sizing"]
+    layout = Layout(sizing, PROBES)
+    devices = {}
+    for name in ROLES:
+        size = sizing.devices[name]
+        devices[name] = {
+            "model": size.model, "form": size.form, "w": size.w, "l": size.l, "fingers": size.fingers,
+            "series": size.series, "columns": size.columns,
+            "junctions": [{"name": item.name, "drain": item.drain, "source": item.source, "body": item.body,
+                           "w": item.w, "l": item.l, "ad": round(item.ad, 6), "as": round(item.as_, 6),
+                           "pd": round(item.pd, 6), "ps": round(item.ps, 6), "dummy": item.dummy}
+                          for item in layout.transistors[name]]}
+    pockets = {}
+    for name, (item, geometry) in layout.pockets.items():
+        pockets[name] = {"net": item.net, "devices": list(item.devices),
+                         "wells": [{"device": device, "net": net, "area": round(area, 4), "perimeter": round(perimeter, 4)}
+                                   for (device, net), (area, perimeter) in zip(item.wells().items(),
+                                                                               geometry.well_junctions())],
+                         "deep_nwell": dict(zip(("area", "perimeter"),
+                                                (round(value, 4) for value in geometry.substrate_junction())))}
+    final = report["final"]["summary"]
+    capacitors = report["capacitors"]["chosen"]
+    return {
+        "generated": "by mallard_cells.sizing (make sizing); edit the study, not this file",
+        "variant": sizing.variant, "pocket_net": sizing.pocket_net,
+        "devices": devices, "pockets": pockets,
+        "capacitors": {name: {"w": cap.w, "l": cap.l, "count": cap.count, "model": "sky130_fd_pr__cap_mim_m3_1"}
+                       for name, cap in sorted(sizing.capacitors.items())},
+        "chosen_by": {
+            "l15": report["stage_one"]["l15"], "k": k_of(sizing),
+            "k_predicted": report["k"]["predicted"]["closed_form"], "k_optimum": report["k"]["optimum"],
+            "m4_sigma_over_mean": [row for row in report["mismatch"]["rows"]
+                                   if row["w4"] == report["mismatch"]["chosen_w4"]][0]["sigma_over_mean"],
+            "psrr_worst_db": capacitors["psrr_worst_db"],
+            "tc_ppm_per_c": final["tc_ppm_per_c"], "ls_ppm_per_v": final["ls_ppm_per_v"],
+            "supply_current_pa_27c": final["supply_current_pa_27c"], "vref_mv_27c": final["vref_mv_27c"],
+        },
+    }
+
+
+def write_sizing(report: dict, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizing_table(report), indent=1) + "\n")
+
+
+def render(report: dict) -> str:
+    final = report["final"]["summary"]
+    sizing = report["sizing"]
+    lines = ["Sizing of the voltage reference", "================================", ""]
+    lines += [
+        "The reference follows \"A 0.4 V, 19 pW Subthreshold Voltage Reference Generator Using Separate "
+        "Line Sensitivity and Temperature Coefficient Correction Stages\" (sections 2, 3 and 5), ported to "
+        "SKY130. The sizing is found by simulation of a generated netlist of the whole reference, in which "
+        "every transistor carries the junction areas that the layout generator draws, every deep n-well "
+        "pocket has its p-well and substrate diodes on its named net, and stage two is the load of stage "
+        "one. The junction areas come from the geometry of the device and stacked-array primitives, and "
+        "the pocket areas from ``mallard_cells.pocket``, whose drawing is still to be built and checked in "
+        "DRC. The kept sizes are written to ``cells/vref/sizing.json``.",
+        "",
+        f"This page is written by ``{COMMAND}`` (``python -m mallard_cells.sizing``), and every figure on it "
+        f"was made by that command in one "
+        f"run of {report['seconds'] / 60:.1f} minutes with {report['workers']} workers, seed {report['seed']}. "
+        "Its ngspice runs use gmin = 1e-15, one thread each, in a run folder for each job under "
+        "``build/sizing``.",
+        "",
+    ]
+
+    lines += ["Binding rows on the generated netlist", "-------------------------------------", ""]
+    lines += ["The table holds the rows of the specification as the generated netlist meets them, before any "
+              "schematic or layout exists. These are not sign-off figures, which come from the extracted "
+              "layout.", ""]
+    rows = []
+    for corner in CORNERS:
+        rows.append([f"tc at {corner}", f"{TC_LIMIT:g} ppm/C", _f(final["tc_ppm_per_c"][corner]),
+                     _verdict(final["tc_ppm_per_c"][corner], TC_LIMIT)])
+    for corner in CORNERS:
+        rows.append([f"ls at {corner}", f"{LS_LIMIT:g} ppm/V", _f(final["ls_ppm_per_v"][corner]),
+                     _verdict(final["ls_ppm_per_v"][corner], LS_LIMIT)])
+    chosen = report["capacitors"]["chosen"]
+    for corner in CORNERS:
+        value = chosen["by_corner"][corner]["psrr_worst_db"]
+        rows.append([f"psrr at {corner}", f"{PSRR_LIMIT:g} dB", _f(value), _verdict(value, PSRR_LIMIT)])
+    for corner in CORNERS:
+        value = final["supply_current_pa_27c"][corner] / 1e3
+        rows.append([f"supply_current at {corner}", f"{CURRENT_LIMIT:g} nA", _f(value), _verdict(value, CURRENT_LIMIT)])
+    sigma = [row for row in report["mismatch"]["rows"] if row["w4"] == report["mismatch"]["chosen_w4"]][0]
+    rows.append(["mc_vref at tt", f"{MC_LIMIT:g}", _f(sigma["sigma_over_mean"]),
+                 _verdict(sigma["sigma_over_mean"], MC_LIMIT)])
+    area = report["final"]["area"]["total"]
+    rows.append(["area (devices, rings and pockets, no routing)", f"{AREA_LIMIT:g} um2", _f(area, 4),
+                 _verdict(area, AREA_LIMIT)])
+    for corner in CORNERS:
+        value = final["tc_wide_ppm_per_c"][corner]
+        rows.append([f"tc_wide at {corner} (stretch)", f"{TC_LIMIT:g} ppm/C", _f(value), _verdict(value, TC_LIMIT)])
+    for key, value in report["startup"].items():
+        rows.append([f"startup at {key} (stretch)", f"{STARTUP_LIMIT:g} ms", _f(value["settle_ms"]),
+                     _verdict(value["settle_ms"], STARTUP_LIMIT)])
+    lines += _table(["row", "limit", "figure", "state"], rows)
+    unmet = [row[0] for row in rows if row[3] != "met"]
+    if unmet:
+        lines += ["Not met on the generated netlist: " + ", ".join(unmet) + ". The best figures found are "
+                  "those above, and the search that found them is described below.", ""]
+
+    lines += ["Kept sizes", "----------", ""]
+    lines += [f"Variant {sizing.variant}, with the stage-one pockets on {sizing.pocket_net}. "
+              f"L15 = {report['stage_one']['l15']:g} um.", ""]
+    rows = []
+    for name in ROLES:
+        size = sizing.devices[name]
+        form = (f"stack of {size.series} x {size.l / size.series:g} um" if size.form == "stack" else
+                f"{size.fingers} finger" + ("s" if size.fingers > 1 else ""))
+        rows.append([name, size.model, f"{size.w:g}", f"{size.l:g}", form])
+    for name, cap in sorted(sizing.capacitors.items()):
+        rows.append([name, "cap_mim_m3_1", f"{cap.w:g}", f"{cap.l:g}", f"{cap.count} units"])
+    lines += _table(["device", "model", "W (um)", "L (um)", "drawn as"], rows)
+
+    lines += ["Extracted device parameters", "---------------------------", ""]
+    settings = report["devices"]["settings"]
+    lines += [f"Each geometry was swept in VGS at VDS of {settings['vds_low']:g} V and the supply, at its "
+              f"own source-to-body voltage, at {', '.join(str(t) for t in settings['temps'])} C and at tt, ss "
+              f"and ff. The threshold is VGS at {settings['threshold_density'] * 1e9:g} nA x W/L, alpha its "
+              "slope in temperature, n the log slope at the operating current, and lambda_D the threshold "
+              "shift between the two VDS over their difference. The table gives tt at 27 C; the whole set "
+              "is in ``build/sizing/devices.json``.", ""]
+    rows = []
+    for name, entry in report["devices"]["devices"].items():
+        reference = entry["corners"]["tt"]["reference"]
+        rows.append([name, _f(reference["vt"], 4), _f(reference["alpha"] * 1e3), _f(reference["n"]),
+                     _f(reference["lambda_d"] * 1e3)])
+    lines += _table(["geometry", "VT (V)", "alpha (mV/C)", "n", "lambda_D (mV/V)"], rows)
+
+    stage_one = report["stage_one"]
+    lines += ["Stage one and equation 18", "-------------------------", ""]
+    fit = stage_one.get("fit")
+    lines += [f"With the document's C1 = {equations.DOCUMENT_C1} and the extracted n14 = {_f(stage_one['n14'])}, "
+              f"n15 = {_f(stage_one['n15'])} and lambda_D of M12 at 0.5 um of {_f(stage_one['lambda12'] * 1e3)} mV/V, "
+              + (f"equation 18 gives L15 = {_f(stage_one['document_fit']['l15'])} um, and the variants were "
+                 f"searched with L15 = {stage_one['l15_document']:g} um. "
+                 if "l15" in stage_one["document_fit"] else
+                 f"equation 18 is infeasible ({stage_one['document_fit']['infeasible']}), and the variants were "
+                 f"searched with L15 = {stage_one['l15_document']:g} um. ")]
+    if fit:
+        lines[-1] += (f"The kept variant has X = I13/I15 from {_f(min(fit['x']))} to {_f(max(fit['x']))} over "
+                      f"1.2 to 3.3 V (tt, 27 C, stage two connected), and the least-squares fit of "
+                      f"ln(1 - X) = C1 X + C2 over that range gives C1 = {_f(fit['c1'])} and C2 = {_f(fit['c2'])} "
+                      f"(R2 = {_f(fit['r2'])}), against the document's C1 = {equations.DOCUMENT_C1} and "
+                      f"C2 = {equations.DOCUMENT_C2}, printed for comparison only.")
+    lines.append("")
+    lines += ["X is read from the simulated currents of the generated netlist, with stage two connected, so "
+              "I15 = I14 + I13 + I2 + I4 holds at every point. The weak-inversion solver of equations 11 to 17 "
+              "in ``mallard_cells.sizing.equations`` is tested but is not used for the sizing. Note that a fit "
+              "of ln(1 - X) over the document's own range of 0.57 to 0.85 gives C1 = -3.64 and C2 = 1.30 "
+              "(``tests/test_sizing_equations.py``), so the document's C2 = 0.98 does not follow from its "
+              "range.", ""]
+    refit = stage_one["refit"]
+    if "l15" in refit:
+        lines += [f"With the refitted C1, equation 18 asks lambda_D of M15 to be 1/{_f(refit['ratio'])} of that "
+                  f"of M12, {_f(refit['lambda15'] * 1e3)} mV/V, which the DIBL table puts at "
+                  f"L15 = {_f(refit['l15'])} um. The study then keeps L15 = {stage_one['l15']:g} um.", ""]
+    else:
+        lines += [f"With the refitted C1, equation 18 is infeasible: {refit['infeasible']}. L15 is not "
+                  f"clipped to a table end. The study keeps L15 = {stage_one['l15']:g} um.", ""]
+    lines += _table(["L (um)", "lambda_D (mV/V)"], [[f"{l:g}", _f(value * 1e3)] for l, value in stage_one["dibl_table"]])
+
+    lines += ["Variants", "--------", ""]
+    lines += ["Each configuration was searched from the same start with the same grid. The table gives the "
+              "best candidate of each. The VO floor is VO less (VP + 4 kT/q + 50 mV) at ss, 0 C and 1.2 V, "
+              "and the coupling is the capacitance of the well diodes from VDD onto each net at tt, 27 C "
+              "and 3.3 V.", ""]
+    rows = []
+    for key, entry in report["variants"].items():
+        summary = entry["summary"]
+        floor = next(b for b in summary["bounds"] if b["name"] == "vo_floor")
+        ceiling = next(b for b in summary["bounds"] if b["name"] == "vo_ceiling")
+        coupling = ", ".join(f"{net} {value * 1e15:.3g} fF" for net, value in entry["coupling_f"].items()) or "none"
+        rows.append([key, f"{floor['value'] * 1e3:.1f} mV", f"{ceiling['value']:.3g} V",
+                     " / ".join(_f(summary["tc_ppm_per_c"][c]) for c in CORNERS),
+                     " / ".join(_f(summary["ls_ppm_per_v"][c]) for c in CORNERS),
+                     " / ".join(_f(summary["supply_current_pa_27c"][c]) for c in CORNERS),
+                     _f(entry["area"]["total"], 4), coupling,
+                     f"{entry['evaluated']} ({entry['failed']} not converged)"])
+    lines += _table(["variant / pocket net", "VO floor margin", "VO at ff, 85 C, 3.3 V",
+                     "box TC tt/ss/ff (ppm/C)", "LS tt/ss/ff (ppm/V)", "current tt/ss/ff (pA)",
+                     "area (um2)", "pocket coupling from VDD", "candidates"], rows)
+    lines += [f"Kept: {report['kept']}. " + kept_reason(report), ""]
+
+    lines += ["Temperature compensation and K", "------------------------------", ""]
+    k = report["k"]
+    predicted = k["predicted"]
+    ratio_check = predicted["closed_form"] / k["optimum_all_corners"]
+    lines += [f"Equation 8, rewritten with an n for each device and the source term of M2 (body at "
+              f"{'VP' if sizing.variant == 'C' else 'VSS'}), gives K = {_f(predicted['closed_form'])} from the "
+              f"extracted alpha and n of M1 to M4 at tt (numeric zero of dVREF/dT of the same equations: "
+              f"{_f(predicted['numeric'])}), with Cox of {_f(predicted['cox_thin'])} and "
+              f"{_f(predicted['cox_thick'])} F/m2. M3 was swept over {len(k['sweep'])} widths from a quarter to "
+              f"four times the predicted width of {_f(k['w3_predicted'])} um on the generated netlist. The lowest "
+              f"box TC falls at K = {_f(k['optimum']['tt'])} at tt, {_f(k['optimum']['ss'])} at ss and "
+              f"{_f(k['optimum']['ff'])} at ff, and the lowest worst-corner TC at K = "
+              f"{_f(k['optimum_all_corners'])}. The check holds the predicted and swept K within a factor of "
+              f"{k['tolerance']:g}; the ratio is {_f(ratio_check)}, so "
+              + ("they agree." if 1 / k["tolerance"] <= ratio_check <= k["tolerance"] else "they do not agree.")
+              + f" The kept K is {_f(k['chosen'])}, the sweep point (or the search's own width) with the lowest "
+              "score. The document's 3.83 against 3.87 is context only.", ""]
+    if not 1 / k["tolerance"] <= ratio_check <= k["tolerance"]:
+        m3 = sizing.devices["M3"]
+        slope = next(entry for entry in report["devices"]["devices"].values()
+                     if (entry["model"], entry["l"], entry["series"], entry["vsb"]) == (m3.model, m3.l, 1, 0))
+        n_by_temp = slope["corners"]["tt"]["n"][f"{report['devices']['settings']['vds_low']:g}"]
+        known = {temp: value for temp, value in n_by_temp.items() if value}
+        lines += [f"Equation 8 takes every n as constant over temperature, while the extracted n of M3's "
+                  f"geometry ({m3.model}, L = {m3.l:g} um) runs from {_f(known[min(known, key=float)])} at "
+                  f"{min(known, key=float)} C to {_f(known[max(known, key=float)])} at {max(known, key=float)} C "
+                  "at tt. That is a likely part of the gap; it was not isolated by a run.", ""]
+    best = {corner: min(row["tc"][corner] for row in k["sweep"]) for corner in CORNERS}
+    if max(best.values()) > TC_LIMIT:
+        lines += [f"Even at its own best K, each corner keeps a box TC of {_f(best['tt'])} ppm/C at tt, "
+                  f"{_f(best['ss'])} at ss and {_f(best['ff'])} at ff over this sweep, so no width of M3 alone, "
+                  "and so no trim of M3, brings the tc row under its limit at these sizes of M1, M2 and M4; "
+                  "what is left is the curvature of VREF over temperature.", ""]
+    lines += _table(["W3 (um)", "K", "TC tt (ppm/C)", "TC ss", "TC ff", "score"],
+                    [[_f(row["w3"]), _f(row["k"]), _f(row["tc"]["tt"]), _f(row["tc"]["ss"]), _f(row["tc"]["ff"]),
+                      _f(row["score"])] for row in k["sweep"]])
+
+    lines += ["Bounds of the search", "--------------------", ""]
+    lines += ["Each branch must carry at least 20 times the junction leakage of its nodes (well diodes "
+              "included) at ss, 0 C and -20 C; the leakage at VP, VREF and VX must stay at or under 3 % of "
+              "the branch at ss and 85 C; the current must lie from 100 to 350 pA at tt, 27 C and 3.3 V and "
+              "under 1 nA at ff; VO must hold its floor and ceiling.", ""]
+    missed = [b["name"] for b in final["bounds"] if not b["holds"]]
+    if missed:
+        lines[-2] += (" The kept sizing misses " + " and ".join(missed) + ", with the figures in the table "
+                      "below.")
+    lines += _table(["bound", "figure", "limit", "where", "state"],
+                    [[b["name"], _f(b["value"]), _f(b["limit"]), b["where"], "met" if b["holds"] else "not met"]
+                     for b in final["bounds"]])
+
+    lines += ["The leakage of each node is the sum of the junction currents of every diffusion and well "
+              "diode on it, at ss and 3.3 V. The leakage at VO, the pocket of M2 and M4 included, is recorded "
+              "and held only by the VO floor.", ""]
+    lines += _table(["node", "temp (C)", "branch", "branch current (pA)", "leakage (pA)", "branch / leakage"],
+                    [[row["node"], row["temp"], row["branch_device"], _f(row["branch"] * 1e12),
+                      _f(row["leakage"] * 1e12), _f(row["branch"] / row["leakage"])]
+                     for row in report["final"]["leakage"]])
+
+    typical = [row for row in report["final"]["table"] if row["corner"] == "tt" and row["temp"] == 27
+               and row["vdd"] == 3.3][0]
+    lines += ["Operating targets", "-----------------", ""]
+    lines += _table(["quantity", "target", "figure", "state"], [
+        ["VREF at tt, 27 C", "80 to 200 mV", _f(typical["vref"] * 1e3), _range(typical["vref"], 0.080, 0.200)],
+        ["VP at tt, 27 C", "120 to 250 mV", _f(typical["vp"] * 1e3), _range(typical["vp"], 0.120, 0.250)],
+        ["current at tt, 27 C, 3.3 V", "100 to 350 pA", _f(typical["idd"] * 1e12),
+         _range(typical["idd"], 100e-12, 350e-12)],
+    ])
+
+    lines += ["Operating points", "----------------", ""]
+    lines += _table(["corner", "temp (C)", "VDD (V)", "VO (V)", "VP (mV)", "VREF (mV)", "current (pA)"],
+                    [[row["corner"], row["temp"], row["vdd"], _f(row["vo"]), _f(row["vp"] * 1e3),
+                      _f(row["vref"] * 1e3), _f(row["idd"] * 1e12)] for row in report["final"]["table"]])
+
+    lines += ["Mismatch and M4", "---------------", ""]
+    mismatch = report["mismatch"]
+    lines += [f"A Monte Carlo of {mismatch['samples']} mismatch samples (tt, 27 C, 3.3 V, seed {mismatch['seed']}) "
+              f"was run for each width of M4, with the rest of the search's best sizing. The smallest width "
+              f"whose sigma/mean of VREF stays under {mismatch['margin']:g} x {mismatch['target']:g} and whose "
+              f"bounds are missed by no more than the search's own (width {mismatch['search_w4']:g} um) is kept: "
+              f"W4 = {mismatch['chosen_w4']:g} um."
+              + ("" if mismatch["met"] else " No width held both, so the width with the lowest score among "
+                 "those that hold the mismatch margin is kept."), ""]
+    lines += _table(["W4 (um)", "sigma/mean", "mean VREF (mV)", "bound penalty", "score"],
+                    [[_f(row["w4"]), _f(row["sigma_over_mean"]), _f(row["mean_mv"]), _f(row["bound_penalty"]),
+                      _f(row["score"])] for row in mismatch["rows"]])
+
+    lines += ["CO, CR and supply rejection", "---------------------------", ""]
+    capacitors = report["capacitors"]
+    lines += [f"Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1 (1.8 pF), was run in .ac from "
+              f"1 Hz to 10 kHz at 3.3 V and 27 C with every pocket diode, and with c2 = "
+              f"{capacitors['c2_share'] * 100:.3g} % of C(VREF) from VDD to VREF, half of the "
+              f"{capacitors['budget_db']:g} dB budget. The smallest pair that holds the budget at tt, ss and "
+              f"ff is CO = {chosen['co']} and CR = {chosen['cr']} units."
+              + ("" if capacitors["met"] else " No pair held it, so the best pair is kept."), ""]
+    rows = []
+    for label, row in (("chosen", chosen), ("without CO", capacitors.get("without_co"))):
+        if not row:
+            continue
+        for corner in CORNERS:
+            values = row["by_corner"][corner]
+            rows.append([label, f"{row['co']} / {row['cr']}", corner, _f(values["psrr_worst_db"]),
+                         _f(values["vo_vdd_10k_db"]), _f(values["vref_vo_10k_db"])])
+    lines += _table(["case", "CO / CR units", "corner", "worst VREF/VDD (dB)", "VO/VDD at 10 kHz (dB)",
+                     "VREF/VO at 10 kHz (dB)"], rows)
+
+    lines += ["Start-up", "--------", ""]
+    lines += ["The settle time runs from the end of a 100 us ramp of VDD to 3.3 V until VREF stays within 1 % "
+              "of its operating point, in a transient of 5 s. The estimate is C x V / I at each node, with "
+              "the node capacitance at 10 kHz and the branch currents of the sweep.", ""]
+    rows = [[key, _f(value["settle_ms"]), _f(value["final_mv"])] for key, value in report["startup"].items()]
+    lines += _table(["run", "settle (ms)", "VREF (mV)"], rows)
+    rows = [[key, _f(value["terms_ms"]["vo"]), _f(value["terms_ms"]["vp"]), _f(value["terms_ms"]["vref"]),
+             _f(value["total_ms"])] for key, value in report["startup_estimate"].items()]
+    lines += _table(["estimate", "VO (ms)", "VP (ms)", "VREF (ms)", "sum (ms)"], rows)
+    slow = [key for key, value in report["startup"].items() if value["settle_ms"] >= 1000]
+    if slow:
+        lines += ["A start-up of a second or more is a design error, and it is seen at " + ", ".join(slow) + ".", ""]
+
+    gmin = report["gmin"]
+    values = list(gmin.values())
+    lines += ["gmin", "----", ""]
+    lines += [f"The operating point at tt, 27 C and 3.3 V was rerun at ten times lower gmin: VREF moved by "
+              f"{abs(values[0]['vref_v'] - values[1]['vref_v']) * 1e6:.3g} uV and the current by "
+              f"{abs(values[0]['idd_a'] / values[1]['idd_a'] - 1) * 100:.3g} %.", ""]
+
+    search = report["search"]
+    lines += ["Search", "------", ""]
+    lines += [f"Each configuration was searched from the same start point with a (mu + lambda) search on a "
+              f"fixed grid of widths and lengths, {report['variant_generations']} generations of "
+              f"{report['variant_population']} candidates. The kept configuration was then searched on from "
+              f"the leaders of its variant search for {report['generations']} generations of "
+              f"{report['population']}: {search['evaluated']} candidates in all, of which {search['failed']} did "
+              "not converge and were dropped. The score is the worst box TC over tt, ss and ff, plus for each "
+              "bound a penalty for every doubling of its relative miss: 3000 ppm/C for the VO floor and ceiling "
+              "and the current bounds, 1000 for LS over 1000 ppm/V, 800 for VREF outside 80 to 200 mV or VP "
+              "outside 120 to 250 mV at 27 C, and 400 for each of the two leakage bounds. The leakage bounds "
+              "weigh least because in an earlier run of ``make sizing`` that weighted every bound at 2000, the "
+              "best point of every configuration missed the hot leakage share by nine times or more, and the "
+              "weight drove VREF of the kept point to 26 mV and its box TC to 661 to 1180 ppm/C.", ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def kept_reason(report: dict) -> str:
+    kept = report["variants"][report["kept"]]
+    floor = next(b for b in kept["summary"]["bounds"] if b["name"] == "vo_floor")
+    holding = [key for key, entry in report["variants"].items()
+               if next(b for b in entry["summary"]["bounds"] if b["name"] == "vo_floor")["holds"]]
+    if floor["holds"]:
+        return (f"It holds the VO floor with {floor['value'] * 1e3:.1f} mV of margin and has the lowest score "
+                f"of the configurations that hold it ({', '.join(holding)}).")
+    return "No configuration held the VO floor, so the one with the lowest score is kept."
