@@ -245,6 +245,8 @@ def render(report: dict) -> str:
               f"{_f(k['optimum_all_corners'])}. The check holds the predicted and swept K within a factor of "
               f"{k['tolerance']:g}; the ratio is {_f(ratio_check)}, so "
               + ("they agree." if 1 / k["tolerance"] <= ratio_check <= k["tolerance"] else "they do not agree.")
+              + f" The sweep steps K by a factor of {_f(k['sweep'][0]['k'] / k['sweep'][1]['k'])}, so the swept "
+              "optimum is known to that factor, and a ratio near the tolerance is no firm agreement."
               + f" The kept K is {_f(k['chosen'])}, the sweep point (or the search's own width) with the lowest "
               "score. The document's 3.83 against 3.87 is context only.", ""]
     if not 1 / k["tolerance"] <= ratio_check <= k["tolerance"]:

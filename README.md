@@ -14,7 +14,7 @@ netlist of the whole circuit with the drawn junctions and well diodes; its resul
     make         # builds every test cell layout and netlist from source and runs signoff on them
     make test    # runs the tests, signoff lock and every signoff run
 
-The sizing study is run by hand with `make sizing` (about half an hour on 8 cores; see
+The sizing study is run by hand with `make sizing` (about 20 minutes on 8 cores; see
 doc/vref_sizing.rst for the run that made the committed results). It rewrites
 `cells/vref/sizing.json` and doc/vref_sizing.rst, which are committed. CI runs its tests, not
 the study.
