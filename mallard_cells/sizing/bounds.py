@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-BOLTZMANN_OVER_Q = 8.617333262e-5
+from .equations import thermal_voltage
 
 FLOOR_RATIO = 20.0          # each branch over the leakage of its nodes, ss at 0 C and -20 C
 FLOOR_TEMPS = (0.0, -20.0)
@@ -54,7 +54,7 @@ def floor_ratio(branch: float, leakage: float) -> float:
 
 
 def vo_floor(vp: float, temp_c: float) -> float:
-    return vp + 4 * BOLTZMANN_OVER_Q * (temp_c + 273.15) + VO_FLOOR_MARGIN
+    return vp + 4 * thermal_voltage(temp_c) + VO_FLOOR_MARGIN
 
 
 def check(results: dict) -> list[Verdict]:

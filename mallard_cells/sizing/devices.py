@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .circuit import THICK, THIN
+from .equations import thermal_voltage
 from .ngspice import CORNERS, GMIN, SpiceError, header, read_table, run
 
 BUILD = Path("build/sizing")
@@ -39,13 +40,7 @@ LEAKAGE_WINDOW = 0.05
 # source and drain extent of a contacted diffusion, um
 JUNCTION_EXTENT = 0.29
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
 
-
-def thermal_voltage(temp_c: float) -> float:
-    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
 
 
 def _curve(vgs, ids) -> tuple[np.ndarray, np.ndarray]:

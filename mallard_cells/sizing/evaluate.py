@@ -2,13 +2,12 @@ from __future__ import annotations
 
 import re
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .circuit import ROLES, Sizing
-from .netlist import SUBCKT, Layout, diode_repairs, reference_netlist, well_diodes_of
+from .netlist import SUBCKT, diode_repairs, well_diodes_of
 from .ngspice import SpiceError, header, read_table, run
 
 TEMPS = tuple(range(-20, 90, 5))
@@ -67,7 +66,6 @@ class Result:
     supply_current: np.ndarray
     currents: dict[str, np.ndarray]
     leakage: dict[str, np.ndarray]
-    extra: dict = field(default_factory=dict)
 
     def at(self, grid: np.ndarray, temp: float, vdd: float) -> float:
         row = int(np.argmin(abs(self.temps - temp)))
@@ -137,6 +135,13 @@ def simulate(cores: list[tuple[str, str]], corner: str, rundir: Path) -> list[Re
     return results
 
 
+@dataclass(frozen=True)
+class Failed:
+    name: str
+    corner: str
+    reason: str
+
+
 def _simulate_job(job):
     cores, corner, rundir, tolerate = job
     try:
@@ -147,12 +152,6 @@ def _simulate_job(job):
         (Path(rundir) / "failed.txt").write_text(str(error))
         return [Failed(name, corner, str(error)) for name, _ in cores]
 
-
-@dataclass(frozen=True)
-class Failed:
-    name: str
-    corner: str
-    reason: str
 
 
 def simulate_many(cores: list[tuple[str, str]], corners, rundir: Path, workers: int,
@@ -169,6 +168,3 @@ def simulate_many(cores: list[tuple[str, str]], corners, rundir: Path, workers: 
                 found[result.name][result.corner] = result
     return found
 
-
-def core_text(sizing: Sizing, workdir: Path) -> str:
-    return reference_netlist(sizing, workdir, Layout(sizing, workdir))

@@ -12,8 +12,8 @@ import numpy as np
 
 from . import bounds, equations, figures
 from .circuit import ROLES, THICK, THIN, Capacitor, DeviceSize, Sizing
-from .evaluate import Result, core_text, simulate_many
-from .netlist import Layout, probe_folder
+from .evaluate import Result, simulate_many
+from .netlist import Layout, probe_folder, reference_netlist
 
 BUILD = Path("build/sizing")
 PROBES = BUILD / "probes"
@@ -161,7 +161,7 @@ def score(candidate: Candidate) -> float:
 
 def evaluate(candidates: list[Candidate], rundir: Path, workers: int) -> None:
     prefetch([candidate.sizing for candidate in candidates], workers)
-    cores = [(candidate.name, core_text(candidate.sizing, PROBES)) for candidate in candidates]
+    cores = [(candidate.name, reference_netlist(candidate.sizing, PROBES)) for candidate in candidates]
     # a deck that does not converge rejects its candidates; the search counts them
     results = simulate_many(cores, CORNERS, rundir, workers, batch=max(1, math.ceil(len(cores) / workers)),
                             tolerate=True)
@@ -353,7 +353,7 @@ def choose_capacitors(sizing: Sizing, rundir: Path, workers: int) -> dict:
     from .benches import C2_SHARE, PSRR_BUDGET_DB
 
     pairs = [(co, cr) for co in CAP_COUNTS for cr in CAP_COUNTS if cr > 0]
-    cores = [(f"co{co}_cr{cr}", core_text(with_capacitors(sizing, co, cr), PROBES)) for co, cr in pairs]
+    cores = [(f"co{co}_cr{cr}", reference_netlist(with_capacitors(sizing, co, cr), PROBES)) for co, cr in pairs]
     capacitance = dict(_pool_map(_capacitance_job, [(cores, corner, rundir / f"c_{corner}") for corner in CORNERS],
                                  workers))
     jobs = [([(name, text, C2_SHARE * capacitance[corner][name]["vref"]) for name, text in cores],
@@ -414,7 +414,7 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
             from .benches import pocket_coupling
             typical = best.results["tt"]
             volts = {node: typical.at(typical.volts[node], 27, 3.3) for node in ("vo", "vp", "vx", "vref")}
-            coupling = pocket_coupling(core_text(best.sizing, PROBES), volts, "tt",
+            coupling = pocket_coupling(reference_netlist(best.sizing, PROBES), volts, "tt",
                                        BUILD / f"coupling_{variant}_{pocket_net}")
         variants[f"{variant}/{pocket_net}"] = {"candidate": best, "area": area_um2(best.sizing),
                                                "leaders": [item.genes for item in ranked[:max(2, variant_population // 4)]],
@@ -461,7 +461,7 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
     trials = [Candidate(f"w4_{w4:g}", {**best.genes, "m4_w": w4},
                         sizing_of({**best.genes, "m4_w": w4}, variant, pocket_net, l15)) for w4 in GRID["m4_w"]]
     evaluate(trials, BUILD / "m4", workers)
-    texts = [core_text(trial.sizing, PROBES) for trial in trials]
+    texts = [reference_netlist(trial.sizing, PROBES) for trial in trials]
     outcomes = _pool_map(_mismatch_job, [(text, BUILD / f"mismatch_w{trial.genes['m4_w']:g}")
                                          for trial, text in zip(trials, texts)], workers)
     best_penalty = bound_penalty(best)
@@ -519,7 +519,7 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
         raise RuntimeError("the final sizing did not converge at some corner")
     report["final"] = {"summary": final.summary(), "genes": final_genes, "area": area_um2(final_sizing),
                        "table": operating_table(final), "leakage": leakage_table(final)}
-    text = core_text(final_sizing, PROBES)
+    text = reference_netlist(final_sizing, PROBES)
     (BUILD / "vref_core.spice").write_text(text)
 
     log("start-up")
