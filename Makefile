@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 HOME_XSCHEM := $(HOME)/.xschem
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts signoff test sizing clean
+.PHONY: all layouts check-markers signoff test sizing clean
 
 all: signoff
 
@@ -17,14 +17,19 @@ $(BIN)/mallard: pyproject.toml
 $(HOME_XSCHEM):
 	mkdir -p $@
 
+# python -m takes the package from this folder, also in signoff's copies of the project
 layouts: $(BIN)/mallard | $(HOME_XSCHEM)
-	$(BIN)/mallard build
+	$(BIN)/python -m mallard_cells.cli build
+
+check-markers: layouts
+	$(BIN)/python -m mallard_cells.cli check-markers --all
 
 signoff: layouts
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: layouts
 	$(BIN)/python -m pytest -q
+	$(BIN)/python -m mallard_cells.cli check-markers --all
 	signoff lock
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -101,9 +101,11 @@ First review
      - medium
      - markers kept in the .mag files; the check reads them with KLayout's Magic reader, its
        scale tested
-     - the marker check and the guard_ring_removed fault; the primitives draw the markers
-       (``tests/test_flow.py``)
-     - markers built; check not built
+     - ``mallard check-markers`` (``mallard_cells.markers``), run by ``make test`` on every
+       test cell; its scale tests ``test_scale_at_magscale_1_2`` and ``test_scale_in_lambda``
+       and the cases of ``tests/test_markers.py``; the fault ``guard_ring_removed`` of
+       ``signoff/primitives.toml``, which the check catches
+     - built
    * - R9
      - the PSRR budget aimed at CO, but the coupling from VDD to VREF sets it
      - VREF holds about 250 fF with gigaohms to ground, so VREF/VDD at 10 kHz is about
@@ -129,8 +131,12 @@ First review
      - medium
      - the fault moves an edge of the comparator's pfet n-wells, or of the deep n-well if
        variant B is kept
-     - the well_spacing_cut fault
-     - not built
+     - the fault ``well_spacing_cut`` of ``signoff/primitives.toml``, which moves the second
+       deep n-well of the test cell pocket_n5_pair (the M15 and M12 pockets) 5 nm closer and
+       is caught by drc (dnwell.2 of the KLayout deck); the spacing of the clean cell is held
+       by ``test_two_pockets_at_exactly_the_deep_nwell_spacing`` and
+       ``test_built_pair_sits_at_the_deep_nwell_spacing``
+     - built for the pocket primitive; the reference layout is not built
    * - R12
      - the 85 C current row fails by design
      - M15 rises 28 to 36 times from 27 to 85 C; 1 nA at ff and 85 C leaves 14 pA at tt and
@@ -367,10 +373,38 @@ Found in the sizing study
      - Magic's own check of a ring cell disagrees with the GDS that signoff judges
      - Magic's drc(full) of the .mag of the smallest test cell (nfet_01v8 0.42/0.15 in its p+
        ring) reports eight mcon.2 errors where two sides of the ring meet
-       (``test_ring_corners_are_clean_in_magic``, a listed miss), while signoff's KLayout and
+       (``test_ring_corners_are_clean_in_magic``, a listed miss until the fix), while signoff's KLayout and
        Magic checks of the written GDS pass.
-     - low
-     - none yet; the ring's corners are to be drawn so that the .mag is clean too, since users
-       check their cells in Magic
-     - the listed miss in ``tests/test_ring.py``, which fails CI once it passes
+     - medium
+     - the side contact strips of the ring stop 0.19 um (mcon.2) short of the top and bottom
+       strips instead of 0.17 um. The first pairs showed that the GDS broke the rule too at
+       some ring sizes (KLayout ct.2 at the corners of the idpair_n18 ring), where Magic's
+       cuts of the two strips came to lie diagonally 0.17 um apart.
+     - ``test_ring_corners_are_clean_in_magic`` on the smallest device cell and on a pair,
+       now a plain test; drc of every test cell in ``signoff/primitives.toml``
+     - fixed
+   * - R23
+     - two thin-oxide p-wells of one pocket are extracted as one well
+     - With the n-well strip between two 1.8 V wells at nwell.1 (0.84 um), LVS of
+       pocket_n18_stage2 found the bodies B1 and B2 shorted. Magic grows a p-well 0.13 um
+       around each tap outside the n-well when it reads the GDS back and closes gaps of up to
+       0.84 um, and the guard rings sit at difftap.11 (0.13 um) from the strip.
+     - high
+     - the strip between 1.8 V wells is 0.845 um. The deep n-well of the stage-two pocket in
+       ``cells/vref/sizing.json`` (993.73 um2, 133.16 um) is therefore 0.11 um2 and 0.01 um
+       smaller than drawn, which stays until the next sizing run; every p-well figure is as
+       drawn.
+     - LVS of pocket_n18_stage2 in ``signoff/primitives.toml``; ``test_two_wells_stay_apart``;
+       ``test_pockets_of_the_sizing_table``, which expects exactly that difference
+     - fixed in the primitive; sizing table to follow
+   * - R24
+     - a rerun of the sizing study did not give the committed design
+     - One run of ``python -m mallard_cells.sizing --workers 6`` on the code of this change,
+       which also has the 0.845 um strip of R23, kept L15 = 0.715 um and M14 at W = 2 um
+       instead of 0.74 um and 3 um, with ls of 602 to 801 ppm/V against 288 to 316 ppm/V (tc
+       133 to 147 ppm/C). The worker count sets how many candidates each ngspice deck holds.
+       Which of the two differences moved the search was not isolated.
+     - medium
+     - none yet; the committed table and report are kept, and the rerun was not committed
+     - none; a rerun at 8 workers on the code that made the table is the next step
      - open

@@ -2,8 +2,8 @@ Layout primitives
 =================
 
 The primitives are Python classes in ``mallard_cells`` that write Magic Tcl for SKY130.
-Transistors come from the kit's device generator (``magic::gencell``), except inside a
-stacked array, where the gates are drawn on one diffusion strip. Every primitive is placed
+Transistors come from the kit's device generator (``magic::gencell``), except in the
+stacked array, the pairs and the mirror, whose fingers are drawn on shared diffusion strips. Every primitive is placed
 around its own origin, wired on local interconnect and metal 1 (metal 2 for the drain of a
 single device) and labelled, and each has an xschem symbol in ``mallard_cells/symbols``.
 Lengths are given in microns and must lie on the 5 nm grid. A primitive refuses an illegal
@@ -63,19 +63,53 @@ left, are drains and odd ones are sources.
 The symbol ``device.sym`` netlists as the kit transistor itself, so a schematic that uses it
 gives the same netlist as the kit symbol.
 
+Rows of unit fingers
+--------------------
+
+The stacked array, the pairs and the mirror are drawn by one placement
+(``mallard_cells.placement``), which takes rows of unit fingers and the nets of each finger.
+A finger is one gate, or several gates in series on uncontacted inner diffusions 0.21 um long
+(the poly spacing). The placement turns each finger so that neighbours share a diffusion
+wherever their nets allow, choosing the orientation with the fewest breaks, and starts a new
+diffusion strip where no net is shared. Every strip has a dummy gate at each end.
+
+Each dummy has its gate on B and its outer diffusion bridged on local interconnect to the
+diffusion that it abuts, so it carries no channel current. A dummy with its outer diffusion on
+B would instead be a device at VGS = 0 between that net and B, in parallel with the devices.
+
+The shared diffusions are contacted in one column each, on metal 1. Every finger has its own
+poly contact above the diffusion, on a comb where it has several gates, and the dummies are
+contacted below it. The metal 1 body strap runs under the rows, with a bar at each strip end
+that takes the dummy gates. Nets are joined as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring
+   * - gate with one contact
+     - metal 1 pad over the contact, the port
+   * - gate with several contacts
+     - metal 2 strap above the row, a via 1 on each pad
+   * - diffusion with one column
+     - metal 1 over the column, the port
+   * - diffusion with several columns
+     - metal 2 strap below the dummy contacts, a metal 1 stub down from each column
+   * - both a gate and a diffusion (a diode)
+     - a strap on each side, joined by a metal 1 bar right of the body bars
+   * - B
+     - metal 1 body strap and bars
+
+Rows above the first must repeat it and have no straps, and their nets are joined straight up
+on metal 1. A row of pfets paints its own n-well, 0.33 um around the diffusion.
+
 Stacked long-channel array
 --------------------------
 
-``columns`` parallel columns, each of ``series`` devices of length L/series in series, with a
-dummy gate at each end of every column. The kit generator contacts every diffusion between
-fingers, so the array draws its own strip: the inner diffusions are uncontacted and 0.21 um
-long (the poly spacing), which keeps the junction area that leaks at 85 C to the least the
-rules allow. The gates of a column are joined by a poly comb above the diffusion.
-
-Each dummy has its gate on B and its outer diffusion bridged on local interconnect to the drain
-or source that it abuts, so it carries no channel current. A dummy with its outer diffusion on
-B would instead be a device at VGS = 0 from D to B, one quarter of the array's length, in
-parallel with the array.
+``columns`` parallel columns, each of ``series`` devices of length L/series in series. Each
+column is a row of one finger, so it has a dummy at each end. The kit generator contacts every
+diffusion between fingers, so the array is placed by the package, and its inner diffusions
+keep the junction area that leaks at 85 C to the least the rules allow.
 
 .. list-table::
    :header-rows: 1
@@ -100,9 +134,81 @@ parallel with the array.
      - 1 or more; two or more need the gates of a column to span 0.51 um, so that the gate
        contact fits between the drain and source straps
 
-The ports are D (left strap of the first column), S (right strap), G (gate strap of the first
-column) and B (the metal 1 strap under the array, which also runs up both sides to the dummy
-gates). A pfet array paints its own n-well, 0.33 um around the diffusion.
+The ports are D (left column of the first row), S (right column), G (gate pad of the first
+row) and B (the body strap). The LVS netlists of the four stacked test cells are the same as
+before the array moved onto the placement (``tests/test_pairs.py`` compares them with
+``tests/cases/stack_netlists``). Their .mag files were also compared once with the ones written
+before the move, and differed only in the timestamp.
+
+Matched pairs
+-------------
+
+Two equal devices A and B of ``fingers`` unit fingers each, in one row. The interdigitated
+pair orders the fingers ABAB. The common-centroid pair orders them ABBA, repeated, so both
+devices have their centroid at the row's centre. That order needs an even finger count. The
+six terminals are given nets, and equal nets are shared. The default is a differential pair
+with both sources on S, where ABBA shares every diffusion and ABAB breaks the strip after each
+AB. The reference's PTAT pair (M1 with M2) is ``DA = VP, GA = VP, SA = VSS, DB = VO,
+GB = VP, SB = VP``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limits
+   * - device
+     - ``nfet_01v8``, ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5``
+     -
+   * - w
+     - width of one finger
+     - 0.42 um to 100 um
+   * - l
+     - gate length
+     - 0.26 um (``nfet_01v8``) or 0.5 um (5 V devices) to 100 um, because the poly contacts of
+       neighbouring fingers come closer than the poly spacing below 0.26 um
+   * - fingers
+     - fingers of each device
+     - 1 or more, even for the common-centroid order
+   * - DA, GA, SA, DB, GB, SB
+     - net of each terminal
+     - plain names other than B; a device's drain and source differ
+
+The symbols ``interdigitated_pair.sym`` and ``common_centroid_pair.sym`` have the pins DA, GA,
+SA, DB, GB, SB and B, and the layout has one port for each distinct net and B.
+
+Ratioed mirror
+--------------
+
+A diode device M0 (drain and gate on IN) and one output device for each further term of the
+ratio (M1 on OUT, or M1, M2 on OUT1, OUT2), all from equal unit fingers with their sources on
+S. The ratio counts unit fingers, so ``1:4`` is one diode finger and four output fingers. The
+interdigitated order spreads the fingers of each device evenly along the row (``1:4`` gives
+BBABB, ``2:3`` BABAB). The common-centroid order is mirror-symmetric about the row's centre, so
+it allows one device with an odd count at most (``1:4`` and ``2:3`` can be drawn, ``1:1``
+only as ``2:2`` or interdigitated).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limits
+   * - order
+     - ``interdigitated`` or ``common_centroid``
+     -
+   * - device, w, l
+     - as for the pairs
+     - as for the pairs
+   * - ratio
+     - unit fingers of the diode and each output, such as ``1:4`` or ``2:3``
+     - whole numbers of 1 or more, two terms or more
+   * - IN, OUT, S
+     - nets (OUT1, OUT2 and so on for two outputs or more)
+     - each net its own
+
+The symbols are ``ratioed_mirror.sym`` (one output) and ``ratioed_mirror_2.sym`` (two). IN is
+both a gate and a diffusion, so it is strapped above and below the row and joined by a bar.
 
 Guard ring and substrate tap
 ----------------------------
@@ -119,6 +225,106 @@ Each guard ring and each dummy gate is also drawn on Magic's ``comment`` layer, 
 kit's GDS output drops it, so the markers exist in the .mag files only. The symbols of the
 array and the ring declare the same counts (``dummies``, ``guard_ring``), and the guard ring
 and substrate tap symbols netlist as SPICE comments, which LVS ignores.
+
+Deep n-well pocket
+------------------
+
+A pocket holds nfet primitives (device, stacked array, pair or mirror) in isolated p-wells over
+one deep n-well, as the current sources of the reference need them. Each primitive sits in its
+own p+ guard ring, which taps its p-well on the primitive's body net B, and each p-well is a
+hole in an n-well ring that straddles the deep n-well edge. Between two wells of one pocket an
+n-well strip joins the top and bottom sides of the ring. An n+ tap ring on the n-well ring
+connects the deep n-well to its own net and pin (DNW by default), and a p+ ring outside the
+n-well ring taps the substrate (SUB). 5 V devices get the 5 V tap layers and the HV spacings,
+and one pocket holds either 5 V or 1.8 V devices only. A pfet is refused, since it needs an
+n-well of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dimension
+     - value
+     - rule
+   * - deep n-well around each p-well
+     - 1.03 um
+     - nwell.6
+   * - n-well ring beyond the deep n-well
+     - 0.4 um, 1.43 um wide in all
+     - nwell.5
+   * - p-well, least side
+     - 2.0 um (5 V) or 1.27 um (1.8 V), the n-well spacing across the hole; the deep n-well
+       is then wider than 3.0 um
+     - hvnwell.8, nwell.2a, dnwell.2
+   * - guard ring tap to the n-well
+     - 0.43 um (5 V) or 0.13 um
+     - hvdifftap.20, difftap.11
+   * - strip between two wells
+     - 0.84 um (5 V) or 0.845 um
+     - nwell.1
+   * - substrate ring outside the n-well ring
+     - 0.43 um (5 V) or 0.13 um
+     - hvdifftap.20, difftap.11
+   * - footprint beyond the deep n-well
+     - 3.15 um, so two pockets that abut sit 6.3 um apart
+     - dnwell.3
+
+The strip between 1.8 V wells is one grid step wider than nwell.1 asks. When Magic reads the
+GDS back for extraction, it grows a p-well 0.13 um around every tap outside the n-well and
+closes gaps of up to 0.84 um, so two wells whose rings sit at difftap.11 from a strip of
+0.84 um were extracted as one, with their body nets shorted.
+
+A well can be given a stated width and height (``well_width``, ``well_height`` in um) to match
+a floorplan. A stated well smaller than the ringed primitive plus its tap spacing, or smaller
+than the least p-well, is refused, and a larger one is centred on its primitive.
+
+The pocket reports the area and perimeter of each p-well and of its deep n-well
+(``Pocket.junctions``). The sizing study puts them into the p-well to deep n-well diode
+(sky130_fd_pr__model__parasitic__diode_pw2dn) and the deep n-well to substrate diode
+(sky130_fd_pr__model__parasitic__diode_ps2dn) of each pocket, from the same geometry
+(``Pocket.around``). Magic does not extract the p-well to deep n-well junction as a device,
+nor the deep n-well to substrate junction, so the extracted netlist of a pocket has neither
+diode, and its schematic has none either. A simulation that needs them must add them.
+
+A pocket test cell is one ``[[cell]]`` with ``primitive = "pocket"``, a ``[[cell.pocket]]``
+table for each pocket and a ``[[cell.pocket.well]]`` table for each well in it, which takes
+the keys of a primitive test cell and ``well_width`` and ``well_height``. Its ports are those
+of each primitive, numbered where there are several (D1, G1, S1, B1, D2 and so on), DNW (or
+DNW1, DNW2 for two pockets) and SUB. Pockets of one cell are placed side by side at exactly
+the least deep n-well spacing, 6.3 um, with their substrate rings joined on metal 1, because
+two ground nets that both tap the substrate are one net. The symbol ``pocket.sym`` has the pins
+DNW and SUB and netlists as a SPICE comment, and each of its rings is a ``guard_ring.sym``
+instance.
+
+Marker check
+------------
+
+``mallard check-markers CELL ...`` (or ``--all`` for every test cell) holds the markers of a
+built test cell to the geometry under them and to its schematic. It reads
+``build/primitives/mag/CELL.mag`` with its subcells through KLayout's Magic reader, at
+``mag_lambda`` = 0.01 um and with Magic's layer names kept, because the kit's GDS output
+drops the ``comment`` layer. The reader's scale is held by ``test_scale_at_magscale_1_2`` and
+``test_scale_in_lambda`` against boxes of known size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - marker
+     - holds when
+   * - ``mallard_guard_ring``
+     - the marker is one closed ring, wholly over tap of one polarity (p+ or n+ tap or tap
+       contact, 1.8 V or 5 V), so that the tap under it is closed too
+   * - ``mallard_dummy``
+     - the marker is one rectangle, wholly over a transistor channel (poly over diffusion)
+   * - counts
+     - the rings of each polarity equal the ``guard_ring.sym`` instances with that polarity in
+       ``build/primitives/xschem/CELL.sch``, and the dummies equal the sum of the ``dummies``
+       attributes there
+
+A comment shape with no label or another label fails, and so does a layout or schematic that
+cannot be read, a missing subcell, or a hierarchy with no single top cell. The check prints a
+line for each cell and exits with 1 if any cell fails. ``make test`` runs it on every test cell
+after the tests, and the fault ``guard_ring_removed`` of ``signoff/primitives.toml`` plants a
+ring that has lost its tap and marker, which the check must catch.
 
 Test cells
 ----------
@@ -176,6 +382,66 @@ are from ``build/signoff/primitives/report.json`` of that run.
      - stacked array, n+ ring
      - pfet_g5v0d10v5, 2 x 5 um at W = 0.42 um
      - 81.91
+   * - idpair_n18
+     - interdigitated pair, p+ ring
+     - nfet_01v8, 2 + 2 fingers of 1/0.5 um, common source
+     - 51.34
+   * - idpair_n5_ptat
+     - interdigitated pair, p+ ring
+     - nfet_g5v0d10v5, 3 + 3 fingers of 2/1 um, nets of the PTAT pair M1, M2
+     - 132.69
+   * - idpair_p5
+     - interdigitated pair, n+ ring
+     - pfet_g5v0d10v5, 2 + 2 fingers of 1/0.5 um
+     - 62.08
+   * - ccpair_n18_min
+     - common-centroid pair, p+ ring
+     - nfet_01v8, 2 + 2 fingers of 0.42/0.26 um
+     - 24.96
+   * - ccpair_n5
+     - common-centroid pair, p+ ring
+     - nfet_g5v0d10v5, 4 + 4 fingers of 4/1 um
+     - 140.62
+   * - ccpair_p5
+     - common-centroid pair, n+ ring
+     - pfet_g5v0d10v5, 2 + 2 fingers of 2/2 um
+     - 112.31
+   * - mirror_n18_1to1
+     - ratioed mirror, p+ ring
+     - nfet_01v8, 1:1 interdigitated, 1/1 um fingers
+     - 32.48
+   * - mirror_n5_1to4
+     - ratioed mirror, p+ ring
+     - nfet_g5v0d10v5, 1:4 common-centroid, 2/2 um fingers
+     - 161.36
+   * - mirror_p5_2to3
+     - ratioed mirror, n+ ring
+     - pfet_g5v0d10v5, 2:3 common-centroid, 1/1 um fingers
+     - 90.33
+   * - mirror_n5_two_outputs
+     - ratioed mirror, p+ ring
+     - nfet_g5v0d10v5, 1:2:2 interdigitated, 1/0.5 um fingers
+     - 81.05
+   * - pocket_n18_dev
+     - pocket, three rings
+     - nfet_01v8, W = 2 um in 2 fingers, L = 0.5 um
+     - 48.51
+   * - pocket_n5_stack
+     - pocket, three rings
+     - nfet_g5v0d10v5 stack of 4 x 5 um at W = 1 um, well stated 35 um x 5 um
+     - 383.61
+   * - pocket_n18_stage2
+     - pocket of two wells, four rings
+     - M2 (nfet_01v8, 128.03/0.5 um in 7 fingers) and M4 (stack of 4 x 5 um at W = 16 um) of the sizing
+     - 1106.40
+   * - pocket_n5_pair
+     - two pockets 6.3 um apart, six rings
+     - M15 (nfet_g5v0d10v5, 600/0.74 um in 10 fingers) and M12 (8/0.5 um) of the sizing, on DNW1 and DNW2
+     - 1976.90
+   * - pocket_n5_idpair
+     - pocket, three rings
+     - interdigitated nfet_g5v0d10v5 pair, 2 + 2 fingers of 2/0.5 um, nets of M11 and M12
+     - 184.34
 
 The specification rows of the configuration are the project's own, because no limits are
 locked for the primitives. Three rows bound the area of a minimum nfet, a minimum pfet and the
@@ -216,6 +482,16 @@ L = 5 um dummy at 0.15 V (tt, 27 C) with ad, as, pd and ps at zero or left out, 
 the drawn areas. Both ends are left to the sizing study, which carries the drawn junction
 areas.
 
+Four more rows hold the extracted pairs and mirrors to their systematic error at -20, 27 and
+85 C on every corner, mismatch aside. ``pair_balance_cc`` and ``pair_balance_id`` compare the
+drain currents of A and B in ccpair_n5 (VGS = 0.6 V, VDS = 1.65 V) and idpair_n18 (0.4 V,
+0.9 V) within 0.1 %. ``mirror_ratio_1to4`` and ``mirror_ratio_2to3`` feed mirror_n5_1to4 and
+mirror_p5_2to3 with 1 nA, hold each output at the diode's voltage, and compare the output with
+four and 1.5 times the input within 0.5 %. ``signoff sim signoff/primitives.toml pair --at
+temp=-20,85`` and the same for ``mirror`` gave errors of at most 0.005 % for the pairs and
+0.0045 % for the 2:3 mirror. The 1:4 mirror reads -0.096 % at 85 C on every corner, where the
+drain junctions at IN take part of the 1 nA.
+
 Notes for the blocks
 --------------------
 
@@ -232,14 +508,11 @@ of its terminals. In ``signoff extract signoff/primitives.toml stack_n18_4x5`` t
 carries 0.426 um2 of junction area in all, against 0.244 um2 drawn (two contacted regions of
 0.29 um x 0.42 um), so the extracted leakage of D is about 1.75 times too high.
 
-The primitives of the first release do not include the matched pairs and the ratioed mirror,
-and the marker check that holds the markers to the geometry under them is not built yet. Both
-stand in ``signoff/pending``.
-
 Build time
 ----------
 
-``make`` builds the ten test cells and runs ``signoff run signoff/primitives.toml`` in 13.2 s
-(median of 12.9, 13.2 and 14.0 s). Each run was ``make clean`` followed by
-``/usr/bin/time -f %e make`` in a clean clone whose virtual environment already existed, with
-an empty HOME.
+``make`` builds the 25 test cells and runs ``signoff run signoff/primitives.toml``, whose
+faults check builds and checks two planted copies of the project. One run of ``make clean``
+followed by ``/usr/bin/time -f %e make``, in the working tree with its virtual environment in
+place, took 118 s while a sizing study held all eight cores of the machine, so it is an upper
+figure. The ten test cells of the first release took 13.2 s alone.

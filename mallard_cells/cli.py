@@ -8,9 +8,10 @@ from .device import Device
 from .geometry import Rect
 from .kit import ParameterError, device_type, length_nm
 from .magic import MagicScript, run_magic
+from .pairs import PAIR_TERMINALS, MatchedPair, RatioedMirror
 from .ring import GuardRing, SubstrateTap
 from .stack import StackedArray
-from .testcells import PORTS, load
+from .testcells import PAIRS, PORTS, load
 
 DEFAULT_CELLS = Path("cells/primitives/testcells.toml")
 DEFAULT_BUILD = Path("build/primitives")
@@ -38,6 +39,16 @@ def primitive_tcl(kind: str, parameters: dict[str, str], workdir: Path) -> str:
             primitive = StackedArray.create(parameters.pop("device"), parameters.pop("w"), parameters.pop("l"),
                                             parameters.pop("series"), parameters.pop("columns", 1), kit=kit)
             drawing, name, ports = primitive.draw(), primitive.name, PORTS
+        elif kind in PAIRS:
+            nets = {terminal: parameters.pop(terminal) for terminal in PAIR_TERMINALS if terminal in parameters}
+            primitive = MatchedPair.create(PAIRS[kind], parameters.pop("device"), parameters.pop("w"),
+                                           parameters.pop("l"), parameters.pop("fingers"), nets, kit=kit)
+            drawing, name, ports = primitive.draw(), primitive.name, primitive.ports
+        elif kind == "ratioed_mirror":
+            order, device, w, l, ratio = (parameters.pop(key) for key in ("order", "device", "w", "l", "ratio"))
+            nets = {key: parameters.pop(key) for key in list(parameters) if key.isupper()}
+            primitive = RatioedMirror.create(order, device, w, l, ratio, nets, kit=kit)
+            drawing, name, ports = primitive.draw(), primitive.name, primitive.ports
         elif kind == "substrate_tap":
             thick = parameters.pop("thick_oxide", "0")
             if thick not in ("0", "1"):
@@ -61,12 +72,38 @@ def primitive_tcl(kind: str, parameters: dict[str, str], workdir: Path) -> str:
     return script.text()
 
 
+def _check_markers(args: argparse.Namespace) -> int:
+    # imported here so that the other commands run without klayout
+    from .markers import MarkerError, check_cell
+
+    if args.all == bool(args.names):
+        raise ParameterError("name the cells to check, or give --all")
+    names = [cell.name for cell in load(args.cells)] if args.all else args.names
+    for name in names:
+        if not name.isidentifier():
+            raise ParameterError(f"{name!r} is not a cell name")
+    held = True
+    for name in names:
+        try:
+            result = check_cell(name, args.build, args.search)
+        except MarkerError as error:
+            print(f"{name}: cannot check, {error}")
+            held = False
+            continue
+        print(result.summary())
+        for problem in result.problems:
+            print(f"  {problem}")
+        held = held and result.passed
+    return 0 if held else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="mallard", description="SKY130 layout primitives for Magic")
     commands = parser.add_subparsers(dest="command", required=True)
 
     tcl = commands.add_parser("tcl", help="print the Magic Tcl of one primitive")
-    tcl.add_argument("primitive", choices=["device", "stacked_array", "guard_ring", "substrate_tap"])
+    tcl.add_argument("primitive", choices=["device", "stacked_array", *PAIRS, "ratioed_mirror",
+                                           "guard_ring", "substrate_tap"])
     tcl.add_argument("parameters", nargs="*", help="key=value, lengths in microns")
     tcl.add_argument("--run", action="store_true", help="also run Magic on it in --out")
     tcl.add_argument("--out", type=Path, default=DEFAULT_BUILD / "single")
@@ -79,6 +116,14 @@ def main(argv: list[str] | None = None) -> int:
     listing = commands.add_parser("list", help="list the test cells")
     listing.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
 
+    check = commands.add_parser("check-markers", help="check the guard ring and dummy markers of built cells")
+    check.add_argument("names", nargs="*", help="cells under --build")
+    check.add_argument("--all", action="store_true", help="every test cell in --cells")
+    check.add_argument("--cells", type=Path, default=DEFAULT_CELLS)
+    check.add_argument("--build", type=Path, default=DEFAULT_BUILD, help="holds mag/CELL.mag and xschem/CELL.sch")
+    check.add_argument("--search", type=Path, action="append", default=[],
+                       help="another folder to look for subcells in (repeatable)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "tcl":
@@ -89,6 +134,8 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "list":
             for cell in load(args.cells):
                 print(cell.name)
+        elif args.command == "check-markers":
+            return _check_markers(args)
         else:
             cells = load(args.cells)
             wanted = set(args.names)

@@ -134,6 +134,10 @@ class Device:
         return Device(kind, w_nm, l_nm, fingers)
 
     @property
+    def ports(self) -> list[str]:
+        return ["D", "G", "S", "B"]
+
+    @property
     def finger_w_nm(self) -> int:
         return self.w_nm // self.fingers
 

@@ -58,14 +58,14 @@ class GuardRing:
         sides = ring(outer, width)
         drawing.paint(tap, *sides)
 
-        # contact strips along each side, kept apart at the corners
+        # contact strips along each side; the side strips stop a contact spacing short of the
+        # top and bottom ones, because the corner cuts of the two meet diagonally
+        gap = max(rules.CONTACT, rules.MCON_SPACE - surround)
         strips = [
             Rect(inner.x0, outer.y0 + surround, inner.x1, outer.y0 + surround + rules.CONTACT),
             Rect(inner.x0, outer.y1 - surround - rules.CONTACT, inner.x1, outer.y1 - surround),
-            Rect(outer.x0 + surround, inner.y0 + rules.CONTACT, outer.x0 + surround + rules.CONTACT,
-                 inner.y1 - rules.CONTACT),
-            Rect(outer.x1 - surround - rules.CONTACT, inner.y0 + rules.CONTACT, outer.x1 - surround,
-                 inner.y1 - rules.CONTACT),
+            Rect(outer.x0 + surround, inner.y0 + gap, outer.x0 + surround + rules.CONTACT, inner.y1 - gap),
+            Rect(outer.x1 - surround - rules.CONTACT, inner.y0 + gap, outer.x1 - surround, inner.y1 - gap),
         ]
         drawing.paint(tap_contact, *strips)
         drawing.paint("locali", *sides)

@@ -1,4 +1,5 @@
 CONTACT = 170              # licon.1, mcon.1; all lengths here in nm
+MCON_SPACE = 190           # mcon.2
 DIFF_BEYOND_CONTACT = 60   # licon.5c
 CONTACT_TO_GATE = 60       # licon.11, as the kit generator draws it
 POLY_SPACE = 210           # poly.2

@@ -70,6 +70,10 @@ def test_command_refuses_bad_parameters(capsys):
     assert main(["tcl", "stacked_array", "device=nfet_01v8", "w=0.42", "l=20", "series=4", "bogus=1"]) == 2
     assert main(["build", "no_such_cell"]) == 2
     assert main(["tcl", "substrate_tap", "thick_oxide=yes"]) == 2
+    assert main(["tcl", "common_centroid_pair", "device=nfet_01v8", "w=1", "l=0.5", "fingers=3"]) == 2
+    assert main(["tcl", "ratioed_mirror", "order=common_centroid", "device=nfet_01v8", "w=1", "l=0.5",
+                 "ratio=1:2.5"]) == 2
+    assert main(["tcl", "ratioed_mirror", "device=nfet_01v8", "w=1", "l=0.5", "ratio=1:2"]) == 2
 
 
 def test_command_prints_tcl(capsys, tmp_path):
@@ -81,3 +85,10 @@ def test_command_prints_tcl(capsys, tmp_path):
     assert main(["tcl", "device", "device=pfet_g5v0d10v5", "w=2", "l=0.5", "nf=2",
                  "--out", str(tmp_path)]) == 0
     assert "magic::gencell sky130::sky130_fd_pr__pfet_g5v0d10v5" in capsys.readouterr().out
+    assert main(["tcl", "interdigitated_pair", "device=nfet_01v8", "w=1", "l=0.5", "fingers=2",
+                 "DA=OUT", "--out", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert "label OUT c metal2" in text and "label mallard_dummy c comment" in text
+    assert main(["tcl", "ratioed_mirror", "order=interdigitated", "device=pfet_g5v0d10v5", "w=1", "l=1",
+                 "ratio=2:3", "--out", str(tmp_path)]) == 0
+    assert "paint mvpdiff" in capsys.readouterr().out

@@ -11,7 +11,7 @@ from mallard_cells.kit import device_type
 from mallard_cells.magic import MagicScript, read_mag, run_magic
 from mallard_cells.ring import CLEARANCE
 from mallard_cells.sizing.circuit import DeviceSize
-from mallard_cells.stack import CONTACTED_END, INNER_DIFFUSION
+from mallard_cells.placement import CONTACTED_END, INNER_DIFFUSION
 from mallard_cells.testcells import PORTS
 
 NETS = {"D": "vo", "G": "vp", "S": "vss", "B": "vss"}

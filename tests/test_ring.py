@@ -45,14 +45,16 @@ def test_substrate_tap():
     assert drawing.pins["B"][0] == "metal1"
 
 
-# listed miss: Magic's own rule check of the .mag finds mcon.2 where two sides of the ring meet.
-# signoff judges the GDS that Magic writes, which is clean, but a user who checks the cell in
-# Magic sees eight errors on the smallest test cell.
-@pytest.mark.xfail(strict=True, reason="listed miss: mcon.2 at the guard ring corners in Magic's drc(full) of the .mag")
-def test_ring_corners_are_clean_in_magic(tmp_path):
+# the side contact strips once stopped 0.17 um short of the top and bottom ones, and the corner
+# cuts broke mcon.2 in Magic's check of the .mag, and in the GDS at some ring sizes
+@pytest.mark.parametrize("entry", [
+    {"primitive": "device", "device": "nfet_01v8", "w": 0.42, "l": 0.15},
+    {"primitive": "interdigitated_pair", "device": "nfet_01v8", "w": 1, "l": 0.5, "fingers": 2},
+])
+def test_ring_corners_are_clean_in_magic(entry, tmp_path):
     need("magic")
-    cell = TestCell.from_entry({"name": "ring_corners", "primitive": "device", "device": "nfet_01v8",
-                                "w": 0.42, "l": 0.15})
+    need("xschem")
+    cell = TestCell.from_entry({"name": "ring_corners", **entry})
     paths = cell.build(tmp_path)
     script = "\n".join(["load ring_corners", "select top cell", "drc style drc(full)", "drc check",
                         "drc catchup", 'puts "MALLARD_DRC [drc list count total]"'])

@@ -63,3 +63,18 @@ def test_duplicate_and_empty_lists_fail(tmp_path):
     path.write_text("[[cell]\n")
     with pytest.raises(tomllib.TOMLDecodeError):
         load(path)
+
+
+def test_test_cells_cover_the_pairs_and_mirrors():
+    from mallard_cells.pairs import MatchedPair, RatioedMirror
+
+    cells = load(CELLS)
+    pairs = [cell.primitive for cell in cells if isinstance(cell.primitive, MatchedPair)]
+    mirrors = [cell.primitive for cell in cells if isinstance(cell.primitive, RatioedMirror)]
+    for order in ("interdigitated", "common_centroid"):
+        held = {pair.device.model for pair in pairs if pair.order == order}
+        assert held == {"nfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5"}
+    assert {"1:1", "1:4", "2:3"} <= {mirror.ratio for mirror in mirrors}
+    assert all(cell.guard_ring for cell in cells if cell.primitive in pairs + mirrors)
+    in_pockets = [primitive for cell in cells if cell.pockets for primitive in cell.primitives()]
+    assert any(isinstance(primitive, MatchedPair) for primitive in in_pockets)

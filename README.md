@@ -1,9 +1,12 @@
 # mallard-cells
 
 mallard-cells is a Python package that writes Magic Tcl for SKY130 analog layout primitives:
-single transistors from the kit generator, series stacks of long-channel devices with dummies,
-guard rings and substrate taps. Each primitive has an xschem symbol, and each test cell has a
-schematic whose netlist is checked against the layout by LVS. The reference and the comparator
+single transistors from the kit generator, series stacks of long-channel devices,
+interdigitated and common-centroid pairs and ratioed mirrors with dummies, deep n-well pockets
+with isolated p-wells, guard rings and substrate taps. Each primitive has an xschem symbol, and
+each test cell has a schematic whose netlist is checked against the layout by LVS. A marker
+check (`mallard check-markers`) holds the guard ring and dummy markers of the .mag files to the
+geometry under them and to the schematic. The reference and the comparator
 of the 3.3 V always-on domain are built from these primitives in later releases. The sizing
 study of the reference (`mallard_cells.sizing`) finds its device sizes by simulating a generated
 netlist of the whole circuit with the drawn junctions and well diodes; its results are in
@@ -12,7 +15,7 @@ netlist of the whole circuit with the drawn junctions and well diodes; its resul
 ## Commands
 
     make         # builds every test cell layout and netlist from source and runs signoff on them
-    make test    # runs the tests, signoff lock and every signoff run
+    make test    # runs the tests, the marker check, signoff lock and every signoff run
 
 The sizing study is run by hand with `make sizing` (about 20 minutes on 8 cores; see
 doc/vref_sizing.rst for the run that made the committed results). It rewrites
@@ -45,5 +48,5 @@ What is not met yet is listed in `signoff/pending`, which CI prints.
 | doc/ | reference pages, the sizing report and the design review table |
 
 The `mallard` command prints the Tcl of one primitive (`mallard tcl stacked_array device=nfet_01v8
-w=0.42 l=20 series=4`) or builds the test cells (`mallard build`) into `build/primitives`. See
-doc/primitives.rst for the parameters.
+w=0.42 l=20 series=4`), builds the test cells (`mallard build`) into `build/primitives`, and
+checks their markers (`mallard check-markers --all`). See doc/primitives.rst for the parameters.

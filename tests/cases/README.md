@@ -1,7 +1,22 @@
 Inputs written for the tests of mallard_cells. The .mag files are hand-written:
 box_1x2um.mag is a 1 um x 2 um metal 1 box at magscale 1 2 (5 nm units), box_lambda.mag a
-1 um x 0.3 um metal 2 box in 10 nm units, and the others are damaged on purpose.
+1 um x 0.3 um metal 2 box in 10 nm units, and truncated.mag, garbled_rect.mag and not_magic.mag
+are damaged on purpose.
 
 The .spice files are hand-written stand-ins for the reference core, with its ports, for the
 tests of the sizing benches: passive_core.spice holds capacitive dividers of known ratio,
 rc_core.spice one RC charge of 100 ms, and mismatch_core.spice one diode-connected transistor.
+
+The markers_* files are hand-written inputs of the marker check. markers_clean.mag (magscale 1 2)
+holds a 3 um x 2 um p+ tap ring, 0.17 um wide, under its guard ring marker, and two dummy markers.
+One dummy is over an nmos channel of the cell itself and the other over the channel of the subcell
+markers_device.mag, which is in 10 nm units. markers_clean.sch declares that ring and two dummies.
+The other layouts are the clean one with one fault each: markers_tap_gap.mag opens the tap ring by
+0.1 um under a closed marker, markers_marker_gap.mag opens the marker over a closed tap ring,
+markers_bare.mag has its markers over no tap and no channel, and markers_stray.mag adds a comment
+shape without a label and one with an unknown label. markers_two_rings.sch declares an n+ ring that
+the layout does not have, and markers_garbled.sch ends inside an open brace.
+
+stack_netlists/ holds the LVS netlists that `mallard build` wrote for the four stacked-array
+test cells before the array moved onto the shared row placement. They are generated, not
+hand-written, and the test compares only their device and subcircuit lines.
