@@ -402,9 +402,12 @@ Found in the sizing study
      - One run of ``python -m mallard_cells.sizing --workers 6`` on the code of this change,
        which also has the 0.845 um strip of R23, kept L15 = 0.715 um and M14 at W = 2 um
        instead of 0.74 um and 3 um, with ls of 602 to 801 ppm/V against 288 to 316 ppm/V (tc
-       133 to 147 ppm/C). The worker count sets how many candidates each ngspice deck holds.
-       Which of the two differences moved the search was not isolated.
+       133 to 147 ppm/C). A run at 8 workers on the code that made the table (c040c61) gave
+       the committed table exactly. A run at 8 workers on this code kept M15 at 480/0.725 um
+       in 8 fingers instead of 600/0.74 um in 10, so the 5 nm strip, or another change here,
+       moves the search and the worker count too may matter. The search is that sensitive to
+       a 0.011 % change of one junction area.
      - medium
-     - none yet; the committed table and report are kept, and the rerun was not committed
-     - none; a rerun at 8 workers on the code that made the table is the next step
+     - none yet; the committed table and report are kept, and neither rerun was committed
+     - none
      - open
