@@ -6,7 +6,7 @@ from pathlib import Path
 from .drawing import Drawing
 from .geometry import GRID_NM, Rect, on_grid, ring
 from .kit import DeviceType, ParameterError, check_kit, length_nm
-from .ring import GuardRing
+from .ring import GuardRing, ringed
 
 # rules in nm, as the drc section of sky130A.tech checks them
 DNWELL_WIDTH = 3000                 # dnwell.2
@@ -263,17 +263,7 @@ class Pocket:
         """Each primitive in its guard ring, at the primitive's own origin, with its ringed extent."""
         found = []
         for well in self.wells:
-            inner = well.primitive.draw(workdir)
-            guard = GuardRing.around(well.primitive.device, inner.bbox())
-            ring_drawing = guard.draw()
-            content = Drawing()
-            content.add(inner)
-            content.add(ring_drawing)
-            if "B" in inner.pins:
-                # the body strap runs out to both sides of the ring
-                _, body = inner.pins["B"]
-                ring_box = ring_drawing.bbox("metal1")
-                content.paint("metal1", Rect(ring_box.x0, body.y0, ring_box.x1, body.y1))
+            content, guard = ringed(well.primitive.draw(workdir), well.primitive.device)
             found.append((content, guard.outer))
         return found
 

@@ -81,6 +81,20 @@ class GuardRing:
         return drawing
 
 
+def ringed(inner: Drawing, device: DeviceType) -> tuple[Drawing, GuardRing]:
+    """A primitive's drawing inside its guard ring, its body strap run out across the ring."""
+    guard = GuardRing.around(device, inner.bbox())
+    ring_drawing = guard.draw()
+    content = Drawing()
+    content.add(inner)
+    content.add(ring_drawing)
+    if "B" in inner.pins:
+        _, body = inner.pins["B"]
+        ring_box = ring_drawing.bbox("metal1")
+        content.paint("metal1", Rect(ring_box.x0, body.y0, ring_box.x1, body.y1))
+    return content, guard
+
+
 @dataclass(frozen=True)
 class SubstrateTap:
     """A standalone p+ tap to the substrate, w x h."""

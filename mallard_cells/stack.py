@@ -6,6 +6,7 @@ from .drawing import Drawing, Transistor
 from .kit import DeviceType, ParameterError, check_gate, check_kit, count, device_type, length_nm
 from .placement import COMB_INSET, INNER_DIFFUSION, Finger, Placement
 
+
 @dataclass(frozen=True)
 class StackedArray:
     """columns x series devices of width W; each column is L long in all, L/series a device.

@@ -11,7 +11,7 @@ from .kit import ParameterError
 from .magic import MagicScript, run_magic
 from .pairs import MatchedPair, RatioedMirror, RowPrimitive
 from .pocket import DNWELL_SPACE, Pocket, Well, number_instances
-from .ring import GuardRing, SubstrateTap, ring_for
+from .ring import SubstrateTap, ring_for, ringed
 from .schematic import netlist, primitive_schematic, testcell_schematic
 from .stack import StackedArray
 
@@ -165,19 +165,12 @@ class TestCell:
         if self.pockets:
             return self._pocket_layout(workdir)
         inner = self.primitive.draw(workdir / "probes")
-        top = Drawing()
-        top.add(inner)
         content = inner.bbox()
         if self.guard_ring:
-            guard = GuardRing.around(self.primitive.device, content).draw()
-            top.add(guard)
-            if "B" in inner.pins:
-                # the body strap runs out to both sides of the ring
-                _, body = inner.pins["B"]
-                ring_box = guard.bbox("metal1")
-                top.paint("metal1", Rect(ring_box.x0, body.y0, ring_box.x1, body.y1))
-            else:
-                top.pins["B"] = guard.pins["B"]
+            top, _ = ringed(inner, self.primitive.device)
+        else:
+            top = Drawing()
+            top.add(inner)
         if self.substrate_tap:
             tap = SubstrateTap.create(thick_oxide=self.primitive.device.thick_oxide).draw()
             tap = tap.moved(content.x1 + TAP_DISTANCE, content.cy - tap.bbox().height // 2)
