@@ -2,9 +2,9 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := .venv
 BIN := $(VENV)/bin
 HOME_XSCHEM := $(HOME)/.xschem
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/vref.toml
 
-.PHONY: all layouts check-markers signoff test sizing clean
+.PHONY: all layouts vref check-markers signoff test sizing clean
 
 all: signoff
 
@@ -21,13 +21,18 @@ $(HOME_XSCHEM):
 layouts: $(BIN)/mallard | $(HOME_XSCHEM)
 	$(BIN)/python -m mallard_cells.cli build
 
+# the reference has no layout yet: its schematic and benches are netlisted for signoff
+vref: $(BIN)/mallard | $(HOME_XSCHEM)
+	$(BIN)/python -m mallard_cells.cli netlist cells/vref/mallard_vref.sch --out build/vref
+	$(BIN)/python -m mallard_cells.cli netlist benches/vref/*.sch --bench --out build/vref/benches --library cells/vref
+
 check-markers: layouts
 	$(BIN)/python -m mallard_cells.cli check-markers --all
 
-signoff: layouts
+signoff: layouts vref
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: layouts
+test: layouts vref
 	$(BIN)/python -m pytest -q
 	$(BIN)/python -m mallard_cells.cli check-markers --all
 	signoff lock
@@ -36,6 +41,7 @@ test: layouts
 # the sizing study is run by hand and its outputs committed; CI runs its tests only
 sizing: $(BIN)/mallard
 	$(BIN)/python -m mallard_cells.sizing
+	$(BIN)/python cells/vref/generate.py
 
 clean:
 	rm -rf build

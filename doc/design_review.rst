@@ -33,8 +33,10 @@ First review
      - ``signoff/primitives.toml`` sets ``gmin=1e-15``, and every sizing run sets it
        (``mallard_cells.sizing.ngspice.header`` refuses more); the operating-point rerun at ten
        times lower gmin on the kept sizing (``test_gmin_rerun_of_the_kept_sizing``, VREF within
-       0.1 mV, current within 1 %) and its figure in the sizing report, section gmin
-     - built for the sizing; the benches are not built
+       0.1 mV, current within 1 %) and its figure in the sizing report, section gmin;
+       ``signoff/vref.toml`` sets ``gmin=1e-15`` for every bench, and the op bench is rerun at
+       1e-16 by ``test_op_bench_at_ten_times_lower_gmin``
+     - built
    * - R2
      - the body effect of M15 keeps VO under its floor
      - M15 (3 x 60/0.5, body at VSS) carries 5.3 pA with its source at 0.45 V against 115 pA at
@@ -43,7 +45,8 @@ First review
      - stage-one variants with bodies at VSS or in isolated p-wells tied to the sources; the
        current budget from runs with the source at VO
      - VO floor per variant in the sizing report (section Variants); ls row at ss
-     - sizing built; ls row after extraction not built
+     - sizing built; ls row met on the schematic (317.7 ppm/V at ss); ls row after extraction
+       not built
    * - R3
      - junction leakage outgrows the PTAT branch at 85 C
      - Thin n+ junctions leak about 1 pA/um2 at 85 C, three to four and a half times what M2
@@ -67,7 +70,8 @@ First review
      - the branch floor in the search's bounds (``tests/test_sizing_study.py``, each bound at
        its limit) and the sizing report's bound table; the search scores the worst box TC of tt,
        ss and ff; tc and tc_wide rows at ss; the crossings run
-     - sizing built; rows and crossings not built
+     - sizing built; on the schematic the tc row is met and the tc_wide stretch row missed
+       (210.5 ppm/C at tt); crossings not built
    * - R5
      - the locked pending list could not hold a planted fault
      - With the tc row open, the M3 fault catches nothing and needs a row that the lock refused.
@@ -113,8 +117,11 @@ First review
      - medium
      - c2 at most 0.5 % of VREF's capacitance; CR over stage two with its metal 3 plate on
        VSS; no VDD under CR or beside VREF; CO only if the bench needs it
-     - psrr row after extraction
-     - not built
+     - the psrr bench (``benches/vref/psrr.sch``) on the schematic at tt, ss and ff with the
+       well diodes, and ``test_psrr_at_10k_against_the_two_path_estimate``; the schematic has no
+       direct path from VDD to VREF, so the c2 budget is held only by the psrr row after
+       extraction
+     - bench built; psrr row after extraction not built
    * - R10
      - start-up takes 0.4 to 0.9 s
      - About 1.2 pF of M4 gate hangs on VP and the PTAT branch carries about 1 pA, so VREF
@@ -122,9 +129,10 @@ First review
      - medium
      - the start-up bench in the sizing loop at ss; C x V / I under 2 ms at VP and VREF, or a
        precharge counted in the leakage budget
-     - the start-up runs and C x V / I estimates of the sizing report (section Start-up); startup
-       stretch row
-     - figures in the sizing report; bench and row not built
+     - the start-up runs and C x V / I estimates of the sizing report (section Start-up); the
+       startup bench (``benches/vref/startup.sch``) and its stretch row, 59 to 163 ms on the
+       schematic (reference schematic page)
+     - bench built; the stretch row is missed
    * - R11
      - the well spacing fault had no well to act on in the reference
      - The reference draws only substrate nfets, MIM capacitors and p+ rings.
@@ -146,7 +154,8 @@ First review
        attempts, recorded with its analysis and best figure
      - the 85 C currents of the sizing report (section Operating points); supply_current_hot
        stretch row
-     - figures in the sizing report; row not built
+     - figures in the sizing report; the stretch row is missed on the schematic (10.0 nA at
+       ff and 85 C)
    * - R13
      - the comparator misses 10 us at 50 nA
      - At a common mode of 0 or 3.3 V one pair conducts; a 10 mV step gives 1.6 nA into about
@@ -163,7 +172,7 @@ First review
      - budget of 100 to 350 pA at tt
      - the search's bound on the ff current (``tests/test_sizing_study.py``); supply_current row
        at ff
-     - bound built; row not built
+     - bound built; supply_current row met on the schematic (0.374 nA at ff)
    * - R15
      - the PTAT cell loses VP at the hot end with M2 and M4 in the substrate
      - With junction areas on every device, VP rose from 0.117 V at 0 C to 0.142 V at 68 C and
@@ -201,8 +210,9 @@ Found while building the primitives
      - high
      - the sizing and the schematics simulate M1, M4 and M14 as the series devices that the
        array draws, never as one long device
-     - the sizing study and the schematic of the reference
-     - not built
+     - the sizing study, and the schematic of the reference
+       (``tests/test_vref.py``)
+     - built
    * - R17
      - a dummy tied to the body conducts in parallel with the stack
      - A dummy whose outer diffusion is on B is a device at VGS = 0 from D to B, a quarter of
@@ -231,19 +241,19 @@ Found while building the primitives
      - every device of the sizing runs and the schematics carries its drawn areas, as R3
        asks; the chain without areas in the ``stack_current`` bench is compared only at
        16 pA and 27 C, where the whole difference is 0.14 % at tt
-     - the sizing study and the schematic of the reference
-     - not built
+     - the sizing study, and the schematic of the reference
+       (``tests/test_vref.py``)
+     - built
 
 Second review
 -------------
 
 A second reading of the plan and the specification, with no simulation, gave four cases. Each
 was checked here with the shortest run or calculation that shows it. All four held for the
-plan, and every part that they concern is still to be built, so each case is entered below as a
-rule for that part. The parts stand in ``signoff/pending`` as ``unbuilt:vref:benches``,
-``unbuilt:vref:layout``, ``unbuilt:vref:views``, ``unbuilt:vref:sizing`` and
-``unbuilt:comparator:benches``, and the rows that they serve under ``vref:spec:*`` and
-``comparator:spec:*``.
+plan, so each case is entered below as a rule for the part that it concerns. The parts not yet
+built stand in ``signoff/pending`` as ``unbuilt:vref:layout``, ``unbuilt:vref:well_junctions``,
+``unbuilt:vref:metal5_shield``, ``unbuilt:vref:views`` and ``unbuilt:comparator:op_worst``, and
+the rows that they serve under ``vref:spec:`` and ``comparator:spec:*``.
 
 .. list-table::
    :header-rows: 1
@@ -264,14 +274,18 @@ rule for that part. The parts stand in ``signoff/pending`` as ``unbuilt:vref:ben
        PSRR bench includes every well junction capacitance, and CO and CR are sized with them
      - built in the sizing: ``test_well_diodes_of_variant_c_on_named_nets``,
        ``test_stage_two_pocket_moved_to_vdd_is_refused``, and the .ac runs of section CO, CR
-       and supply rejection; the benches are not built
+       and supply rejection; built in the benches: every bench includes the well junctions
+       (``test_every_bench_includes_the_well_junctions``,
+       ``test_committed_well_junctions_match_the_sizing_table``); the layout's named nets stand
+       in ``unbuilt:vref:well_junctions``
    * - S2
      - a user's VDD metal 5 may run over CR, whose metal 4 plate is VREF
      - Magic's sky130A extraction rules give 68.33 aF/um2 from metal 5 to metal 4 at nominal
        corner, so 500 um2 under full cover adds 34 fF, near -30 dB at 10 kHz with 1 pF of CR
      - a metal 5 shield on VSS over CR and all VREF metal, present in the extraction, and the
        LEF blocks metal 5 there
-     - not built
+     - not built; the psrr bench (``benches/vref/psrr.sch``) can see the shield only on the
+       extracted layout, and on the schematic it measures the well diodes and capacitors alone
    * - S3
      - the comparator's supply current can be read where the block draws least
      - none run; the comparator does not exist yet
@@ -314,7 +328,10 @@ three more cases. The sizing study covers them as follows.
        supply rejection)
      - CO and CR are the smallest pair that holds -46 dB at tt, ss and ff; both pocket nets of
        M15 and M12 are compared in the variant table
-     - built in the sizing; the psrr row after extraction is not built
+     - built in the sizing; the psrr bench on the schematic with every pocket diode, whose 10 kHz
+       figure comes wholly through VO and matches the two-path estimate within 0.001 dB at tt
+       (``test_psrr_at_10k_against_the_two_path_estimate``); the psrr row after extraction is
+       not built
    * - T2
      - the 3 % leakage rule cannot hold at VO, where the pocket of M2 and M4 leaks to the
        substrate
@@ -357,8 +374,9 @@ Found in the sizing study
      - every sizing deck gives each well diode rs = 1e6 per unit area with ``altermod`` before
        it runs (a kiloohm or so, which drops microvolts at these currents); the benches and the
        extracted-netlist checks of the reference need the same
-     - ``tests/test_sizing_study.py``; the benches when they are built
-     - sizing built; benches not built
+     - ``tests/test_sizing_study.py``; for the benches, the control block of
+       ``cells/vref/well_junctions.spice`` (``test_every_well_diode_gets_its_series_resistance``)
+     - built
    * - R21
      - the first review's device table does not hold for the extraction's conditions
      - ``make sizing`` (devices.json): nfet_g5v0d10v5 at L = 0.5 um has VT = 0.783 V at

@@ -10,6 +10,7 @@ from .kit import ParameterError, device_type, length_nm
 from .magic import MagicScript, run_magic
 from .pairs import PAIR_TERMINALS, MatchedPair, RatioedMirror
 from .ring import GuardRing, SubstrateTap
+from .schematic import netlist
 from .stack import StackedArray
 from .testcells import PAIRS, PORTS, load
 
@@ -124,6 +125,12 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--search", type=Path, action="append", default=[],
                        help="another folder to look for subcells in (repeatable)")
 
+    spice = commands.add_parser("netlist", help="netlist xschem schematics with their junction areas")
+    spice.add_argument("schematics", nargs="+", type=Path)
+    spice.add_argument("--out", type=Path, required=True)
+    spice.add_argument("--bench", action="store_true", help="testbenches: plain decks, not subcircuits")
+    spice.add_argument("--library", type=Path, help="one more folder of symbols")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "tcl":
@@ -136,6 +143,9 @@ def main(argv: list[str] | None = None) -> int:
                 print(cell.name)
         elif args.command == "check-markers":
             return _check_markers(args)
+        elif args.command == "netlist":
+            for path in args.schematics:
+                print(netlist(path, args.out, lvs=False, bench=args.bench, library=args.library))
         else:
             cells = load(args.cells)
             wanted = set(args.names)

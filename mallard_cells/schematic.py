@@ -42,9 +42,9 @@ class Schematic:
     lines: list[str] = field(default_factory=list)
     labels: int = 0
 
-    def pin(self, net: str, x: float, y: float) -> None:
+    def pin(self, net: str, x: float, y: float, symbol: str = "iopin.sym") -> None:
         self.labels += 1
-        self.lines.append(f"C {{iopin.sym}} {_number(x)} {_number(y)} 0 0 {{name=p{self.labels} lab={net}}}")
+        self.lines.append(f"C {{{symbol}}} {_number(x)} {_number(y)} 0 0 {{name=p{self.labels} lab={net}}}")
 
     def place(self, symbol: str, x: float, y: float, attributes: dict[str, str],
               nets: dict[str, str], pins: dict[str, tuple[float, float]]) -> None:
@@ -87,8 +87,14 @@ def testcell_schematic(title: str, ports: list[str], instances: list[tuple[str, 
     return sheet.text(title)
 
 
-def netlist(schematic: Path, outdir: Path) -> Path:
-    """Netlist a schematic with xschem in batch, for LVS, with the top level as a subcircuit."""
+def netlist(schematic: Path, outdir: Path, lvs: bool = True, bench: bool = False,
+            library: Path | None = None) -> Path:
+    """Netlist a schematic with xschem in batch.
+
+    A cell's top level becomes a subcircuit, in the LVS form unless lvs is false; the LVS form
+    leaves out the junction areas, which a simulation needs. A bench stays a plain deck.
+    library is one more folder of symbols, such as the cell that a bench instantiates.
+    """
     outdir.mkdir(parents=True, exist_ok=True)
     home = Path(os.environ.get("HOME", "/tmp"))
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
@@ -96,11 +102,18 @@ def netlist(schematic: Path, outdir: Path) -> Path:
     target.unlink(missing_ok=True)
     log_path = outdir / f"{schematic.stem}.xschem.log"
     log_path.unlink(missing_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()),
-               "--tcl", "set lvs_netlist 1; set top_subckt 1; set spiceprefix 1; set undo_type memory",
+    subckt = 0 if bench else 1
+    settings = (f"set lvs_netlist {int(lvs and not bench)}; set top_subckt {subckt}; "
+                f"set top_is_subckt {subckt}; set spiceprefix 1; set undo_type memory")
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "--tcl", settings,
                "--log", str(log_path), "-o", str(outdir.resolve()), str(schematic.resolve())]
+    environment = dict(os.environ)
+    if library is not None:
+        # the kit's xschemrc appends this variable to the symbol search path
+        environment["XSCHEM_USER_LIBRARY_PATH"] = str(Path(library).resolve())
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S)
+        result = subprocess.run(command, capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S,
+                                env=environment)
     except FileNotFoundError:
         raise RuntimeError("xschem is not on PATH") from None
     except subprocess.TimeoutExpired:
@@ -113,6 +126,10 @@ def netlist(schematic: Path, outdir: Path) -> Path:
     if result.returncode != 0 or not target.exists() or errors:
         raise RuntimeError(f"xschem gave no netlist for {schematic} (exit {result.returncode}):\n{log[-2000:]}")
     text = target.read_text()
-    if f".subckt {schematic.stem}" not in text or "IS MISSING" in text:
+    if bench:
+        complete = re.search(r"^\.end\s*$", text, re.M) and re.search(r"^\.control\b", text, re.M)
+    else:
+        complete = re.search(rf"^\.subckt {re.escape(schematic.stem)}\b", text, re.M)
+    if not complete or "IS MISSING" in text:
         raise RuntimeError(f"xschem netlist of {schematic} is incomplete:\n{log[-2000:]}")
     return target

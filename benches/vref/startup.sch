@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {vsource.sym} -300 0 0 0 {name=Vdd value="dc \{vdd\} pwl(0 0 100u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} -300 -30 0 0 {name=l1 lab=vdd}
+C {gnd.sym} -300 30 0 0 {name=l2 lab=0}
+C {mallard_vref.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} 0 -80 0 0 {name=l3 lab=vdd}
+C {gnd.sym} 0 80 0 0 {name=l4 lab=0}
+C {lab_pin.sym} 100 0 0 1 {name=l5 lab=vref}
+C {lab_pin.sym} -100 -30 0 0 {name=l6 lab=vo}
+C {lab_pin.sym} -100 0 0 0 {name=l7 lab=vp}
+C {lab_pin.sym} -100 30 0 0 {name=l8 lab=vx}
+C {mallard_vref_wells.sym} 0 300 0 0 {name=xwells}
+C {lab_pin.sym} 0 220 0 0 {name=l9 lab=vdd}
+C {gnd.sym} 0 380 0 0 {name=l10 lab=0}
+C {lab_pin.sym} 100 300 0 1 {name=l11 lab=vref}
+C {lab_pin.sym} -100 270 0 0 {name=l12 lab=vo}
+C {lab_pin.sym} -100 300 0 0 {name=l13 lab=vp}
+C {lab_pin.sym} -100 330 0 0 {name=l14 lab=vx}
+T {startup: VREF settling after a 100 us ramp of VDD from 0 V} -300 -200 0 0 0.4 0.4 {}
+C {code_shown.sym} 300 -200 0 0 {name=bench only_toplevel=true value="
+.include $ROOT/cells/vref/well_junctions.spice
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let final = v(vref)
+set final = \\"$&final\\"
+tran 10u 5 0 2.5m uic
+let vr = v(vref)
+let final = $final
+let band = 0.01 * abs(final)
+let outside = abs(vr - final) gt band
+let final_mv = 1e3 * final
+print final_mv
+let last = length(vr) - 1
+wrdata startup_wave.txt v(vref)
+if outside[last] > 0
+  let settled = 0
+  print settled
+else
+  let k = vecmax(outside * vector(length(vr)))
+  let d1 = abs(vr[k] - final) - band
+  let d2 = abs(vr[k + 1] - final) - band
+  let settle_ms = 1e3 * (time[k] + (time[k + 1] - time[k]) * d1 / (d1 - d2) - 100u)
+  let settled = 1
+  print settle_ms settled
+end
+.endc
+"}

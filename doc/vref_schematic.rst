@@ -1,0 +1,251 @@
+Reference schematic and testbenches
+===================================
+
+The reference ``mallard_vref`` is drawn as an xschem schematic, ``cells/vref/mallard_vref.sch``,
+with the sizes of the sizing table ``cells/vref/sizing.json`` (variant C, stage-one pockets on
+VDD). The schematic is written by ``cells/vref/generate.py`` from the table, so a size is kept
+in one place, and a test fails when the committed schematic differs from what the table gives.
+Every transistor is a kit device carrying the AD, AS, PD and PS that the layout generator draws.
+The series devices of the stacked arrays M14, M1 and M4 are separate instances, with the two
+shorted dummies of each array. CO and CR are four units each of sky130_fd_pr__cap_mim_m3_1,
+30 x 30 um, with the metal 4 plate on VO and VREF. The cell holds no ideal element.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - vdd, vss
+     - supply
+     - 1.2 to 3.3 V
+   * - vref
+     - output
+     - the reference, for a high-impedance load
+   * - vo, vp, vx
+     - probe
+     - stage-one output, V_PTAT and the DIBL-sense node; left open in use, and used by the
+       benches to hang the well junctions
+
+Well junctions
+--------------
+
+Magic does not extract the junctions of the isolated p-wells to their deep n-wells (pw2dn) or of
+the deep n-wells to the substrate (ps2dn), so the cell leaves them out and every bench adds them.
+``cells/vref/well_junctions.spice``, written by the same script from the pocket table of
+``sizing.json``, defines ``mallard_vref_wells`` with seven kit diodes on the cell's ports, and a
+control block that sets the series resistance of each diode card to 1e6 per unit area (design
+review R20). A bench instantiates it as ``xwells`` beside the cell ``xdut``, from the symbol
+``cells/vref/mallard_vref_wells.sym``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pocket
+     - on
+     - diodes
+   * - dnw_m15
+     - vdd
+     - pw2dn vo to vdd (809.32 um2), ps2dn vss to vdd (969.93 um2)
+   * - dnw_m12
+     - vdd
+     - pw2dn vx to vdd (36.79 um2), ps2dn vss to vdd (70.69 um2)
+   * - dnw_stage2
+     - vo
+     - pw2dn vp to vo (148.23 um2), pw2dn vref to vo (618.13 um2), ps2dn vss to vo (993.73 um2)
+
+``test_every_bench_includes_the_well_junctions`` fails when a netlisted bench lacks the include
+or the ``xwells`` instance, and ``test_committed_well_junctions_match_the_sizing_table`` when a
+diode, its nets, area or perimeter differ from the table.
+
+Testbenches
+-----------
+
+The benches are xschem schematics in ``benches/vref``, with the control script in a code block
+beside the circuit. ``make vref`` netlists the cell to ``build/vref/mallard_vref.spice`` and
+the benches to ``build/vref/benches``, and ``signoff/vref.toml`` runs them. Each feeds the cell
+from ``{vdd}`` and prints its figures under the names of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - analysis
+     - figures
+   * - tc
+     - .dc of temperature from 0 to 85 C and from -20 to 85 C in 1 C steps; box method
+     - tc_ppm_per_c, tc_wide_ppm_per_c
+   * - ls
+     - .dc of VDD from 1.2 to 3.3 V in 10 mV steps; box method
+     - ls_ppm_per_v
+   * - psrr
+     - .ac from 1 Hz to 10 kHz, 20 points a decade, at 3.3 V
+     - psrr_worst_db, psrr_10k_db
+   * - op
+     - operating point; also the Monte Carlo bench
+     - idd_na, vref_mv, vo_mv, vp_mv, vx_mv
+   * - noise
+     - .noise at VREF from 0.1 to 100 Hz, integrated
+     - vn_uvrms
+   * - startup
+     - VDD ramped from 0 to 3.3 V in 100 us, transient of 5 s with steps of at most 2.5 ms;
+       the settle time runs from the end of the ramp until VREF last enters the band of 1 %
+       around its operating point at 3.3 V, interpolated between the two points around it
+     - settle_ms, final_mv, settled
+
+A start-up that has not settled by 5 s prints ``settled = 0`` and no settle_ms, so the row is not
+measured and fails.
+
+Results on the schematic
+------------------------
+
+Run A is ``signoff run signoff/vref.toml`` on the change that adds this page (signoff 1.6c). It
+simulates every bench on the schematic at tt, ss and ff with the well diodes in place, and ends in
+SIGNOFF OPEN. The ss and ff corners of the specification also set the MIM capacitors high and
+low, which the sizing runs did not. Every binding row holds on the schematic. It stays open
+in ``signoff/pending`` because there is no layout yet, and the area row cannot be measured
+without one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - on the schematic
+   * - tc (ppm/C)
+     - 150
+     - 144.0
+     - 141.2
+     - 140.0
+     - met
+   * - ls (ppm/V)
+     - 1000
+     - 287.3
+     - 317.7
+     - 293.0
+     - met
+   * - psrr (dB)
+     - -40
+     - -54.4
+     - -53.8
+     - -55.3
+     - met
+   * - supply_current at 27 C (nA)
+     - 1
+     - 0.178
+     - 0.085
+     - 0.374
+     - met
+   * - mc_vref, sigma/mean at tt, 30 samples
+     - 0.10
+     - 0.0053
+     -
+     -
+     - met
+   * - area (um2)
+     - 8000
+     -
+     -
+     -
+     - no layout
+   * - noise (uVrms), stretch
+     - 100
+     - 14.1
+     - 12.0
+     - 15.4
+     - met
+   * - supply_current_hot at 85 C (nA), stretch
+     - 1
+     - 5.39
+     - 2.97
+     - 10.0
+     - missed
+   * - tc_wide (ppm/C), stretch
+     - 150
+     - 210.5
+     - 208.1
+     - 204.6
+     - missed
+   * - startup (ms), stretch
+     - 10
+     - 98.2
+     - 162.6
+     - 59.0
+     - missed
+
+VREF at 3.3 V and 27 C is 127.13 mV at tt, 134.30 mV at ss and 120.08 mV at ff (op bench of
+run A). The schematic has no wiring, so its PSRR carries no direct coupling from VDD to VREF.
+The layout must keep that path within the half of the -46 dB budget that the sizing left for it
+(design review R9).
+
+Run B is ``signoff sim signoff/vref.toml op --schematic --samples 300``, outside CI. Over 300
+mismatch samples at tt, VREF has a mean of 127.17 mV and a sigma of 0.600 mV, so sigma/mean is
+0.47 %. The sizing study's own Monte Carlo of the kept design (30 samples, seed 11, section on
+the width of M4 in the sizing report) gave 0.47 % as well.
+
+Run C is ``signoff sim signoff/vref.toml startup --corner ss --schematic --at temp=0``. VREF
+settles after 1883 ms at ss and 0 C, with a final value of 135.49 mV. The stretch row of 10 ms
+is missed at every corner by one to two orders of magnitude.
+
+Second computations
+-------------------
+
+Each figure that a control script computes is checked against Python on the same sweep data,
+against a hand calculation, and where the plan gives one, against an estimate. The tests are in
+``tests/test_vref.py`` and run in CI. The figures below come from one run of the functions that
+those tests call (``mallard_cells.vref_benches``), on this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - same data in Python (tt)
+     - hand calculation
+     - estimate
+   * - tc_ppm_per_c, tc_wide_ppm_per_c
+     - 144.0336 and 210.5044 printed and recomputed
+     - VREF = 0.1 V x (1 +- 1e-4 (T - 27)) gives 99.845 and 100.155 ppm/C
+     -
+   * - ls_ppm_per_v
+     - 287.284 printed, 287.287 recomputed
+     - VREF = 0.1 V x (1 +- 1e-3 (VDD - 1.2)) gives 998.95 and 1001.05 ppm/V
+     -
+   * - psrr_worst_db
+     - -54.3963 printed and recomputed
+     - -40.0 dB from a 1:99 capacitive divider (worst at 10 kHz) and from a 1:99 resistive
+       divider with a pole at 161 Hz (worst at 1 Hz)
+     - two paths at 10 kHz: -54.397 dB against -54.396 dB from the bench
+   * - settle_ms
+     - 98.194 printed and recomputed
+     - 10 ms RC after the ramp: 46.00 ms by hand, 45.85 ms from the bench
+     - C x V / I at ss: 386 ms against 150.7 ms from the bench
+   * - idd_na, vref_mv
+     -
+     - 3.3 Gohm divider: 1.000 nA and 1000 mV
+     -
+   * - vn_uvrms
+     -
+     - 1 Mohm over 99.9 Hz: 1.2868 uVrms
+     -
+
+The stand-in cells of the hand calculations are in ``tests/cases/vref_standins``. Each replaces
+the cell and its well junctions, and the bench's control script runs unchanged.
+
+The two-path estimate of the plan (Budgets) is built from the capacitances at VO and VREF in the
+operating point at tt (``mallard_cells.vref_benches.two_path_estimate``): C(VO) = 8.35 pF,
+C(VDD, VO) = 0.453 pF, C(VREF) = 11.22 pF, C(VO, VREF) = 0.394 pF, and no capacitance from VDD
+to VREF. The whole 10 kHz figure comes through VO, and the estimate falls within 0.001 dB of the
+bench.
+
+The C x V / I estimate of the sizing report (section Start-up) at ss and 27 C adds 67.6 ms at VO,
+38.4 ms at VP and 280 ms at VREF to 386 ms. The bench at ss gives 150.7 ms with the kit's ss
+models alone and 162.6 ms in run A, where the MIM capacitors are at their high corner. The
+estimate adds the three charges as if one followed the other, and is read as an upper bound.
+The bench at tt gives 98.2 ms, against 99.6 ms from the sizing study's own start-up run, which
+takes the first point inside the band with steps of up to 2.5 ms.
+
+The operating point was rerun at ten times lower gmin (1e-16) at tt: VREF moved by 1 uV and the
+supply current by 0.0074 % (``test_op_bench_at_ten_times_lower_gmin``).

@@ -1,0 +1,9 @@
+* stand-in: VREF = 0.1 V x (1 + 1e-4 (T - 27)), box TC 99.845 ppm/C over 0 to 85 C, 99.945 over -20 to 85 C
+.subckt mallard_vref vdd vss vref vo vp vx
+bref vref vss v = 0.1 * (1 + 1e-4 * (temper - 27))
+rvo vo vss 1meg
+rvp vp vss 1meg
+rvx vx vss 1meg
+.ends mallard_vref
+.subckt mallard_vref_wells vdd vss vref vo vp vx
+.ends mallard_vref_wells

@@ -20,3 +20,9 @@ the layout does not have, and markers_garbled.sch ends inside an open brace.
 stack_netlists/ holds the LVS netlists that `mallard build` wrote for the four stacked-array
 test cells before the array moved onto the shared row placement. They are generated, not
 hand-written, and the test compares only their device and subcircuit lines.
+
+vref_standins/ holds hand-written stand-ins for the reference cell and its well junctions, for
+the hand calculations of the reference's benches. Each defines mallard_vref with an ideal source,
+resistors or capacitors whose figure is known by hand (its first lines give the value), and an
+empty mallard_vref_wells. vref_bench_without_wells.spice is a hand-written op bench that leaves
+out the well junction include.
