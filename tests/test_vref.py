@@ -320,3 +320,9 @@ def test_op_bench_at_ten_times_lower_gmin(tmp_path):
     lower = benches.run_bench("op", tmp_path / "lower", gmin=1e-16)
     assert abs(normal["vref_mv"] - lower["vref_mv"]) <= 0.1
     assert lower["idd_na"] == pytest.approx(normal["idd_na"], rel=0.01)
+
+
+def test_bench_netlist_without_the_cell_symbols_fails(tmp_path):
+    need("xschem")
+    with pytest.raises(RuntimeError, match="Symbol not found: mallard_vref.sym"):
+        netlist(ROOT / "benches" / "vref" / "op.sch", tmp_path, bench=True)
