@@ -45,7 +45,8 @@ First review
      - stage-one variants with bodies at VSS or in isolated p-wells tied to the sources; the
        current budget from runs with the source at VO
      - VO floor per variant in the sizing report (section Variants); ls row at ss
-     - sizing built; ls row met on the schematic (317.7 ppm/V at ss); ls row after extraction
+     - sizing built; ls row met on the schematic (317.7 ppm/V at ss, run A of the
+       reference schematic page); ls row after extraction
        not built
    * - R3
      - junction leakage outgrows the PTAT branch at 85 C
@@ -71,7 +72,7 @@ First review
        its limit) and the sizing report's bound table; the search scores the worst box TC of tt,
        ss and ff; tc and tc_wide rows at ss; the crossings run
      - sizing built; on the schematic the tc row is met and the tc_wide stretch row missed
-       (210.5 ppm/C at tt); crossings not built
+       (210.5 ppm/C at tt, run A of the reference schematic page); crossings not built
    * - R5
      - the locked pending list could not hold a planted fault
      - With the tc row open, the M3 fault catches nothing and needs a row that the lock refused.
@@ -131,7 +132,7 @@ First review
        precharge counted in the leakage budget
      - the start-up runs and C x V / I estimates of the sizing report (section Start-up); the
        startup bench (``benches/vref/startup.sch``) and its stretch row, 59 to 163 ms on the
-       schematic (reference schematic page)
+       schematic (run A of the reference schematic page)
      - bench built; the stretch row is missed
    * - R11
      - the well spacing fault had no well to act on in the reference
@@ -155,7 +156,7 @@ First review
      - the 85 C currents of the sizing report (section Operating points); supply_current_hot
        stretch row
      - figures in the sizing report; the stretch row is missed on the schematic (10.0 nA at
-       ff and 85 C)
+       ff and 85 C, run A of the reference schematic page)
    * - R13
      - the comparator misses 10 us at 50 nA
      - At a common mode of 0 or 3.3 V one pair conducts; a 10 mV step gives 1.6 nA into about
@@ -172,7 +173,8 @@ First review
      - budget of 100 to 350 pA at tt
      - the search's bound on the ff current (``tests/test_sizing_study.py``); supply_current row
        at ff
-     - bound built; supply_current row met on the schematic (0.374 nA at ff)
+     - bound built; supply_current row met on the schematic (0.374 nA at ff,
+       run A of the reference schematic page)
    * - R15
      - the PTAT cell loses VP at the hot end with M2 and M4 in the substrate
      - With junction areas on every device, VP rose from 0.117 V at 0 C to 0.142 V at 68 C and
@@ -329,7 +331,8 @@ three more cases. The sizing study covers them as follows.
      - CO and CR are the smallest pair that holds -46 dB at tt, ss and ff; both pocket nets of
        M15 and M12 are compared in the variant table
      - built in the sizing; the psrr bench on the schematic with every pocket diode, whose 10 kHz
-       figure comes wholly through VO and matches the two-path estimate within 0.001 dB at tt
+       figure comes wholly through VO and matches the two-path estimate within 0.001 dB at tt (section Second computations of
+       the reference schematic page)
        (``test_psrr_at_10k_against_the_two_path_estimate``); the psrr row after extraction is
        not built
    * - T2

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .sizing.netlist import DEEP_WELL_DIODE, WELL_DIODE
 from .sizing.ngspice import GMIN, SpiceError, figures, header, read_table, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,7 +168,6 @@ def capacitance_deck(case: str, corner: str, volts: dict[str, float], temp: floa
         lines.append(f"vforce_vref vref 0 dc {volts['vref']:.9g} ac {vref_ac}")
     if fed:
         lines.append(f"ifeed 0 {fed} dc 0 ac 1")
-    if fed:
         measure = f"let {case} = imag(1 / v({fed})) / (2 * pi * {FREQUENCY:g})"
     else:
         source = "vforce_vref" if vref_ac is not None else "vforce_vo"
@@ -195,16 +195,17 @@ def two_path_estimate(corner: str, rundir: Path) -> dict[str, float]:
     through_vo = found["c_vdd_vo"] / found["c_vo"] * found["c_vo_vref"] / found["c_vref"]
     if through_vo <= 0:
         raise FigureError(f"no path from VDD through VO to VREF: {found}")
-    decibels = lambda ratio: 20 * math.log10(ratio) if ratio > 0 else -math.inf
-    return {**found, "direct_db": decibels(direct), "through_vo_db": decibels(through_vo),
-            "estimate_db": decibels(direct + through_vo)}
+    return {**found, "direct_db": _decibels(direct), "through_vo_db": _decibels(through_vo),
+            "estimate_db": _decibels(direct + through_vo)}
+
+
+def _decibels(ratio: float) -> float:
+    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
 _WELL_LINE = re.compile(r"^x(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__model__parasitic__diode_(?:pw2dn|ps2dn))\s+"
                         r"area=(\S+)\s+perim=(\S+)\s*$")
 _BENCH_WELLS = re.compile(rf"^xwells\s+(\S+\s+){{6}}{WELLS_CELL}\s*$", re.M)
-WELL_MODELS = {"pw2dn": "sky130_fd_pr__model__parasitic__diode_pw2dn",
-               "ps2dn": "sky130_fd_pr__model__parasitic__diode_ps2dn"}
 
 
 def check_bench(text: str, name: str = "bench") -> None:
@@ -221,9 +222,9 @@ def expected_wells(table: dict) -> list[tuple[str, str, str, float, float]]:
     for item in table["pockets"].values():
         for well in item["wells"]:
             if well["net"] != item["net"]:
-                found.append((WELL_MODELS["pw2dn"], well["net"], item["net"], well["area"], well["perimeter"]))
+                found.append((WELL_DIODE, well["net"], item["net"], well["area"], well["perimeter"]))
         deep = item["deep_nwell"]
-        found.append((WELL_MODELS["ps2dn"], "vss", item["net"], deep["area"], deep["perimeter"]))
+        found.append((DEEP_WELL_DIODE, "vss", item["net"], deep["area"], deep["perimeter"]))
     return sorted(found)
 
 

@@ -42,7 +42,9 @@ def instance_name(device: str, junction: str, columns: int) -> str:
 
 
 def local_net(device: str, net: str) -> str:
-    return net if net in PORTS else f"{device.lower()}_{net.removeprefix(device.lower() + '_')}"
+    # the table already names a stack's inner nets after their device
+    prefix = f"{device.lower()}_"
+    return net if net in PORTS or net.startswith(prefix) else prefix + net
 
 
 def transistors(table: dict) -> list[tuple[str, str, dict]]:
