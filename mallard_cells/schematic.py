@@ -2,7 +2,9 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -102,27 +104,38 @@ def netlist(schematic: Path, outdir: Path, lvs: bool = True, bench: bool = False
     target.unlink(missing_ok=True)
     log_path = outdir / f"{schematic.stem}.xschem.log"
     log_path.unlink(missing_ok=True)
-    subckt = 0 if bench else 1
-    settings = (f"set lvs_netlist {int(lvs and not bench)}; set top_subckt {subckt}; "
-                f"set top_is_subckt {subckt}; set spiceprefix 1; set undo_type memory")
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "--tcl", settings,
-               "--log", str(log_path), "-o", str(outdir.resolve()), str(schematic.resolve())]
+    # without gzip the disk undo fails unreported, and xschem writes the top cell alone and exits 0
+    if shutil.which("gzip") is None:
+        raise RuntimeError("gzip is not on PATH; xschem keeps its undo through it while netlisting")
     environment = dict(os.environ)
     if library is not None:
         # the kit's xschemrc appends this variable to the symbol search path
         environment["XSCHEM_USER_LIBRARY_PATH"] = str(Path(library).resolve())
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S,
-                                env=environment)
-    except FileNotFoundError:
-        raise RuntimeError("xschem is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"xschem timed out after {XSCHEM_TIMEOUT_S} s on {schematic}") from None
+
+    # xschem 3.4.7 segfaults with undo in memory on an instance with a schematic= attribute, because
+    # it copies that symbol from a table that has moved since the undo left it no spare slot. undo is
+    # left on disk (its default), where the table keeps 50 slots, in a folder removed after the run.
+    subckt = 0 if bench else 1
+    with tempfile.TemporaryDirectory(prefix="mallard_xschem_", ignore_cleanup_errors=True) as scratch:
+        settings = (f"set lvs_netlist {int(lvs and not bench)}; set top_subckt {subckt}; "
+                    f"set top_is_subckt {subckt}; set spiceprefix 1; set XSCHEM_TMP_DIR {{{scratch}}}")
+        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "--tcl", settings,
+                   "--log", str(log_path), "-o", str(outdir.resolve()), str(schematic.resolve())]
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S,
+                                    env=environment)
+        except FileNotFoundError:
+            raise RuntimeError("xschem is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"xschem timed out after {XSCHEM_TIMEOUT_S} s on {schematic}") from None
+
+    # xschem skips a damaged record, or the rest of the file after an open brace, and goes on
     log = result.stdout + result.stderr
     if log_path.exists():
         log += log_path.read_text()
     errors = [line for line in log.splitlines()
-              if line.startswith("Error") or "Symbol not found" in line]
+              if line.startswith(("Error", "SKIP RECORD")) or "Symbol not found" in line
+              or "malformed" in line]
     if result.returncode != 0 or not target.exists() or errors:
         raise RuntimeError(f"xschem gave no netlist for {schematic} (exit {result.returncode}):\n{log[-2000:]}")
     text = target.read_text()

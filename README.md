@@ -32,8 +32,9 @@ with no netlist.
 
 ## Required tools
 
-Magic, xschem, ngspice, netgen and KLayout on PATH, the SKY130 kit under `$PDK_ROOT`
-(`sky130A`), Python 3.11, and `signoff`, the sign-off command installed on the machine.
+Magic, xschem (with gzip, which its undo uses while netlisting), ngspice, netgen and KLayout
+on PATH, the SKY130 kit under `$PDK_ROOT` (`sky130A`), Python 3.11, and `signoff`, the sign-off
+command installed on the machine.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
 What is not met yet is listed in `signoff/pending`, which CI prints.
 

@@ -21,6 +21,12 @@ stack_netlists/ holds the LVS netlists that `mallard build` wrote for the four s
 test cells before the array moved onto the shared row placement. They are generated, not
 hand-written, and the test compares only their device and subcircuit lines.
 
+pocket_netlist_crash/ holds the schematics that `mallard build` wrote for a pocket test cell of
+a stacked array, a device and a ratioed mirror, which xschem 3.4.7 could not netlist with its
+undo in memory. They are generated, except that the symbols and the two primitive schematics are
+named without a folder, so the test puts mallard_cells/symbols and this folder on the xschem
+library path. Its netlist holds 12 transistors: 1 in the cell, 3 in the stack and 8 in the mirror.
+
 vref_standins/ holds hand-written stand-ins for the reference cell and its well junctions, for
 the hand calculations of the reference's benches. Each defines mallard_vref with an ideal source,
 resistors or capacitors whose figure is known by hand (its first lines give the value), and an
