@@ -45,7 +45,7 @@ First review
      - stage-one variants with bodies at VSS or in isolated p-wells tied to the sources; the
        current budget from runs with the source at VO
      - VO floor per variant in the sizing report (section Variants); ls row at ss
-     - sizing built; ls row met on the schematic (317.7 ppm/V at ss, run A of the
+     - sizing built; ls row met on the schematic (318.1 ppm/V at ss, run A of the
        reference schematic page); ls row after extraction
        not built
    * - R3
@@ -72,7 +72,7 @@ First review
        its limit) and the sizing report's bound table; the search scores the worst box TC of tt,
        ss and ff; tc and tc_wide rows at ss; the crossings run
      - sizing built; on the schematic the tc row is met and the tc_wide stretch row missed
-       (210.5 ppm/C at tt, run A of the reference schematic page); crossings not built
+       (208.3 ppm/C at tt, run A of the reference schematic page); crossings not built
    * - R5
      - the locked pending list could not hold a planted fault
      - With the tc row open, the M3 fault catches nothing and needs a row that the lock refused.
@@ -108,7 +108,7 @@ First review
        scale tested
      - ``mallard check-markers`` (``mallard_cells.markers``), run by ``make test`` on every
        test cell; its scale tests ``test_scale_at_magscale_1_2`` and ``test_scale_in_lambda``
-       and the cases of ``tests/test_markers.py``; the fault ``guard_ring_removed`` of
+       and the cases of ``tests/test_markers.py``; the fault ``dummy_removed`` of
        ``signoff/primitives.toml``, which the check catches
      - built
    * - R9
@@ -131,7 +131,7 @@ First review
      - the start-up bench in the sizing loop at ss; C x V / I under 2 ms at VP and VREF, or a
        precharge counted in the leakage budget
      - the start-up runs and C x V / I estimates of the sizing report (section Start-up); the
-       startup bench (``benches/vref/startup.sch``) and its stretch row, 59 to 163 ms on the
+       startup bench (``benches/vref/startup.sch``) and its stretch row, 59 to 162 ms on the
        schematic (run A of the reference schematic page)
      - bench built; the stretch row is missed
    * - R11
@@ -411,13 +411,14 @@ Found in the sizing study
        around each tap outside the n-well when it reads the GDS back and closes gaps of up to
        0.84 um, and the guard rings sit at difftap.11 (0.13 um) from the strip.
      - high
-     - the strip between 1.8 V wells is 0.845 um. The deep n-well of the stage-two pocket in
-       ``cells/vref/sizing.json`` (993.73 um2, 133.16 um) is therefore 0.11 um2 and 0.01 um
-       smaller than drawn, which stays until the next sizing run; every p-well figure is as
-       drawn.
+     - the strip between 1.8 V wells is 0.845 um. The redraw of the sizing table after the
+       latch-up split (V4) brought the stage-two deep n-well to the drawn 993.85 um2 and
+       133.17 um, from 993.73 um2 and 133.16 um; the figures of the sizing study were made with
+       the smaller well.
      - LVS of pocket_n18_stage2 in ``signoff/primitives.toml``; ``test_two_wells_stay_apart``;
-       ``test_pockets_of_the_sizing_table``, which expects exactly that difference
-     - fixed in the primitive; sizing table to follow
+       ``test_pockets_of_the_sizing_table``, which holds every pocket of the table to the
+       drawing
+     - fixed
    * - R24
      - a rerun of the sizing study did not give the committed design
      - One run of ``python -m mallard_cells.sizing --workers 6`` on the code of this change,
@@ -432,3 +433,38 @@ Found in the sizing study
      - none yet; the committed table and report are kept, and neither rerun was committed
      - none
      - open
+
+Review of the robust sizing
+---------------------------
+
+A third review read the sizing study and the schematic against the layout that is to follow.
+Its findings are entered here as the parts that they concern are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 6 22 20 8
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - V4
+     - wide primitives break the latch-up rules
+     - A ring taps only the edge of a primitive. M3 of the sizing table, 15 fingers of
+       38.27/5 um in one row, leaves diffusion more than 15 um from every p tap (LU.2). In a
+       random draw of 57 primitives, every cell that built with fingers over about 47 um failed
+       LU.2, LU.2.1 or LU.3 in Magic's full rules, such as a device of 470.2/7.725 um in 8
+       fingers and a 1:1 pfet mirror of 77.935/43.72 um fingers.
+     - high
+     - every primitive checks its ringed drawing against the tap distance and cuts its fingers
+       into the fewest rows that the taps reach, with a tap strip between rows; M3 is now drawn
+       in two rows of 19.14 and 19.13 um fingers, and the sizing table, the schematic and the
+       well junctions were drawn again from it (section Redrawn junctions of the sizing report)
+     - the test cells ``lu_*_whole`` and ``lu_*_split`` just inside and past the split for
+       every primitive kind, n and p, and the two cells of the draw, all in
+       ``signoff/primitives.toml``; ``tests/test_latchup.py``, which holds the check to Magic
+       at each device type's largest whole finger
+     - fixed

@@ -61,7 +61,9 @@ left, are drains and odd ones are sources.
      - tied by the guard ring or a substrate tap of the test cell
 
 The symbol ``device.sym`` netlists as the kit transistor itself, so a schematic that uses it
-gives the same netlist as the kit symbol.
+gives the same netlist as the kit symbol. A device whose fingers are too long for the taps
+around it is drawn in rows (section Tap distance), and its test cell then has one ``device.sym``
+instance for each row, with that row's width.
 
 Rows of unit fingers
 --------------------
@@ -100,8 +102,10 @@ that takes the dummy gates. Nets are joined as follows:
    * - B
      - metal 1 body strap and bars
 
-Rows above the first must repeat it and have no straps, and their nets are joined straight up
-on metal 1. A row of pfets paints its own n-well, 0.33 um around the diffusion.
+Rows above the first must repeat its order, and their nets are joined straight up on metal 1.
+Where there are several rows, the gate straps run above the top row and the diffusion straps
+below the first. Rows may differ in finger width by a grid step. A row of pfets paints its own
+n-well, 0.33 um around the diffusion.
 
 Stacked long-channel array
 --------------------------
@@ -226,6 +230,88 @@ kit's GDS output drops it, so the markers exist in the .mag files only. The symb
 array and the ring declare the same counts (``dummies``, ``guard_ring``), and the guard ring
 and substrate tap symbols netlist as SPICE comments, which LVS ignores.
 
+Tap distance
+------------
+
+Magic's full rules fail any n diffusion 15 um or more from a p tap (LU.2, and LU.2.1 inside a
+deep n-well) and any p diffusion 15 um or more from an n tap (LU.3). Magic grows each tap
+contact square by 14.915 um and fails the diffusion left outside, so the distance is taken from
+the centre of the contact, as the larger of its two axis distances. The rule is named once, as
+``LATCHUP_TAP_DISTANCE`` in ``mallard_cells/rules.py``.
+
+A guard ring taps all four sides of a primitive. A row is therefore out of reach only where its
+diffusion is both taller and wider than about 29 um. A single finger of 100 um at L = 6.73 um,
+or 40 fingers of 2 um, is reached from the sides of its ring and is drawn whole.
+
+Every primitive draws itself inside its ring and checks the result with
+``mallard_cells.ring.out_of_reach``. Where some diffusion lies beyond the tap distance, each
+finger is cut into the fewest rows that the taps reach, with a tap strip between every two rows.
+The rows are as equal as the grid allows (10 nm for the kit generator, 5 nm for the placement).
+Every row repeats the finger order, so a pair or mirror keeps its matching pattern in each row.
+The schematic of a primitive lists each row with its drawn finger width, so that a simulation
+uses the finger that is drawn. LVS compares the total W and L of each device after parallel
+devices are merged, and the kit's netgen setup drops nf.
+
+A tap strip is the ring's own tap, contacted along its length and joined to the left and right
+sides of the ring on local interconnect only, so metal 1 and metal 2 cross it freely. It lies
+0.4 um clear of the poly of the rows on either side, the ring's own clearance. ``ringed`` draws
+the strips and refuses a drawing that still leaves diffusion out of reach, so no primitive can
+be written with a latch-up error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - how it splits
+   * - device
+     - one kit cell of nf fingers for each row, stacked; the gates joined by a metal 1 bar on the
+       left, the sources by a metal 1 bar on the right and the drains by a metal 2 bar over it.
+       The rows are chosen from the kit generator's margins before it runs
+       (``generator_margins_nm`` of each device type), and the drawing is checked afterwards.
+   * - stacked array, pairs, mirror
+     - the placement's rows, with a channel for a tap strip between every two; each column of a
+       stack becomes as many rows
+
+The largest finger that stays whole is that of a row too wide for the sides of its ring to
+reach. For the device primitive it depends on the device type alone. For the placement it also
+depends on the straps above and below the row, so each kind has its own. The figures are those
+of the test cells ``lu_*_whole``, which keep one row, and ``lu_*_split``, one grid step wider,
+which take two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - device
+     - largest whole finger (um)
+   * - device (any nf)
+     - nfet_01v8
+     - 28.19
+   * - device (any nf)
+     - nfet_g5v0d10v5
+     - 28.07
+   * - device (any nf)
+     - pfet_g5v0d10v5
+     - 28.01
+   * - stacked array, 4 x 5 um
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 28.06, 27.97
+   * - interdigitated pair, 2 + 2 fingers at L = 5 um
+     - nfet_01v8, pfet_g5v0d10v5
+     - 25.97, 25.785
+   * - common-centroid pair, 2 + 2 fingers at L = 5 um
+     - nfet_g5v0d10v5, pfet_g5v0d10v5
+     - 26.31, 26.245
+   * - ratioed mirror, 1:3 and 2:3 at L = 5 um
+     - nfet_01v8, pfet_g5v0d10v5
+     - 26.43, 26.24
+
+The check agrees with Magic to the grid step. ``test_magic_agrees_on_the_widest_whole_finger``
+draws each device type at its largest whole finger, which Magic's full rules pass, and one grid
+step longer forced into one row, which Magic fails on LU.2 or LU.3. A device beside a substrate
+tap and without a guard ring cannot be split, so its test cell is refused when the tap does not
+reach it.
+
 Deep n-well pocket
 ------------------
 
@@ -323,8 +409,10 @@ drops the ``comment`` layer. The reader's scale is held by ``test_scale_at_magsc
 A comment shape with no label or another label fails, and so does a layout or schematic that
 cannot be read, a missing subcell, or a hierarchy with no single top cell. The check prints a
 line for each cell and exits with 1 if any cell fails. ``make test`` runs it on every test cell
-after the tests, and the fault ``guard_ring_removed`` of ``signoff/primitives.toml`` plants a
-ring that has lost its tap and marker, which the check must catch.
+after the tests, and the fault ``dummy_removed`` of ``signoff/primitives.toml`` plants a
+placement that no longer draws its dummy gates or their markers, which the check must catch.
+The fault ``guard_ring_removed`` plants a ring that has lost its tap and marker. The tap
+distance check refuses that ring before any layout is written, so the build itself must fail.
 
 Test cells
 ----------
@@ -442,6 +530,106 @@ are from ``build/signoff/primitives/report.json`` of that run.
      - pocket, three rings
      - interdigitated nfet_g5v0d10v5 pair, 2 + 2 fingers of 2/0.5 um, nets of M11 and M12
      - 184.34
+   * - lu_dev_n18_whole
+     - device, p+ ring
+     - nfet_01v8, 6 fingers of 28.19/5 um, one row
+     - 1016.60
+   * - lu_dev_n18_split
+     - device, p+ ring
+     - nfet_01v8, 6 fingers of 28.195/5 um, two rows
+     - 1103.30
+   * - lu_dev_p5_whole
+     - device, n+ ring
+     - pfet_g5v0d10v5, 6 fingers of 28.01/5 um, one row
+     - 1065.60
+   * - lu_dev_p5_split
+     - device, n+ ring
+     - pfet_g5v0d10v5, 6 fingers of 28.015/5 um, two rows
+     - 1149.00
+   * - lu_stack_n5_whole
+     - stacked array, p+ ring
+     - nfet_g5v0d10v5, 4 x 5 um at W = 28.06 um, one row
+     - 1049.20
+   * - lu_stack_n5_split
+     - stacked array, p+ ring
+     - nfet_g5v0d10v5, 4 x 5 um at W = 28.065 um, two rows
+     - 1115.70
+   * - lu_stack_p5_whole
+     - stacked array, n+ ring
+     - pfet_g5v0d10v5, 4 x 5 um at W = 27.97 um, one row
+     - 1068.10
+   * - lu_stack_p5_split
+     - stacked array, n+ ring
+     - pfet_g5v0d10v5, 4 x 5 um at W = 27.975 um, two rows
+     - 1138.30
+   * - lu_idpair_n18_whole
+     - interdigitated pair, p+ ring
+     - nfet_01v8, 2 + 2 fingers of 25.97/5 um, one row
+     - 1381.70
+   * - lu_idpair_n18_split
+     - interdigitated pair, p+ ring
+     - nfet_01v8, 2 + 2 fingers of 25.975/5 um, two rows
+     - 1464.60
+   * - lu_idpair_p5_whole
+     - interdigitated pair, n+ ring
+     - pfet_g5v0d10v5, 2 + 2 fingers of 25.785/5 um, one row
+     - 1425.90
+   * - lu_idpair_p5_split
+     - interdigitated pair, n+ ring
+     - pfet_g5v0d10v5, 2 + 2 fingers of 25.79/5 um, two rows
+     - 1519.60
+   * - lu_ccpair_n5_whole
+     - common-centroid pair, p+ ring
+     - nfet_g5v0d10v5, 2 + 2 fingers of 26.31/5 um, one row
+     - 1065.20
+   * - lu_ccpair_n5_split
+     - common-centroid pair, p+ ring
+     - nfet_g5v0d10v5, 2 + 2 fingers of 26.315/5 um, two rows
+     - 1132.60
+   * - lu_ccpair_p5_whole
+     - common-centroid pair, n+ ring
+     - pfet_g5v0d10v5, 2 + 2 fingers of 26.245/5 um, one row
+     - 1075.50
+   * - lu_ccpair_p5_split
+     - common-centroid pair, n+ ring
+     - pfet_g5v0d10v5, 2 + 2 fingers of 26.25/5 um, two rows
+     - 1146.20
+   * - lu_mirror_n18_whole
+     - ratioed mirror, p+ ring
+     - nfet_01v8, 1:3 interdigitated, 26.43/5 um fingers, one row
+     - 1395.70
+   * - lu_mirror_n18_split
+     - ratioed mirror, p+ ring
+     - nfet_01v8, 1:3 interdigitated, 26.435/5 um fingers, two rows
+     - 1479.40
+   * - lu_mirror_p5_whole
+     - ratioed mirror, n+ ring
+     - pfet_g5v0d10v5, 2:3 common-centroid, 26.24/5 um fingers, one row
+     - 1603.80
+   * - lu_mirror_p5_split
+     - ratioed mirror, n+ ring
+     - pfet_g5v0d10v5, 2:3 common-centroid, 26.245/5 um fingers, two rows
+     - 1709.30
+   * - lu_pocket_n5_whole
+     - pocket, three rings
+     - nfet_g5v0d10v5, 6 fingers of 28.07/5 um, one row
+     - 1394.80
+   * - lu_pocket_n5_split
+     - pocket, three rings
+     - nfet_g5v0d10v5, 6 fingers of 28.075/5 um, two rows
+     - 1500.60
+   * - lu_dev_n18_drawn
+     - device, p+ ring
+     - nfet_01v8, W = 470.2 um in 8 fingers, L = 7.725 um, three rows; failed LU.2 when drawn whole
+     - 4306.90
+   * - lu_mirror_p5_drawn
+     - ratioed mirror, n+ ring
+     - pfet_g5v0d10v5, 1:1 interdigitated, 77.935/43.72 um fingers, three rows; failed LU.3 when drawn whole
+     - 15399.00
+   * - pocket_netlist_crash
+     - pocket of three wells, five rings
+     - nfet_g5v0d10v5 stack of 0.755 um at W = 11.945 um, device of 100/6.73 um, 3:1 interdigitated mirror of 49.61/21.01 um fingers in two rows; crashed xschem 3.4.7 with its undo in memory
+     - 21233.00
 
 The specification rows of the configuration are the project's own, because no limits are
 locked for the primitives. Three rows bound the area of a minimum nfet, a minimum pfet and the
@@ -511,8 +699,10 @@ carries 0.426 um2 of junction area in all, against 0.244 um2 drawn (two contacte
 Build time
 ----------
 
-``make`` builds the 25 test cells and runs ``signoff run signoff/primitives.toml``, whose
-faults check builds and checks two planted copies of the project. One run of ``make clean``
+``make`` builds the 50 test cells and runs ``signoff run signoff/primitives.toml``, whose
+faults check builds and checks three planted copies of the project. One run of ``make clean``
 followed by ``/usr/bin/time -f %e make``, in the working tree with its virtual environment in
-place, took 118 s while a sizing study held all eight cores of the machine, so it is an upper
-figure. The ten test cells of the first release took 13.2 s alone.
+place, took 118 s with the 25 test cells of that time, while a sizing study held all eight
+cores of the machine, so it is an upper figure. The ten test cells of the first release took
+13.2 s alone. The build with 50 cells was not timed in the same way. In the run that added the
+latch-up cells, signoff's DRC of all 50 took 40 s and its faults check 91 s.

@@ -7,7 +7,9 @@ VDD). The schematic is written by ``cells/vref/generate.py`` from the table, so 
 in one place, and a test fails when the committed schematic differs from what the table gives.
 Every transistor is a kit device carrying the AD, AS, PD and PS that the layout generator draws.
 The series devices of the stacked arrays M14, M1 and M4 are separate instances, with the two
-shorted dummies of each array. CO and CR are four units each of sky130_fd_pr__cap_mim_m3_1,
+shorted dummies of each array. M3 is drawn in two rows of 15 fingers to keep its diffusion
+within the tap distance (design review V4), so it is two instances, M3_1 and M3_2, each with its
+own row's width. CO and CR are four units each of sky130_fd_pr__cap_mim_m3_1,
 30 x 30 um, with the metal 4 plate on VO and VREF. The cell holds no ideal element.
 
 .. list-table::
@@ -52,7 +54,7 @@ review R20). A bench instantiates it as ``xwells`` beside the cell ``xdut``, fro
      - pw2dn vx to vdd (36.79 um2), ps2dn vss to vdd (70.69 um2)
    * - dnw_stage2
      - vo
-     - pw2dn vp to vo (148.23 um2), pw2dn vref to vo (618.13 um2), ps2dn vss to vo (993.73 um2)
+     - pw2dn vp to vo (148.23 um2), pw2dn vref to vo (618.13 um2), ps2dn vss to vo (993.85 um2)
 
 ``test_every_bench_includes_the_well_junctions`` fails when a netlisted bench lacks the include
 or the ``xwells`` instance, and ``test_committed_well_junctions_match_the_sizing_table`` when a
@@ -99,7 +101,8 @@ measured and fails.
 Results on the schematic
 ------------------------
 
-Run A is ``signoff run signoff/vref.toml`` on the change that adds this page (signoff 1.6c). It
+Run A is ``signoff run signoff/vref.toml`` (signoff 1.6c) on the change that draws M3 in two
+rows for the latch-up rules and redraws the sizing table from it (design review V4). It
 simulates every bench on the schematic at tt, ss and ff with the well diodes in place, and ends in
 SIGNOFF OPEN. The ss and ff corners of the specification also set the MIM capacitors high and
 low, which the sizing runs did not. Every binding row holds on the schematic. It stays open
@@ -117,15 +120,15 @@ without one.
      - on the schematic
    * - tc (ppm/C)
      - 150
-     - 144.0
-     - 141.2
-     - 140.0
+     - 143.5
+     - 140.3
+     - 139.9
      - met
    * - ls (ppm/V)
      - 1000
-     - 287.3
-     - 317.7
-     - 293.0
+     - 287.7
+     - 318.1
+     - 293.6
      - met
    * - psrr (dB)
      - -40
@@ -153,9 +156,9 @@ without one.
      - no layout
    * - noise (uVrms), stretch
      - 100
-     - 14.1
-     - 12.0
-     - 15.4
+     - 14.0
+     - 11.9
+     - 15.3
      - met
    * - supply_current_hot at 85 C (nA), stretch
      - 1
@@ -165,29 +168,29 @@ without one.
      - missed
    * - tc_wide (ppm/C), stretch
      - 150
-     - 210.5
-     - 208.1
-     - 204.6
+     - 208.3
+     - 204.4
+     - 203.6
      - missed
    * - startup (ms), stretch
      - 10
-     - 98.2
-     - 162.6
-     - 59.0
+     - 98.0
+     - 162.4
+     - 58.9
      - missed
 
-VREF at 3.3 V and 27 C is 127.13 mV at tt, 134.30 mV at ss and 120.08 mV at ff (op bench of
+VREF at 3.3 V and 27 C is 127.04 mV at tt, 134.23 mV at ss and 119.96 mV at ff (op bench of
 run A). The schematic has no wiring, so its PSRR carries no direct coupling from VDD to VREF.
 The layout must keep that path within the half of the -46 dB budget that the sizing left for it
 (design review R9).
 
 Run B is ``signoff sim signoff/vref.toml op --schematic --samples 300``, outside CI. Over 300
-mismatch samples at tt, VREF has a mean of 127.17 mV and a sigma of 0.600 mV, so sigma/mean is
-0.47 %. The sizing study's own Monte Carlo of the kept design (30 samples, seed 11, section on
+mismatch samples at tt, VREF has a mean of 127.07 mV and a sigma of 0.601 mV, so sigma/mean is
+0.47 %. It was run on the same change as run A. The sizing study's own Monte Carlo of the kept design (30 samples, seed 11, section on
 the width of M4 in the sizing report) gave 0.47 % as well.
 
 Run C is ``signoff sim signoff/vref.toml startup --corner ss --schematic --at temp=0``. VREF
-settles after 1883 ms at ss and 0 C, with a final value of 135.49 mV. The stretch row of 10 ms
+settles after 1879 ms at ss and 0 C, with a final value of 135.41 mV, on the same change. The stretch row of 10 ms
 is missed at every corner by one to two orders of magnitude.
 
 Second computations
@@ -196,7 +199,7 @@ Second computations
 Each figure that a control script computes is checked against Python on the same sweep data,
 against a hand calculation, and where the plan gives one, against an estimate. The tests are in
 ``tests/test_vref.py`` and run in CI. The figures below come from one run of the functions that
-those tests call (``mallard_cells.vref_benches``), on this change.
+those tests call (``mallard_cells.vref_benches``), on the change of run A.
 
 .. list-table::
    :header-rows: 1
@@ -206,22 +209,22 @@ those tests call (``mallard_cells.vref_benches``), on this change.
      - hand calculation
      - estimate
    * - tc_ppm_per_c, tc_wide_ppm_per_c
-     - 144.0336 and 210.5044 printed and recomputed
+     - 143.5248 and 208.3424 printed, 143.5248 and 208.3423 recomputed
      - VREF = 0.1 V x (1 +- 1e-4 (T - 27)) gives 99.845 and 100.155 ppm/C
      -
    * - ls_ppm_per_v
-     - 287.284 printed, 287.287 recomputed
+     - 287.719 printed, 287.716 recomputed
      - VREF = 0.1 V x (1 +- 1e-3 (VDD - 1.2)) gives 998.95 and 1001.05 ppm/V
      -
    * - psrr_worst_db
-     - -54.3963 printed and recomputed
+     - -54.3967 printed and recomputed
      - -40.0 dB from a 1:99 capacitive divider (worst at 10 kHz) and from a 1:99 resistive
        divider with a pole at 161 Hz (worst at 1 Hz)
-     - two paths at 10 kHz: -54.397 dB against -54.396 dB from the bench
+     - two paths at 10 kHz: -54.397 dB against -54.397 dB from the bench
    * - settle_ms
-     - 98.194 printed and recomputed
+     - 97.966 printed and recomputed
      - 10 ms RC after the ramp: 46.00 ms by hand, 45.85 ms from the bench
-     - C x V / I at ss: 386 ms against 150.7 ms from the bench
+     - C x V / I at ss: 386 ms against 150.4 ms from the bench
    * - idd_na, vref_mv
      -
      - 3.3 Gohm divider: 1.000 nA and 1000 mV
@@ -241,11 +244,11 @@ to VREF. The whole 10 kHz figure comes through VO, and the estimate falls within
 bench.
 
 The C x V / I estimate of the sizing report (section Start-up) at ss and 27 C adds 67.6 ms at VO,
-38.4 ms at VP and 280 ms at VREF to 386 ms. The bench at ss gives 150.7 ms with the kit's ss
-models alone and 162.6 ms in run A, where the MIM capacitors are at their high corner. The
+38.4 ms at VP and 280 ms at VREF to 386 ms. The bench at ss gives 150.4 ms with the kit's ss
+models alone and 162.4 ms in run A, where the MIM capacitors are at their high corner. The
 estimate adds the three charges as if one followed the other, and is read as an upper bound.
-The bench at tt gives 98.2 ms, against 99.6 ms from the sizing study's own start-up run, which
-takes the first point inside the band with steps of up to 2.5 ms.
+The bench at tt gives 98.0 ms, against 99.6 ms from the sizing study's own start-up run, which
+takes the first point inside the band with steps of up to 2.5 ms and simulated M3 as one row.
 
-The operating point was rerun at ten times lower gmin (1e-16) at tt: VREF moved by 1 uV and the
-supply current by 0.0074 % (``test_op_bench_at_ten_times_lower_gmin``).
+The operating point was rerun at ten times lower gmin (1e-16) at tt: VREF moved by 0.8 uV and
+the supply current by 0.0075 % (``test_op_bench_at_ten_times_lower_gmin``).

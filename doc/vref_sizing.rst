@@ -104,6 +104,13 @@ The table holds the rows of the specification as the generated netlist meets the
 
 Not met on the generated netlist: tc_wide at tt (stretch), tc_wide at ss (stretch), tc_wide at ff (stretch), startup at tt 27 C (stretch), startup at ss 27 C (stretch), startup at ff 27 C (stretch), startup at ss 0 C (stretch). The best figures found are those above, and the search that found them is described below.
 
+Redrawn junctions
+-----------------
+
+After this study the primitives changed their drawing, and ``python -m mallard_cells.sizing --redraw`` drew the kept sizes again without searching. The sizes are unchanged. The junctions in ``cells/vref/sizing.json``, the schematic and the well junctions now follow the new drawing: M3 is drawn in 2 rows (AD 88.8 um2, PD 622 um); the deep n-well of dnw_stage2 is 993.847 um2 and 133.17 um.
+
+Every figure on this page that comes from a simulation of the whole reference was made on the earlier drawing and is stale for the table as it now stands: the binding rows, the fit of X for equation 18, the variants, the K sweep, the bounds, the operating points, start-up, the Monte Carlo of M4 and the choice of CO and CR. The extracted device parameters, and the K that equation 8 predicts from them, do not depend on the drawing. The schematic figures of the redrawn table are those of ``signoff run signoff/vref.toml``.
+
 Kept sizes
 ----------
 

@@ -2,7 +2,7 @@ from __future__ import annotations
 
 import json
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import rules
@@ -10,6 +10,8 @@ from .drawing import Drawing, Gencell, Transistor
 from .geometry import Rect, bounding
 from .kit import DeviceType, ParameterError, check_gate, check_kit, count, device_type, length_nm
 from .magic import read_mag, run_magic
+from .placement import COLUMN, VIA_PAD, fewest_rows, split_width
+from .ring import CLEARANCE, tap_width
 
 
 @dataclass(frozen=True)
@@ -105,14 +107,30 @@ def probe(device: DeviceType, finger_w_nm: int, l_nm: int, fingers: int, workdir
     return shape
 
 
+# the kit generator draws lengths on a 10 nm grid
+GENERATOR_GRID_NM = 10
+# the source strap runs this far under the diffusion
+SOURCE_STRAP_BELOW = 170 + rules.BAR
+
+
+def _on_generator_grid(value_nm: int) -> int:
+    return -(-value_nm // GENERATOR_GRID_NM) * GENERATOR_GRID_NM
+
+
 @dataclass(frozen=True)
 class Device:
-    """A single transistor: total width W split into nf fingers of W/nf."""
+    """A single transistor: total width W split into nf fingers of W/nf.
+
+    A device whose fingers are too long for the taps around it is drawn as several kit cells
+    stacked in rows, each of nf fingers, with a tap strip between every two rows. Each row is a
+    device of the schematic, so that the drawn finger width is the one simulated.
+    """
 
     device: DeviceType
     w_nm: int
     l_nm: int
     fingers: int
+    rows: int = 1
 
     @staticmethod
     def create(device: str, w, l, nf=1, kit: str = "sky130") -> Device:
@@ -131,7 +149,9 @@ class Device:
             raise ParameterError(
                 f"{kind.model}: L = {l_nm / 1000:g} um with {fingers} fingers is under "
                 f"{kind.l_min_fingers_nm / 1000:g} um, where the kit generator staggers the gate contacts")
-        return Device(kind, w_nm, l_nm, fingers)
+        single = Device(kind, w_nm, l_nm, fingers)
+        rows, _ = fewest_rows(kind, finger_nm, lambda rows, channels: single._outline(rows))
+        return replace(single, rows=rows)
 
     @property
     def ports(self) -> list[str]:
@@ -142,29 +162,81 @@ class Device:
         return self.w_nm // self.fingers
 
     @property
+    def row_fingers(self) -> list[int]:
+        """Finger width of each row, bottom to top."""
+        return split_width(self.finger_w_nm, self.rows, GENERATOR_GRID_NM)
+
+    @property
     def name(self) -> str:
         return f"{self.device.model}_w{self.w_nm}_l{self.l_nm}_nf{self.fingers}"
 
     def transistors(self, nets: dict[str, str]) -> list[Transistor]:
-        return [Transistor("M1", self.device.model, nets["D"], nets["G"], nets["S"], nets["B"],
-                           self.w_nm, self.l_nm, self.fingers)]
+        names = ["M1"] if self.rows == 1 else [f"M{row}" for row in range(1, self.rows + 1)]
+        return [Transistor(name, self.device.model, nets["D"], nets["G"], nets["S"], nets["B"],
+                           finger * self.fingers, self.l_nm, self.fingers)
+                for name, finger in zip(names, self.row_fingers)]
+
+    def _outline(self, rows: int) -> Drawing:
+        """The rows' diffusion and extents as the kit generator will draw them, without running it."""
+        side, above, below = self.device.generator_margins_nm
+        length = _on_generator_grid(self.l_nm)
+        width = self.fingers * length + (self.fingers + 1) * COLUMN
+        drawing = Drawing()
+        top = None
+        for finger in split_width(self.finger_w_nm, rows, GENERATOR_GRID_NM):
+            height = _on_generator_grid(finger)
+            bottom = max(below, SOURCE_STRAP_BELOW)
+            y = 0 if top is None else self._next_row(drawing, top) + bottom
+            drawing.paint(self.device.diff, Rect(0, y, width, y + height))
+            drawing.paint("outline", Rect(-side, y - bottom, width + side, y + height + above))
+            top = y + height + above
+        if rows > 1:
+            drawing.paint("outline", Rect(-side - self._bar_room, 0, width + side + self._bar_room, top))
+        return drawing
+
+    @property
+    def _bar_room(self) -> int:
+        return rules.M1_SPACE + max(rules.BAR, VIA_PAD)
+
+    def _next_row(self, drawing: Drawing, top: int) -> int:
+        """Leave a channel above top for a tap strip, and give the bottom of the next row's extent."""
+        strip = top + CLEARANCE
+        width = tap_width(self.device.thick_oxide)
+        drawing.tap_strips.append((strip, strip + width))
+        return strip + width + CLEARANCE
 
     def draw(self, workdir: Path) -> Drawing:
-        shape = probe(self.device, self.finger_w_nm, self.l_nm, self.fingers, workdir)
         drawing = Drawing()
-        drawing.gencells.append(Gencell(self.device.name, "xdevice",
-                                        gencell_params(self.finger_w_nm, self.l_nm, self.fingers),
-                                        0, 0, shape.extent))
-        columns = shape.columns
+        rows = []
+        top = None
+        for index, finger in enumerate(self.row_fingers, start=1):
+            shape = probe(self.device, finger, self.l_nm, self.fingers, workdir)
+            bottom = min(shape.extent.y0, shape.diffusion.y0 - SOURCE_STRAP_BELOW)
+            y = 0 if top is None else self._next_row(drawing, top) - bottom
+            instance = "xdevice" if self.rows == 1 else f"xdevice_{index}"
+            drawing.gencells.append(Gencell(self.device.name, instance,
+                                            gencell_params(finger, self.l_nm, self.fingers),
+                                            0, y, shape.extent.moved(0, y), shape.diffusion.moved(0, y)))
+            rows.append(self._straps(drawing, shape, y))
+            top = y + shape.extent.y1
+
+        drawing.pins = dict(rows[0])
+        if self.rows > 1:
+            self._join_rows(drawing, rows)
+        return drawing
+
+    @staticmethod
+    def _straps(drawing: Drawing, shape: DeviceShape, y: int) -> dict[str, tuple[str, Rect]]:
+        columns = [column.moved(0, y) for column in shape.columns]
         left, right = columns[0].x0, columns[-1].x1
 
         # gate strap over every gate contact
-        pads = bounding(shape.gate_pads)
+        pads = bounding(shape.gate_pads).moved(0, y)
         gate = Rect(min(left, pads.x0), pads.y0, max(right, pads.x1), pads.y1)
         drawing.paint("metal1", gate)
 
         # source strap under the device, sources are the odd columns
-        top = shape.diffusion.y0 - 170
+        top = shape.diffusion.y0 + y - 170
         source = Rect(left, top - rules.BAR, right, top)
         drawing.paint("metal1", source)
         for column in columns[1::2]:
@@ -178,7 +250,21 @@ class Device:
                      vias[-1].x1, vias[0].y1 + rules.METAL_AROUND_VIA1)
         drawing.paint("metal2", drain)
         drawing.paint("via1", *vias)
+        return {"D": ("metal2", drain), "G": ("metal1", gate), "S": ("metal1", source)}
 
-        drawing.pins = {"D": ("metal2", drain), "G": ("metal1", gate), "S": ("metal1", source)}
-        return drawing
+    def _join_rows(self, drawing: Drawing, rows: list[dict[str, tuple[str, Rect]]]) -> None:
+        """Gates by a metal 1 bar on the left, sources by one on the right, drains on metal 2 over it."""
+        gates = [pins["G"][1] for pins in rows]
+        sources = [pins["S"][1] for pins in rows]
+        drains = [pins["D"][1] for pins in rows]
+        left = min(rect.x0 for rect in gates + sources + drains) - rules.M1_SPACE
+        right = max(rect.x1 for rect in gates + sources + drains) + rules.M1_SPACE
 
+        bar = Rect(left - rules.BAR, gates[0].y0, left, gates[-1].y1)
+        drawing.paint("metal1", bar, *(Rect(bar.x0, gate.y0, gate.x1, gate.y1) for gate in gates))
+
+        bar = Rect(right, sources[0].y0, right + rules.BAR, sources[-1].y1)
+        drawing.paint("metal1", bar, *(Rect(source.x0, source.y0, bar.x1, source.y1) for source in sources))
+
+        bar = Rect(right, drains[0].y0, right + VIA_PAD, drains[-1].y1)
+        drawing.paint("metal2", bar, *(Rect(drain.x0, drain.y0, bar.x1, drain.y1) for drain in drains))

@@ -16,10 +16,12 @@ class Gencell:
     x: int
     y: int
     extent: Rect
+    diffusion: Rect | None = None
 
     def moved(self, dx: int, dy: int) -> Gencell:
+        diffusion = None if self.diffusion is None else self.diffusion.moved(dx, dy)
         return Gencell(self.device, self.instance, self.params, self.x + dx, self.y + dy,
-                       self.extent.moved(dx, dy))
+                       self.extent.moved(dx, dy), diffusion)
 
 
 @dataclass(frozen=True)
@@ -44,6 +46,8 @@ class Drawing:
     gencells: list[Gencell] = field(default_factory=list)
     pins: dict[str, tuple[str, Rect]] = field(default_factory=dict)
     markers: list[tuple[str, tuple[Rect, ...]]] = field(default_factory=list)
+    # bottom and top of each tap strip that the guard ring draws across the drawing
+    tap_strips: list[tuple[int, int]] = field(default_factory=list)
 
     def paint(self, layer: str, *rects: Rect) -> None:
         self.shapes += [(layer, rect) for rect in rects]
@@ -60,6 +64,7 @@ class Drawing:
             [cell.moved(dx, dy) for cell in self.gencells],
             {net: (layer, rect.moved(dx, dy)) for net, (layer, rect) in self.pins.items()},
             [(kind, tuple(rect.moved(dx, dy) for rect in rects)) for kind, rects in self.markers],
+            [(y0 + dy, y1 + dy) for y0, y1 in self.tap_strips],
         )
 
     def add(self, other: Drawing) -> None:
@@ -68,6 +73,7 @@ class Drawing:
         for net, pin in other.pins.items():
             self.pins.setdefault(net, pin)
         self.markers += other.markers
+        self.tap_strips += other.tap_strips
 
     def write(self, script: MagicScript, port_order: list[str]) -> None:
         for cell in self.gencells:

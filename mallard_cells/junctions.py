@@ -85,18 +85,20 @@ def _perimeter(piece: Rect) -> float:
 
 
 def _device(device: Device, nets: dict[str, str], workdir: Path) -> list[DrawnTransistor]:
-    shape = probe(device.device, device.finger_w_nm, device.l_nm, device.fingers, workdir)
-    pieces = _pieces(shape.diffusion, list(shape.gates))
-    for piece, column in zip(pieces, shape.columns, strict=True):
-        if not piece.x0 < column.cx < piece.x1:
-            raise RuntimeError(f"{device.name}: contact column at x = {column.cx} nm is not in the "
-                               f"diffusion {piece}")
+    found = []
+    for finger, transistor in zip(device.row_fingers, device.transistors(nets), strict=True):
+        shape = probe(device.device, finger, device.l_nm, device.fingers, workdir)
+        pieces = _pieces(shape.diffusion, list(shape.gates))
+        for piece, column in zip(pieces, shape.columns, strict=True):
+            if not piece.x0 < column.cx < piece.x1:
+                raise RuntimeError(f"{device.name}: contact column at x = {column.cx} nm is not in the "
+                                   f"diffusion {piece}")
 
-    # even columns drain, odd source, each column wholly on its net
-    drains, sources = pieces[0::2], pieces[1::2]
-    transistor, = device.transistors(nets)
-    return [DrawnTransistor(transistor, ad=sum(map(_area, drains)), as_=sum(map(_area, sources)),
-                            pd=sum(map(_perimeter, drains)), ps=sum(map(_perimeter, sources)))]
+        # even columns drain, odd source, each column wholly on its net
+        drains, sources = pieces[0::2], pieces[1::2]
+        found.append(DrawnTransistor(transistor, ad=sum(map(_area, drains)), as_=sum(map(_area, sources)),
+                                     pd=sum(map(_perimeter, drains)), ps=sum(map(_perimeter, sources))))
+    return found
 
 
 def _stack(stack: StackedArray, nets: dict[str, str]) -> list[DrawnTransistor]:
@@ -106,8 +108,8 @@ def _stack(stack: StackedArray, nets: dict[str, str]) -> list[DrawnTransistor]:
     poly = [rect for layer, rect in drawing.shapes if layer == "poly"]
     dummies = {(rect.x0, rect.x1, rect.y0) for kind, rects in drawing.markers if kind == "dummy"
                for rect in rects}
-    if len(strips) != stack.columns:
-        raise RuntimeError(f"{stack.name}: {len(strips)} diffusion strips for {stack.columns} columns")
+    if len(strips) != len(stack.row_widths):
+        raise RuntimeError(f"{stack.name}: {len(strips)} diffusion strips for {len(stack.row_widths)} rows")
 
     # area and perimeter by device and terminal, in um2 and um
     share: dict[tuple[str, str], list[float]] = {}

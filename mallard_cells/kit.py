@@ -30,6 +30,8 @@ class DeviceType:
     gate_to_poly_contact_nm: int
     # the kit generator alternates gate contacts on multi-finger devices below this length
     l_min_fingers_nm: int = 0
+    # how far the kit generator's cell reaches past the diffusion at the sides, above and below
+    generator_margins_nm: tuple[int, int, int] = (0, 440, 130)
     w_max_nm: int = 100_000
     l_max_nm: int = 100_000
 
@@ -50,7 +52,7 @@ DEVICES = {
         DeviceType("sky130_fd_pr__nfet_g5v0d10v5", "n", True, 420, 500, "mvndiff", "mvndiffc",
                    "mvpsubdiff", "mvpsubdiffcont", 275),
         DeviceType("sky130_fd_pr__pfet_g5v0d10v5", "p", True, 420, 500, "mvpdiff", "mvpdiffc",
-                   "mvnsubdiff", "mvnsubdiffcont", 320),
+                   "mvnsubdiff", "mvnsubdiffcont", 320, generator_margins_nm=(180, 500, 310)),
     )
 }
 

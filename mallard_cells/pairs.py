@@ -1,10 +1,10 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .drawing import Drawing, Transistor
 from .kit import DeviceType, ParameterError, check_gate, check_kit, count, device_type, length_nm
-from .placement import Finger, Placement
+from .placement import Finger, Placement, fewest_rows, split_width
 
 ORDERS = ("interdigitated", "common_centroid")
 BODY = "B"
@@ -63,7 +63,11 @@ def _nets(given: dict | None, terminals: tuple[str, ...], defaults: dict[str, st
 
 @dataclass(frozen=True)
 class RowPrimitive:
-    """Devices of equal unit fingers in one row, each finger on its own gate contact."""
+    """Devices of equal unit fingers in one row, each finger on its own gate contact.
+
+    A finger too long for the taps around the row is cut into rows that repeat the order,
+    with a tap strip between every two of them.
+    """
 
     order: str
     device: DeviceType
@@ -71,6 +75,8 @@ class RowPrimitive:
     l_nm: int
     counts: tuple[int, ...]
     nets: tuple[tuple[str, str], ...]
+    rows: int = 1
+    channels: bool = False
 
     @property
     def net(self) -> dict[str, str]:
@@ -96,9 +102,22 @@ class RowPrimitive:
                 found.append(net)
         return found + [BODY]
 
+    def _layout(self, rows: int, channels: bool) -> Placement:
+        order = [self.fingers_of(device) for device in self.sequence()]
+        return Placement(self.device, split_width(self.w_nm, rows), self.l_nm, [order] * rows, BODY, channels)
+
     def placement(self) -> Placement:
-        return Placement(self.device, self.w_nm, self.l_nm,
-                         [[self.fingers_of(device) for device in self.sequence()]], BODY)
+        return self._layout(self.rows, self.channels)
+
+    def within_reach(self) -> RowPrimitive:
+        """The same primitive in the fewest rows that keep its diffusion within the tap distance."""
+        rows, channels = fewest_rows(self.device, self.w_nm,
+                                     lambda rows, channels: self._layout(rows, channels).draw())
+        return replace(self, rows=rows, channels=channels)
+
+    @property
+    def row_widths(self) -> list[int]:
+        return split_width(self.w_nm, self.rows)
 
     @property
     def dummies(self) -> int:
@@ -112,18 +131,20 @@ class RowPrimitive:
         terminal_of = {}
         for terminal, net in self.nets:
             terminal_of.setdefault(net, terminal)
-        model, w, l = self.device.model, self.w_nm, self.l_nm
+        model, l = self.device.model, self.l_nm
         found = []
         seen: dict[str, int] = {}
-        for device in self.sequence():
-            finger = self.fingers_of(device)
-            seen[finger.device] = seen.get(finger.device, 0) + 1
-            nets = [pins[terminal_of[net]] for net in (finger.drain, finger.gate, finger.source)]
-            found.append(Transistor(f"{finger.device}_{seen[finger.device]}", model, nets[0], nets[1], nets[2],
-                                    pins[BODY], w, l))
+        for w in self.row_widths:
+            for device in self.sequence():
+                finger = self.fingers_of(device)
+                seen[finger.device] = seen.get(finger.device, 0) + 1
+                nets = [pins[terminal_of[net]] for net in (finger.drain, finger.gate, finger.source)]
+                found.append(Transistor(f"{finger.device}_{seen[finger.device]}", model, nets[0], nets[1],
+                                        nets[2], pins[BODY], w, l))
         for index, dummy in enumerate(self.placement().dummies(), start=1):
             net = pins[terminal_of[dummy.net]]
-            found.append(Transistor(f"MD{index}", model, net, pins[BODY], net, pins[BODY], w, l, dummy=True))
+            found.append(Transistor(f"MD{index}", model, net, pins[BODY], net, pins[BODY], dummy.gate.height, l,
+                                    dummy=True))
         return found
 
 
@@ -153,7 +174,7 @@ class MatchedPair(RowPrimitive):
         pair = MatchedPair(order, kind, w_nm, l_nm, (fingers, fingers),
                            tuple((terminal, resolved[terminal]) for terminal in PAIR_TERMINALS))
         pair.placement()
-        return pair
+        return pair.within_reach()
 
     @property
     def fingers(self) -> int:
@@ -198,7 +219,7 @@ class RatioedMirror(RowPrimitive):
                                tuple((terminal, resolved[terminal]) for terminal in terminals))
         mirror.sequence()
         mirror.placement()
-        return mirror
+        return mirror.within_reach()
 
     @property
     def ratio(self) -> str:

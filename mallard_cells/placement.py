@@ -4,8 +4,9 @@ from dataclasses import dataclass
 
 from . import rules
 from .drawing import Drawing
-from .geometry import Rect, bounding
+from .geometry import GRID_NM, Rect, bounding
 from .kit import DeviceType, ParameterError
+from .ring import CLEARANCE, beyond_reach, tap_width
 
 CONTACTED_END = rules.DIFF_BEYOND_CONTACT + rules.CONTACT + rules.CONTACT_TO_GATE
 COLUMN = 2 * rules.CONTACT_TO_GATE + rules.CONTACT
@@ -22,6 +23,36 @@ TRACK_PITCH = VIA_PAD + rules.M1_SPACE
 # the dummy gate contact is kept this far from the inner edge of its gate, so that its metal 1
 # clears the drain or source column beside it
 DUMMY_REACH = rules.M1_AROUND_MCON_END + rules.M1_SPACE - rules.CONTACT_TO_GATE + rules.M1_AROUND_MCON
+# poly of a row past its diffusion: the gate comb above, the dummy gate pads below, both after
+# the gate-to-contact distance of the device
+POLY_ABOVE_CONTACT = rules.CONTACT // 2 + rules.POLY_AROUND_CONTACT_END
+POLY_BELOW_CONTACT = rules.CONTACT // 2 + rules.POLY_AROUND_CONTACT
+
+
+def split_width(w_nm: int, rows: int, grid: int = GRID_NM) -> list[int]:
+    """w cut into rows as equal as the grid allows, the wider rows first; an odd 5 nm goes to the first."""
+    base = w_nm // (grid * rows) * grid
+    widths = [base] * rows
+    left = w_nm - base * rows
+    for index in range(rows):
+        if left >= grid:
+            widths[index] += grid
+            left -= grid
+    widths[0] += left
+    return widths
+
+
+def fewest_rows(device: DeviceType, w_nm: int, layout) -> tuple[int, bool]:
+    """The fewest rows, with tap strips between them where there are several, whose ringed
+    drawing leaves no diffusion beyond the tap distance. layout(rows, channels) draws one option.
+    """
+    options = [(1, False)] + [(rows, True) for rows in range(1, w_nm // device.w_min_nm + 1)]
+    for rows, channels in options:
+        if not beyond_reach(layout(rows, channels), device):
+            return rows, channels
+    raise ParameterError(f"{device.model}: no split of W = {w_nm / 1000:g} um into rows of at least "
+                         f"{device.w_min_nm / 1000:g} um keeps every diffusion within "
+                         f"{rules.LATCHUP_TAP_DISTANCE / 1000:g} um of a tap")
 
 
 @dataclass(frozen=True)
@@ -117,18 +148,24 @@ class Placement:
 
     Gates are contacted above the diffusion and dummy gates below it, out to a body bar at
     each strip end and a body strap under the rows. A net with more than one gate contact
-    gets a metal 2 strap above the row, a net with more than one diffusion column gets one
-    below, and a net that is both a gate and a diffusion is joined by a metal 1 bar on the
-    right. Rows above the first must repeat its order; their nets are joined straight up.
+    gets a metal 2 strap above the top row, a net with more than one diffusion column gets one
+    below the bottom row, and a net that is both a gate and a diffusion is joined by a metal 1
+    bar on the right. Rows above the first must repeat its order; their nets are joined
+    straight up. widths gives each row's finger width. With channels, the rows are spaced to
+    leave a channel for a tap strip between every two of them.
     """
 
-    def __init__(self, device: DeviceType, w_nm: int, unit_nm: int, rows: list[list[Finger]], body: str):
+    def __init__(self, device: DeviceType, widths: list[int], unit_nm: int, rows: list[list[Finger]],
+                 body: str, channels: bool = False):
         if not rows:
             raise ParameterError("a placement needs at least one row")
+        if len(widths) != len(rows):
+            raise ParameterError(f"{len(widths)} finger widths for {len(rows)} rows")
         self.device = device
-        self.w_nm = w_nm
+        self.widths = list(widths)
         self.unit_nm = unit_nm
         self.body = body
+        self.channels = channels
         self.rows = [strips(order) for order in rows]
         first = [[(item.finger.series, item.left, item.right, item.finger.gate) for item in strip]
                  for strip in self.rows[0]]
@@ -145,21 +182,40 @@ class Placement:
         return finger.series * self.unit_nm + (finger.series - 1) * INNER_DIFFUSION
 
     @property
-    def row_pitch(self) -> int:
-        return self.w_nm + self.device.gate_to_poly_contact_nm + ROW_GAP_PAST_CONTACT
+    def row_y(self) -> list[int]:
+        """Bottom of each row's diffusion."""
+        gtp = self.device.gate_to_poly_contact_nm
+        if self.channels:
+            gap = 2 * gtp + POLY_ABOVE_CONTACT + POLY_BELOW_CONTACT + 2 * CLEARANCE \
+                + tap_width(self.device.thick_oxide)
+        else:
+            gap = gtp + ROW_GAP_PAST_CONTACT
+        found = [0]
+        for width in self.widths[:-1]:
+            found.append(found[-1] + width + gap)
+        return found
+
+    @property
+    def tap_strips(self) -> list[tuple[int, int]]:
+        """Bottom and top of the tap strip in each channel between rows."""
+        if not self.channels:
+            return []
+        above = self.device.gate_to_poly_contact_nm + POLY_ABOVE_CONTACT + CLEARANCE
+        width = tap_width(self.device.thick_oxide)
+        return [(y + row_width + above, y + row_width + above + width)
+                for y, row_width in zip(self.row_y[:-1], self.widths[:-1])]
 
     def dummies(self) -> list[Dummy]:
         found = []
-        for row, strips_of_row in enumerate(self.rows):
-            y = row * self.row_pitch
+        for row, (strips_of_row, y, w) in enumerate(zip(self.rows, self.row_y, self.widths)):
             x = 0
             for index, strip in enumerate(strips_of_row):
                 right_end = x + self._strip_length(strip)
                 found.append(Dummy(row, index, "left", strip[0].left,
-                                   Rect(x + CONTACTED_END, y, x + CONTACTED_END + self.unit_nm, y + self.w_nm)))
+                                   Rect(x + CONTACTED_END, y, x + CONTACTED_END + self.unit_nm, y + w)))
                 found.append(Dummy(row, index, "right", strip[-1].right,
                                    Rect(right_end - CONTACTED_END - self.unit_nm, y,
-                                        right_end - CONTACTED_END, y + self.w_nm)))
+                                        right_end - CONTACTED_END, y + w)))
                 x = right_end + STRIP_GAP
         return found
 
@@ -168,7 +224,7 @@ class Placement:
                 + (len(strip) + 1) * COLUMN)
 
     def draw(self) -> Drawing:
-        kind, w = self.device, self.w_nm
+        kind = self.device
         gtp = kind.gate_to_poly_contact_nm
         drawing = Drawing()
         columns: list[list[_Column]] = []
@@ -176,8 +232,7 @@ class Placement:
         dummy_patches: list[tuple[str, Rect]] = []
         bars_x: list[tuple[int, int]] = []
         diffusions = []
-        for row, strips_of_row in enumerate(self.rows):
-            y = row * self.row_pitch
+        for row, (strips_of_row, y, w) in enumerate(zip(self.rows, self.row_y, self.widths)):
             top = y + w
             row_columns, row_pads = [], []
             x = 0
@@ -259,9 +314,6 @@ class Placement:
                       if sum(pad.net == net for pad in pads[0]) > 1 or net in joined]
         bottom_straps = [net for net in _ordered(column.net for column in columns[0])
                          if sum(column.net == net for column in columns[0]) > 1 or net in joined]
-        if len(self.rows) > 1 and (top_straps or bottom_straps):
-            raise ParameterError("rows above the first need every net on one column and one gate contact")
-
         drawing.paint("metal1", *(column.metal for row in columns for column in row))
         lone = len(pads[0]) == 1
         for row in pads:
@@ -273,13 +325,14 @@ class Placement:
 
         pins: dict[str, tuple[str, Rect]] = {}
         # the first strap's via pads clear the diffusion columns below them
-        top_y = w + max(gtp, rules.M1_SPACE + VIA_PAD // 2)
+        top_row = self.row_y[-1]
+        top_y = top_row + self.widths[-1] + max(gtp, rules.M1_SPACE + VIA_PAD // 2)
         bottom_y = -gtp - rules.CONTACT // 2 - rules.M1_AROUND_MCON - rules.M1_SPACE - VIA_PAD // 2
         right_bar = max(x1 for _, x1 in bars_x)
         strap_rects: dict[str, list[Rect]] = {}
         for index, net in enumerate(top_straps):
             centre = top_y + index * TRACK_PITCH
-            vias = [self._via(drawing, pad.metal, centre, up=True) for pad in pads[0] if pad.net == net]
+            vias = [self._via(drawing, pad.metal, centre, up=True) for pad in pads[-1] if pad.net == net]
             strap_rects.setdefault(net, []).append(self._strap(drawing, vias, centre))
         for index, net in enumerate(bottom_straps):
             centre = bottom_y - index * TRACK_PITCH
@@ -301,7 +354,6 @@ class Placement:
         # body: a strap under the rows, a bar at each strip end, every dummy patch out to its bar
         lowest = bottom_y - (len(bottom_straps) - 1) * TRACK_PITCH - VIA_PAD // 2 - rules.M1_SPACE
         body_top = min(-170, lowest) if bottom_straps else -170
-        top_row = (len(self.rows) - 1) * self.row_pitch
         body = Rect(bars_x[0][0], body_top - rules.BAR, bars_x[-1][1], body_top)
         bars = [Rect(x0, body.y0, x1, top_row) for x0, x1 in bars_x]
         drawing.paint("metal1", body, *bars)
@@ -318,7 +370,7 @@ class Placement:
         if len(self.rows) > 1:
             for column in columns[0]:
                 drawing.paint("metal1", Rect(column.metal.x0, column.metal.y0, column.metal.x1,
-                                             top_row + w))
+                                             top_row + self.widths[-1]))
             for pad in pads[0]:
                 upper = pads[-1][pads[0].index(pad)]
                 drawing.paint("metal1", Rect(pad.metal.cx - rules.BAR // 2, pad.metal.y0,
@@ -332,6 +384,7 @@ class Placement:
         if kind.in_nwell:
             drawing.paint("nwell", bounding(diffusions).grown(NWELL_AROUND_MV_PDIFF))
         drawing.pins = pins
+        drawing.tap_strips = self.tap_strips
         return drawing
 
     def _gate_contact(self, drawing: Drawing, net: str, first: int, last: int, top: int,

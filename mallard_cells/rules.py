@@ -18,3 +18,4 @@ BAR = 230                  # width of a metal 1 strap: mcon with met1.4 on both 
 MV_TAP_AROUND_CONTACT = 60  # licon.5a on a 5 V tap
 NWELL_AROUND_NTAP = 180    # nwell.5 (nsd)
 NWELL_AROUND_MV_NTAP = 330  # nwell.5 with hvi (mvnsd)
+LATCHUP_TAP_DISTANCE = 15_000  # LU.2, LU.2.1, LU.3: any diffusion to the centre of a tap contact

@@ -1,10 +1,10 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .drawing import Drawing, Transistor
 from .kit import DeviceType, ParameterError, check_gate, check_kit, count, device_type, length_nm
-from .placement import COMB_INSET, INNER_DIFFUSION, Finger, Placement
+from .placement import COMB_INSET, INNER_DIFFUSION, Finger, Placement, fewest_rows, split_width
 
 
 @dataclass(frozen=True)
@@ -13,7 +13,9 @@ class StackedArray:
 
     The kit generator contacts every diffusion between its fingers, so the array is drawn here
     on one diffusion strip: the inner diffusions are uncontacted and at the poly spacing, which
-    keeps the junction area that leaks at 85 C to the least the rules allow.
+    keeps the junction area that leaks at 85 C to the least the rules allow. Each column is
+    one row of the drawing; a column too wide for the taps around it is cut into several rows
+    in parallel, with a tap strip between every two rows.
     """
 
     device: DeviceType
@@ -21,6 +23,8 @@ class StackedArray:
     l_nm: int
     series: int
     columns: int
+    rows: int = 1
+    channels: bool = False
 
     @staticmethod
     def create(device: str, w, l, series, columns=1, kit: str = "sky130") -> StackedArray:
@@ -41,7 +45,8 @@ class StackedArray:
                 f"{columns} columns need the gates of a column to span at least "
                 f"{3 * COMB_INSET / 1000:g} um for the gate contact between the drain and source "
                 f"straps; this stack spans {stack.span_nm / 1000:g} um")
-        return stack
+        rows, channels = fewest_rows(kind, w_nm, lambda rows, channels: stack._layout(rows, channels).draw())
+        return replace(stack, rows=rows, channels=channels)
 
     @property
     def ports(self) -> list[str]:
@@ -61,23 +66,32 @@ class StackedArray:
 
     @property
     def dummies(self) -> int:
-        return 2 * self.columns
+        return 2 * self.columns * self.rows
+
+    @property
+    def row_widths(self) -> list[int]:
+        """Finger width of each row of the drawing, bottom to top: every column in its rows."""
+        return split_width(self.w_nm, self.rows) * self.columns
 
     def transistors(self, nets: dict[str, str]) -> list[Transistor]:
         d, g, s, b = nets["D"], nets["G"], nets["S"], nets["B"]
-        model, w, unit = self.device.model, self.w_nm, self.unit_nm
+        model, unit = self.device.model, self.unit_nm
         found = []
-        for column in range(1, self.columns + 1):
-            chain = [d] + [f"n{column}_{k}" for k in range(1, self.series)] + [s]
+        for row, w in enumerate(self.row_widths, start=1):
+            chain = [d] + [f"n{row}_{k}" for k in range(1, self.series)] + [s]
             for k in range(self.series):
-                found.append(Transistor(f"M{column}_{k + 1}", model, chain[k], g, chain[k + 1], b, w, unit))
-            found.append(Transistor(f"MD{column}_d", model, d, b, d, b, w, unit, dummy=True))
-            found.append(Transistor(f"MD{column}_s", model, s, b, s, b, w, unit, dummy=True))
+                found.append(Transistor(f"M{row}_{k + 1}", model, chain[k], g, chain[k + 1], b, w, unit))
+            found.append(Transistor(f"MD{row}_d", model, d, b, d, b, w, unit, dummy=True))
+            found.append(Transistor(f"MD{row}_s", model, s, b, s, b, w, unit, dummy=True))
         return found
 
+    def _layout(self, rows: int, channels: bool) -> Placement:
+        widths = split_width(self.w_nm, rows) * self.columns
+        fingers = [[Finger(f"M{row}", "G", "D", "S", self.series)] for row in range(1, len(widths) + 1)]
+        return Placement(self.device, widths, self.unit_nm, fingers, "B", channels)
+
     def placement(self) -> Placement:
-        rows = [[Finger(f"M{column}", "G", "D", "S", self.series)] for column in range(1, self.columns + 1)]
-        return Placement(self.device, self.w_nm, self.unit_nm, rows, "B")
+        return self._layout(self.rows, self.channels)
 
     def draw(self, workdir=None) -> Drawing:
         return self.placement().draw()

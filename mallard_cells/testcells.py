@@ -11,7 +11,8 @@ from .kit import ParameterError
 from .magic import MagicScript, run_magic
 from .pairs import MatchedPair, RatioedMirror, RowPrimitive
 from .pocket import DNWELL_SPACE, Pocket, Well, number_instances
-from .ring import SubstrateTap, ring_for, ringed
+from .ring import SubstrateTap, out_of_reach, ring_for, ringed
+from .rules import LATCHUP_TAP_DISTANCE
 from .schematic import netlist, primitive_schematic, testcell_schematic
 from .stack import StackedArray
 
@@ -122,6 +123,9 @@ class TestCell:
                 raise ParameterError(f"test cell {name}: the body needs a guard ring or a substrate tap")
             if not isinstance(primitive, Device):
                 raise ParameterError(f"test cell {name}: a {entry['primitive']} is tied through its guard ring")
+            if primitive.rows > 1:
+                raise ParameterError(f"test cell {name}: a device in {primitive.rows} rows needs its guard ring "
+                                     f"for the tap strips between them")
         return TestCell(name, primitive, guard_ring, substrate_tap)
 
     @property
@@ -175,6 +179,11 @@ class TestCell:
             tap = SubstrateTap.create(thick_oxide=self.primitive.device.thick_oxide).draw()
             tap = tap.moved(content.x1 + TAP_DISTANCE, content.cy - tap.bbox().height // 2)
             top.add(tap)
+        if not self.guard_ring:
+            far = out_of_reach(top)
+            if far:
+                raise ParameterError(f"test cell {self.name}: diffusion at {far[0]} lies beyond "
+                                     f"{LATCHUP_TAP_DISTANCE / 1000:g} um from the substrate tap")
         return top
 
     def _pocket_instances(self) -> list[tuple[str, dict, dict]]:
@@ -183,7 +192,7 @@ class TestCell:
             for well in pocket.wells:
                 index += 1
                 rings += 1
-                found.append(_instance(well.primitive, index, well.nets, True))
+                found += _instances(well.primitive, index, well.nets, True)
                 found.append(("guard_ring", {"name": f"R{rings}", "polarity": "p"}, {"B": well.body}))
             found.append(("pocket", {"name": f"P{number}", "wells": str(len(pocket.wells)),
                                      "thick_oxide": str(int(pocket.thick_oxide))},
@@ -197,7 +206,7 @@ class TestCell:
         if self.pockets:
             return self._pocket_instances()
         primitive = self.primitive
-        found = [_instance(primitive, 1, {port: port for port in primitive.ports}, self.guard_ring)]
+        found = _instances(primitive, 1, {port: port for port in primitive.ports}, self.guard_ring)
         if self.guard_ring:
             polarity, _ = ring_for(primitive.device)
             found.append(("guard_ring", {"name": "R1", "polarity": polarity}, {"B": "B"}))
@@ -234,24 +243,29 @@ class TestCell:
         return {"mag": magdir / f"{self.name}.mag", "schematic": schematic, "spice": spice}
 
 
-def _instance(primitive: Primitive, index: int, nets: dict[str, str],
-              guard_ring: bool) -> tuple[str, dict, dict]:
-    """The symbol of a primitive, with nets given for the primitive's ports."""
+def _instances(primitive: Primitive, index: int, nets: dict[str, str],
+               guard_ring: bool) -> list[tuple[str, dict, dict]]:
+    """The symbols of a primitive, with nets given for the primitive's ports: one for each row of a device."""
     size = {"model": primitive.device.model, "W": f"{primitive.w_nm / 1000:g}", "L": f"{primitive.l_nm / 1000:g}"}
     ring = {"guard_ring": str(int(guard_ring))}
     if isinstance(primitive, Device):
-        attributes = {"name": f"M{index}", **size, "nf": str(primitive.fingers), **ring, "spiceprefix": "X"}
-        return "device", attributes, dict(nets)
+        found = []
+        for transistor in primitive.transistors({port: port for port in primitive.ports}):
+            name = f"M{index}" if primitive.rows == 1 else f"M{index}_{transistor.name.removeprefix('M')}"
+            attributes = {"name": name, **size, "W": f"{transistor.w_nm / 1000:g}", "nf": str(primitive.fingers),
+                          **ring, "spiceprefix": "X"}
+            found.append(("device", attributes, dict(nets)))
+        return found
     if isinstance(primitive, StackedArray):
         attributes = {"name": f"x{index}", **size, "series": str(primitive.series),
                       "columns": str(primitive.columns), "dummies": str(primitive.dummies), **ring}
-        return "stacked_array", attributes, dict(nets)
+        return [("stacked_array", attributes, dict(nets))]
     counts = ({"fingers": str(primitive.fingers)} if isinstance(primitive, MatchedPair)
               else {"ratio": primitive.ratio, "order": primitive.order})
     attributes = {"name": f"x{index}", **size, **counts, "dummies": str(primitive.dummies), **ring}
     # each symbol pin takes the net of the layout port that its terminal is drawn on
     terminals = {**primitive.net, "B": "B"}
-    return primitive.symbol, attributes, {pin: nets[terminals[pin]] for pin in primitive.pins}
+    return [(primitive.symbol, attributes, {pin: nets[terminals[pin]] for pin in primitive.pins})]
 
 
 def load(path: Path) -> list[TestCell]:

@@ -128,12 +128,28 @@ def test_mirror_fingers_follow_the_ratio(ratio, order, outputs):
 def test_placement_refuses_rows_that_differ_and_a_body_terminal():
     kind = device_type("nfet_01v8")
     a, b = Finger("MA", "G", "D", "S"), Finger("MB", "G", "X", "S")
-    refused(Placement, kind, 420, 500, [[a], [b]], "B", match="repeat")
-    refused(Placement, kind, 420, 500, [[Finger("MA", "B", "D", "S")]], "B", match="body")
-    refused(Placement, kind, 420, 500, [], "B", match="at least one row")
-    refused(Placement, kind, 420, 500, [[]], "B", match="at least one finger")
-    refused(Placement(kind, 420, 500, [[a, b], [a, b]], "B").draw, match="one column")
+    refused(Placement, kind, [420, 420], 500, [[a], [b]], "B", match="repeat")
+    refused(Placement, kind, [420], 500, [[Finger("MA", "B", "D", "S")]], "B", match="body")
+    refused(Placement, kind, [], 500, [], "B", match="at least one row")
+    refused(Placement, kind, [420], 500, [[]], "B", match="at least one finger")
+    refused(Placement, kind, [420], 500, [[a, b], [a, b]], "B", match="2 rows")
     refused(Finger, "MA", "G", "D", "D", match="drain and source")
+
+
+def test_strapped_rows_join_straight_up_with_straps_outside():
+    kind = device_type("nfet_01v8")
+    a, b = Finger("MA", "G", "D", "S"), Finger("MB", "G", "X", "S")
+    placement = Placement(kind, [1000, 995], 500, [[a, b, a, b]] * 2, "B", channels=True)
+    drawing = placement.draw()
+    diffusion = [rect for layer, rect in drawing.shapes if layer == "ndiff"]
+    assert sorted(rect.height for rect in diffusion) == [995, 995, 1000, 1000]
+    straps = {net: rect for net, (layer, rect) in drawing.pins.items() if layer == "metal2"}
+    assert straps["G"].y0 > max(rect.y1 for rect in diffusion)
+    assert straps["S"].y1 < min(rect.y0 for rect in diffusion)
+    (strip,) = drawing.tap_strips
+    assert max(rect.y1 for rect in diffusion if rect.height == 1000) < strip[0]
+    assert strip[1] < min(rect.y0 for rect in diffusion if rect.height == 995)
+    assert len(placement.dummies()) == 8
 
 
 # parameter limits

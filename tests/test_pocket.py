@@ -520,23 +520,14 @@ def test_pockets_of_the_sizing_table(tools, tmp_path):
         pocket = Pocket.create(wells)
         return item, pocket.junctions(tmp_path), pocket.geometry(tmp_path)
 
-    # the 5 V pockets give the table's figures
-    for name in ("dnw_m15", "dnw_m12"):
+    # every pocket gives the table's figures, which the table rounds to four places
+    for name in ("dnw_m15", "dnw_m12", "dnw_stage2"):
         item, drawn, _ = pocket_of(name)
-        assert drawn["wells"][0]["area"] == pytest.approx(item["wells"][0]["area"], abs=1e-6)
-        assert drawn["wells"][0]["perimeter"] == pytest.approx(item["wells"][0]["perimeter"], abs=1e-6)
-        assert drawn["deep_nwell"]["area"] == pytest.approx(item["deep_nwell"]["area"], abs=1e-6)
-        assert drawn["deep_nwell"]["perimeter"] == pytest.approx(item["deep_nwell"]["perimeter"], abs=1e-6)
-
-    # stage two's deep n-well is 5 nm wider than the table's, the strip between its thin-oxide wells
-    # having grown from 840 to 845 nm after the study
-    item, drawn, geometry = pocket_of("dnw_stage2")
-    for found, expected in zip(drawn["wells"], item["wells"], strict=True):
-        assert found["area"] == pytest.approx(expected["area"], abs=1e-6)
-        assert found["perimeter"] == pytest.approx(expected["perimeter"], abs=1e-6)
-    height_um = geometry.dnwell.height / 1000
-    assert drawn["deep_nwell"]["area"] == pytest.approx(item["deep_nwell"]["area"] + 0.005 * height_um, abs=1e-6)
-    assert drawn["deep_nwell"]["perimeter"] == pytest.approx(item["deep_nwell"]["perimeter"] + 0.01, abs=1e-6)
+        for found, expected in zip(drawn["wells"], item["wells"], strict=True):
+            assert found["area"] == pytest.approx(expected["area"], abs=5e-5)
+            assert found["perimeter"] == pytest.approx(expected["perimeter"], abs=5e-5)
+        assert drawn["deep_nwell"]["area"] == pytest.approx(item["deep_nwell"]["area"], abs=5e-5)
+        assert drawn["deep_nwell"]["perimeter"] == pytest.approx(item["deep_nwell"]["perimeter"], abs=5e-5)
 
 
 def test_built_pair_sits_at_the_deep_nwell_spacing(tools, tmp_path):

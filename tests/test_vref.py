@@ -63,7 +63,7 @@ def test_schematic_is_current_with_the_sizing_table():
 def test_generator_check_fails_on_a_stale_or_missing_schematic(tmp_path, monkeypatch, capsys):
     module = generator()
     stale = tmp_path / "mallard_vref.sch"
-    stale.write_text(module.SCHEMATIC.read_text().replace("W=574.05", "W=287.025"))
+    stale.write_text(module.SCHEMATIC.read_text().replace("W=287.1 ", "W=287.025 "))
     monkeypatch.setattr(module, "SCHEMATIC", stale)
     assert module.main(["--check"]) == 1
     assert "mallard_vref.sch" in capsys.readouterr().err
@@ -82,7 +82,7 @@ def test_every_drawn_transistor_is_an_instance_with_its_junctions(cell_netlist):
     for device, size in TABLE["devices"].items():
         for junction in size["junctions"]:
             expected += 1
-            name = module.instance_name(device, junction["name"], size["columns"])
+            name = module.instance_name(device, junction["name"], module.drawn_rows(size["junctions"]))
             item = found[name]
             assert item["model"] == f"sky130_fd_pr__{size['model']}"
             for key in ("ad", "as", "pd", "ps"):
@@ -95,6 +95,18 @@ def test_every_drawn_transistor_is_an_instance_with_its_junctions(cell_netlist):
             assert source == module.local_net(device, junction["source"])
             assert body == junction["body"]
     assert len(found) == expected
+
+
+@pytest.mark.parametrize("junctions, expected", [
+    (["M1"], ["M3"]),
+    (["M1", "M2"], ["M3_1", "M3_2"]),
+    (["M1_1", "M1_2", "MD1_d", "MD1_s"], ["M3_1", "M3_2", "M3_dummy_d", "M3_dummy_s"]),
+    (["M1_1", "MD1_d", "M2_1", "MD2_s"], ["M3_1_1", "M3_dummy_1_d", "M3_2_1", "M3_dummy_2_s"]),
+])
+def test_instance_names_of_rows_and_stacks(junctions, expected):
+    module = generator()
+    rows = module.drawn_rows([{"name": name} for name in junctions])
+    assert [module.instance_name("M3", name, rows) for name in junctions] == expected
 
 
 def test_stack_devices_are_separate_instances_in_series(cell_netlist):

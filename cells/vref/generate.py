@@ -29,16 +29,22 @@ ROWS = (("M15", "M14", "M12", "M11", "M13"), ("M2", "M1", "M4", "M3"))
 CAPACITOR_PLATES = {"CO": "vo", "CR": "vref"}
 
 
-def instance_name(device: str, junction: str, columns: int) -> str:
-    """M14 and M1_3 give M14_3; MD1_d gives M14_dummy_d; a single device keeps its own name."""
-    if junction == "M1":
-        return device
+def instance_name(device: str, junction: str, rows: int) -> str:
+    """M14 and M1_3 give M14_3, or M14_1_3 when the stack is drawn in several rows; MD1_d gives
+    M14_dummy_d; the rows of a device M3 are M3_1 and M3_2; a device in one row keeps its own name."""
     kind, _, place = junction.partition("_")
+    if not place:
+        return device if rows == 1 else f"{device}_{kind.removeprefix('M')}"
     dummy = kind.startswith("MD")
-    column = kind.removeprefix("MD" if dummy else "M")
+    row = kind.removeprefix("MD" if dummy else "M")
     if dummy:
-        return f"{device}_dummy_{column}_{place}" if columns > 1 else f"{device}_dummy_{place}"
-    return f"{device}_{column}_{place}" if columns > 1 else f"{device}_{place}"
+        return f"{device}_dummy_{row}_{place}" if rows > 1 else f"{device}_dummy_{place}"
+    return f"{device}_{row}_{place}" if rows > 1 else f"{device}_{place}"
+
+
+def drawn_rows(junctions: list[dict]) -> int:
+    """Rows that the table's transistors are drawn in: M1, M2 or M1_1, MD2_d give 2."""
+    return len({item["name"].partition("_")[0].removeprefix("MD").removeprefix("M") for item in junctions})
 
 
 def local_net(device: str, net: str) -> str:
@@ -53,9 +59,10 @@ def transistors(table: dict) -> list[tuple[str, str, dict]]:
     for row, names in enumerate(ROWS):
         for device in names:
             size = table["devices"][device]
+            rows = drawn_rows(size["junctions"])
             for junction in size["junctions"]:
                 fingers = size["fingers"] if size["form"] == "device" else 1
-                found.append((row, instance_name(device, junction["name"], size["columns"]), {
+                found.append((row, instance_name(device, junction["name"], rows), {
                     "model": size["model"], "W": junction["w"], "L": junction["l"], "nf": fingers,
                     "ad": junction["ad"], "as": junction["as"], "pd": junction["pd"], "ps": junction["ps"],
                     "D": local_net(device, junction["drain"]), "G": gate(device, junction),

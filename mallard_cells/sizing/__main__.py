@@ -7,7 +7,7 @@ import pickle
 import sys
 from pathlib import Path
 
-from .report import render, write_sizing
+from .report import insert_section, redraw, redrawn_section, render, write_sizing
 from .study import BUILD, run_study
 
 SIZING = Path("cells/vref/sizing.json")
@@ -26,7 +26,16 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--render", action="store_true",
                         help="rewrite the table and the report from the last run's results, running nothing")
+    parser.add_argument("--redraw", action="store_true",
+                        help="draw the committed sizes again: junctions and pockets, no search")
     args = parser.parse_args(argv)
+
+    if args.redraw:
+        table, changed = redraw(json.loads(SIZING.read_text()))
+        SIZING.write_text(json.dumps(table, indent=1) + "\n")
+        REPORT.write_text(insert_section(REPORT.read_text(), redrawn_section(table)))
+        print(f"sizing: {SIZING} redrawn; changed: {', '.join(changed) or 'nothing'}")
+        return 0
 
     if args.render:
         if not RESULTS.exists():

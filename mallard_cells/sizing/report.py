@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 from . import equations
-from .circuit import ROLES
+from .circuit import ROLES, Sizing
 from .netlist import Layout
 from .study import CORNERS, PROBES, k_of
 
@@ -42,9 +42,8 @@ def _verdict(value: float, limit: float, sense: str = "max") -> str:
     return "met" if holds else "not met"
 
 
-def sizing_table(report: dict) -> dict:
-    """The committed sizing table: every drawn size, junction and pocket, and the figures that chose them."""
-    sizing = report["sizing"]
+def _drawn(sizing) -> tuple[dict, dict]:
+    """Devices with their drawn junctions, and pockets with their well areas, as the table holds them."""
     layout = Layout(sizing, PROBES)
     devices = {}
     for name in ROLES:
@@ -64,6 +63,75 @@ def sizing_table(report: dict) -> dict:
                                                                                geometry.well_junctions())],
                          "deep_nwell": dict(zip(("area", "perimeter"),
                                                 (round(value, 4) for value in geometry.substrate_junction())))}
+    return devices, pockets
+
+
+def redraw(table: dict) -> tuple[dict, list[str]]:
+    """The table with its junctions and pockets drawn again from its own sizes, and what changed.
+
+    The figures under chosen_by stay those of the study, which simulated the earlier drawing.
+    """
+    devices, pockets = _drawn(Sizing.from_json(table))
+    changed = [name for name in ROLES if devices[name] != table["devices"][name]]
+    changed += [name for name in sorted(pockets) if pockets[name] != table["pockets"].get(name)]
+    redrawn = {**table, "devices": devices, "pockets": pockets}
+    if changed:
+        redrawn["redrawn"] = {"changed": sorted(set(changed) | set(table.get("redrawn", {}).get("changed", []))),
+                              "note": "junctions and pockets drawn again from the primitives after the study; "
+                                      "the figures under chosen_by were simulated on the earlier drawing"}
+    return redrawn, changed
+
+
+def redrawn_section(table: dict) -> list[str]:
+    """The report's section on a redrawn table, naming the figures that no longer hold for it."""
+    record = table.get("redrawn")
+    if not record:
+        return []
+    changes = []
+    for name in record["changed"]:
+        if name in table["devices"]:
+            rows = table["devices"][name]["junctions"]
+            changes.append(f"{name} is drawn in {len(rows)} row{'s' if len(rows) > 1 else ''} "
+                           f"(AD {_f(sum(row['ad'] for row in rows))} um2, "
+                           f"PD {_f(sum(row['pd'] for row in rows))} um)")
+        else:
+            well = table["pockets"][name]["deep_nwell"]
+            changes.append(f"the deep n-well of {name} is {_f(well['area'], 6)} um2 and "
+                           f"{_f(well['perimeter'], 5)} um")
+    return [
+        "Redrawn junctions", "-----------------", "",
+        "After this study the primitives changed their drawing, and ``python -m mallard_cells.sizing "
+        "--redraw`` drew the kept sizes again without searching. The sizes are unchanged. The junctions "
+        "in ``cells/vref/sizing.json``, the schematic and the well junctions now follow the new drawing: "
+        + "; ".join(changes) + ".",
+        "",
+        "Every figure on this page that comes from a simulation of the whole reference was made on the "
+        "earlier drawing and is stale for the table as it now stands: the binding rows, the fit of X for "
+        "equation 18, the variants, the K sweep, the bounds, the operating points, start-up, the Monte "
+        "Carlo of M4 and the choice of CO and CR. The extracted device parameters, and the K that "
+        "equation 8 predicts from them, do not depend on the drawing. The schematic figures of the "
+        "redrawn table are those of ``signoff run signoff/vref.toml``.",
+        "",
+    ]
+
+
+def insert_section(page: str, section: list[str]) -> str:
+    """The page with the redrawn section in place of any earlier one, before the kept sizes."""
+    title = "Redrawn junctions\n"
+    if title in page:
+        start = page.index(title)
+        end = page.index("Kept sizes\n", start)
+        page = page[:start] + page[end:]
+    if not section:
+        return page
+    where = page.index("Kept sizes\n")
+    return page[:where] + "\n".join(section) + "\n" + page[where:]
+
+
+def sizing_table(report: dict) -> dict:
+    """The committed sizing table: every drawn size, junction and pocket, and the figures that chose them."""
+    sizing = report["sizing"]
+    devices, pockets = _drawn(sizing)
     final = report["final"]["summary"]
     capacitors = report["capacitors"]["chosen"]
     return {

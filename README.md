@@ -24,7 +24,9 @@ The sizing study is run by hand with `make sizing` (about 20 minutes on 8 cores;
 doc/vref_sizing.rst for the run that made the committed results). It rewrites
 `cells/vref/sizing.json` and doc/vref_sizing.rst, and then the schematic and well junctions of
 the reference from the new table, all of which are committed. CI runs its tests, not
-the study.
+the study. When only the drawing of the primitives changes, `python -m mallard_cells.sizing
+--redraw` followed by `python cells/vref/generate.py` draws the committed sizes again, with no
+search, and the sizing report names the figures that the redraw leaves stale.
 
 Both commands set up what they need on a fresh machine: a virtual environment in `.venv` with
 the package installed by `pip install -e .`, and `$HOME/.xschem`, without which xschem can exit
