@@ -33,7 +33,7 @@ signoff: layouts vref
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: layouts vref
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -rx
 	$(BIN)/python -m mallard_cells.cli check-markers --all
 	signoff lock
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

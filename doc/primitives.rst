@@ -14,6 +14,13 @@ The command ``mallard tcl PRIMITIVE key=value ...`` prints the Tcl of one primit
 ``build/primitives``: the layout in ``mag/``, the xschem schematics in ``xschem/`` and the
 LVS netlists in ``spice/``.
 
+The schematics are netlisted by xschem 3.4.7 with its undo on disk, since its undo in memory
+crashes on an instance with a ``schematic`` attribute (the test cell ``pocket_netlist_crash``).
+On disk too, xschem stops with signal 11 on a sheet that loads more than 50 symbols, counting
+each instance's distinct ``schematic`` attribute as one: in a probe it netlisted a sheet of 48
+stacked arrays with their own schematics and crashed at 49. ``tests/test_schematic.py`` holds
+the sheet of 49 as a listed miss, which CI prints as XFAIL; the writer has no workaround yet.
+
 Device
 ------
 
@@ -704,5 +711,7 @@ faults check builds and checks three planted copies of the project. One run of `
 followed by ``/usr/bin/time -f %e make``, in the working tree with its virtual environment in
 place, took 118 s with the 25 test cells of that time, while a sizing study held all eight
 cores of the machine, so it is an upper figure. The ten test cells of the first release took
-13.2 s alone. The build with 50 cells was not timed in the same way. In the run that added the
-latch-up cells, signoff's DRC of all 50 took 40 s and its faults check 91 s.
+13.2 s alone. The same timing of the 50 cells, in a fresh clone of commit ddb2bc5 on
+2026-12-24 while only short xschem runs shared the machine, took 172.6 s, of which signoff's
+DRC of all 50 took 44 s and its faults check 85 s; that ``make`` also runs the reference's
+configuration.

@@ -171,10 +171,9 @@ class Device:
         return f"{self.device.model}_w{self.w_nm}_l{self.l_nm}_nf{self.fingers}"
 
     def transistors(self, nets: dict[str, str]) -> list[Transistor]:
-        names = ["M1"] if self.rows == 1 else [f"M{row}" for row in range(1, self.rows + 1)]
-        return [Transistor(name, self.device.model, nets["D"], nets["G"], nets["S"], nets["B"],
+        return [Transistor(f"M{row}", self.device.model, nets["D"], nets["G"], nets["S"], nets["B"],
                            finger * self.fingers, self.l_nm, self.fingers)
-                for name, finger in zip(names, self.row_fingers)]
+                for row, finger in enumerate(self.row_fingers, start=1)]
 
     def _outline(self, rows: int) -> Drawing:
         """The rows' diffusion and extents as the kit generator will draw them, without running it."""

@@ -46,7 +46,7 @@ def fewest_rows(device: DeviceType, w_nm: int, layout) -> tuple[int, bool]:
     """The fewest rows, with tap strips between them where there are several, whose ringed
     drawing leaves no diffusion beyond the tap distance. layout(rows, channels) draws one option.
     """
-    options = [(1, False)] + [(rows, True) for rows in range(1, w_nm // device.w_min_nm + 1)]
+    options = [(1, False)] + [(rows, True) for rows in range(2, w_nm // device.w_min_nm + 1)]
     for rows, channels in options:
         if not beyond_reach(layout(rows, channels), device):
             return rows, channels

@@ -115,6 +115,8 @@ def netlist(schematic: Path, outdir: Path, lvs: bool = True, bench: bool = False
     # xschem 3.4.7 segfaults with undo in memory on an instance with a schematic= attribute, because
     # it copies that symbol from a table that has moved since the undo left it no spare slot. undo is
     # left on disk (its default), where the table keeps 50 slots, in a folder removed after the run.
+    # A sheet of more than 50 symbols, counting each distinct schematic=, still segfaults there
+    # (a listed miss in tests/test_schematic.py).
     subckt = 0 if bench else 1
     with tempfile.TemporaryDirectory(prefix="mallard_xschem_", ignore_cleanup_errors=True) as scratch:
         settings = (f"set lvs_netlist {int(lvs and not bench)}; set top_subckt {subckt}; "

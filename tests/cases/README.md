@@ -26,6 +26,8 @@ a stacked array, a device and a ratioed mirror, which xschem 3.4.7 could not net
 undo in memory. They are generated, except that the symbols and the two primitive schematics are
 named without a folder, so the test puts mallard_cells/symbols and this folder on the xschem
 library path. Its netlist holds 12 transistors: 1 in the cell, 3 in the stack and 8 in the mirror.
+The test of a sheet of many schematics writes copies of the stack's schematic under other
+names into its own temporary folder.
 
 vref_standins/ holds hand-written stand-ins for the reference cell and its well junctions, for
 the hand calculations of the reference's benches. Each defines mallard_vref with an ideal source,
