@@ -108,8 +108,8 @@ First review
        scale tested
      - ``mallard check-markers`` (``mallard_cells.markers``), run by ``make test`` on every
        test cell; its scale tests ``test_scale_at_magscale_1_2`` and ``test_scale_in_lambda``
-       and the cases of ``tests/test_markers.py``; the fault ``dummy_removed`` of
-       ``signoff/primitives.toml``, which the check catches
+       and the cases of ``tests/test_markers.py``; the faults ``guard_ring_marker_removed``
+       and ``dummy_removed`` of ``signoff/primitives.toml``, which the check catches
      - built
    * - R9
      - the PSRR budget aimed at CO, but the coupling from VDD to VREF sets it
@@ -331,9 +331,9 @@ three more cases. The sizing study covers them as follows.
      - CO and CR are the smallest pair that holds -46 dB at tt, ss and ff; both pocket nets of
        M15 and M12 are compared in the variant table
      - built in the sizing; the psrr bench on the schematic with every pocket diode, whose 10 kHz
-       figure comes wholly through VO and matches the two-path estimate within 0.001 dB at tt (section Second computations of
-       the reference schematic page)
-       (``test_psrr_at_10k_against_the_two_path_estimate``); the psrr row after extraction is
+       figure comes wholly through VO and matches the two-path estimate within 0.001 dB at tt
+       (section Second computations of the reference schematic page,
+       ``test_psrr_at_10k_against_the_two_path_estimate``); the psrr row after extraction is
        not built
    * - T2
      - the 3 % leakage rule cannot hold at VO, where the pocket of M2 and M4 leaks to the
@@ -455,9 +455,10 @@ Its findings are entered here as the parts that they concern are built.
      - wide primitives break the latch-up rules
      - A ring taps only the edge of a primitive. M3 of the sizing table, 15 fingers of
        38.27/5 um in one row, leaves diffusion more than 15 um from every p tap (LU.2). In a
-       random draw of 57 primitives, every cell that built with fingers over about 47 um failed
-       LU.2, LU.2.1 or LU.3 in Magic's full rules, such as a device of 470.2/7.725 um in 8
-       fingers and a 1:1 pfet mirror of 77.935/43.72 um fingers.
+       random draw of 57 primitives (the draw that the latch-up issue reports), every cell that
+       built with fingers over about 47 um failed LU.2, LU.2.1 or LU.3 in Magic's full rules,
+       such as a device of 470.2/7.725 um in 8 fingers and a 1:1 pfet mirror of 77.935/43.72 um
+       fingers.
      - high
      - every primitive checks its ringed drawing against the tap distance and cuts its fingers
        into the fewest rows that the taps reach, with a tap strip between rows; M3 is now drawn

@@ -416,8 +416,9 @@ drops the ``comment`` layer. The reader's scale is held by ``test_scale_at_magsc
 A comment shape with no label or another label fails, and so does a layout or schematic that
 cannot be read, a missing subcell, or a hierarchy with no single top cell. The check prints a
 line for each cell and exits with 1 if any cell fails. ``make test`` runs it on every test cell
-after the tests, and the fault ``dummy_removed`` of ``signoff/primitives.toml`` plants a
-placement that no longer draws its dummy gates or their markers, which the check must catch.
+after the tests. Two faults of ``signoff/primitives.toml`` plant layouts that the check must
+catch: ``guard_ring_marker_removed`` draws every ring whole but without its marker, and
+``dummy_removed`` a placement that no longer draws its dummy gates or their markers.
 The fault ``guard_ring_removed`` plants a ring that has lost its tap and marker. The tap
 distance check refuses that ring before any layout is written, so the build itself must fail.
 
@@ -707,7 +708,8 @@ Build time
 ----------
 
 ``make`` builds the 50 test cells and runs ``signoff run signoff/primitives.toml``, whose
-faults check builds and checks three planted copies of the project. One run of ``make clean``
+faults check builds and checks planted copies of the project (three at the time of the
+timings below, four since). One run of ``make clean``
 followed by ``/usr/bin/time -f %e make``, in the working tree with its virtual environment in
 place, took 118 s with the 25 test cells of that time, while a sizing study held all eight
 cores of the machine, so it is an upper figure. The ten test cells of the first release took

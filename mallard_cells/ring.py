@@ -25,7 +25,8 @@ REACH = rules.LATCHUP_TAP_DISTANCE - rules.CONTACT // 2
 # the tap contacts that reach each type of diffusion: p taps for n diffusion and the reverse
 DIFFUSIONS = {"n": ("ndiff", "ndiffc", "mvndiff", "mvndiffc"),
               "p": ("pdiff", "pdiffc", "mvpdiff", "mvpdiffc")}
-REACHING_CONTACTS = {"n": ("psubdiffcont", "mvpsubdiffcont"), "p": ("nsubdiffcont", "mvnsubdiffcont")}
+REACHING_CONTACTS = {diffusion: tuple(contact for (tap, _), (_, contact) in TAP_LAYERS.items() if tap != diffusion)
+                     for diffusion in DIFFUSIONS}
 
 
 def tap_width(thick_oxide: bool) -> int:

@@ -49,3 +49,13 @@ def test_the_section_goes_before_the_kept_sizes_once():
 def test_a_page_without_the_kept_sizes_fails():
     with pytest.raises(ValueError):
         insert_section("Title\n=====\n", ["Redrawn junctions", "-----------------", ""])
+
+
+def test_the_section_counts_rows_not_junctions():
+    # M14 is one row of four series devices and two dummies, six junctions in the table
+    table = copy.deepcopy(TABLE)
+    table["redrawn"] = {**table["redrawn"], "changed": ["M14", "M3"]}
+    assert len(table["devices"]["M14"]["junctions"]) == 6
+    section = "\n".join(redrawn_section(table))
+    assert "M14 is drawn in 1 row (" in section
+    assert "M3 is drawn in 2 rows (" in section

@@ -15,6 +15,7 @@ from mallard_cells.kit import DEVICES, xschem_symbol
 from mallard_cells.schematic import Schematic, symbol_pins
 from mallard_cells.sizing.circuit import ROLES
 from mallard_cells.sizing.netlist import DEEP_WELL_DIODE, DIODE_CARDS, DIODE_SERIES_RESISTANCE, WELL_DIODE
+from mallard_cells.sizing.report import drawn_rows
 
 HERE = Path(__file__).resolve().parent
 SIZING = HERE / "sizing.json"
@@ -40,11 +41,6 @@ def instance_name(device: str, junction: str, rows: int) -> str:
     if dummy:
         return f"{device}_dummy_{row}_{place}" if rows > 1 else f"{device}_dummy_{place}"
     return f"{device}_{row}_{place}" if rows > 1 else f"{device}_{place}"
-
-
-def drawn_rows(junctions: list[dict]) -> int:
-    """Rows that the table's transistors are drawn in: M1, M2 or M1_1, MD2_d give 2."""
-    return len({item["name"].partition("_")[0].removeprefix("MD").removeprefix("M") for item in junctions})
 
 
 def local_net(device: str, net: str) -> str:

@@ -82,6 +82,11 @@ def redraw(table: dict) -> tuple[dict, list[str]]:
     return redrawn, changed
 
 
+def drawn_rows(junctions: list[dict]) -> int:
+    """Rows that the table's transistors are drawn in: M1, M2 or M1_1, MD2_d give 2."""
+    return len({item["name"].partition("_")[0].removeprefix("MD").removeprefix("M") for item in junctions})
+
+
 def redrawn_section(table: dict) -> list[str]:
     """The report's section on a redrawn table, naming the figures that no longer hold for it."""
     record = table.get("redrawn")
@@ -90,10 +95,11 @@ def redrawn_section(table: dict) -> list[str]:
     changes = []
     for name in record["changed"]:
         if name in table["devices"]:
-            rows = table["devices"][name]["junctions"]
-            changes.append(f"{name} is drawn in {len(rows)} row{'s' if len(rows) > 1 else ''} "
-                           f"(AD {_f(sum(row['ad'] for row in rows))} um2, "
-                           f"PD {_f(sum(row['pd'] for row in rows))} um)")
+            junctions = table["devices"][name]["junctions"]
+            rows = drawn_rows(junctions)
+            changes.append(f"{name} is drawn in {rows} row{'s' if rows > 1 else ''} "
+                           f"(AD {_f(sum(item['ad'] for item in junctions))} um2, "
+                           f"PD {_f(sum(item['pd'] for item in junctions))} um)")
         else:
             well = table["pockets"][name]["deep_nwell"]
             changes.append(f"the deep n-well of {name} is {_f(well['area'], 6)} um2 and "
