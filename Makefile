@@ -40,8 +40,8 @@ test: layouts vref
 
 # the sizing study is run by hand and its outputs committed; CI runs its tests only
 sizing: $(BIN)/mallard
-	$(BIN)/python -m mallard_cells.sizing
-	$(BIN)/python cells/vref/generate.py
+	$(BIN)/python -m mallard_cells.vref.sizing
+	$(BIN)/python -m mallard_cells.vref.generate
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ First review
      - high
      - gmin of 1e-15 or lower in every configuration and sizing run
      - ``signoff/primitives.toml`` sets ``gmin=1e-15``, and every sizing run sets it
-       (``mallard_cells.sizing.ngspice.header`` refuses more); the operating-point rerun at ten
+       (``mallard_cells.vref.sizing.ngspice.header`` refuses more); the operating-point rerun at ten
        times lower gmin on the kept sizing (``test_gmin_rerun_of_the_kept_sizing``, VREF within
        0.1 mV, current within 1 %) and its figure in the sizing report, section gmin;
        ``signoff/vref.toml`` sets ``gmin=1e-15`` for every bench, and the op bench is rerun at

@@ -3,7 +3,7 @@ Reference schematic and testbenches
 
 The reference ``mallard_vref`` is drawn as an xschem schematic, ``cells/vref/mallard_vref.sch``,
 with the sizes of the sizing table ``cells/vref/sizing.json`` (variant C, stage-one pockets on
-VDD). The schematic is written by ``cells/vref/generate.py`` from the table, so a size is kept
+VDD). The schematic is written by ``mallard_cells.vref.generate`` from the table, so a size is kept
 in one place, and a test fails when the committed schematic differs from what the table gives.
 Every transistor is a kit device carrying the AD, AS, PD and PS that the layout generator draws.
 The series devices of the stacked arrays M14, M1 and M4 are separate instances, with the two
@@ -199,7 +199,7 @@ Second computations
 Each figure that a control script computes is checked against Python on the same sweep data,
 against a hand calculation, and where the plan gives one, against an estimate. The tests are in
 ``tests/test_vref.py`` and run in CI. The figures below come from one run of the functions that
-those tests call (``mallard_cells.vref_benches``), on the change of run A.
+those tests call (``mallard_cells.vref.benches``), on the change of run A.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,7 @@ The stand-in cells of the hand calculations are in ``tests/cases/vref_standins``
 the cell and its well junctions, and the bench's control script runs unchanged.
 
 The two-path estimate of the plan (Budgets) is built from the capacitances at VO and VREF in the
-operating point at tt (``mallard_cells.vref_benches.two_path_estimate``): C(VO) = 8.35 pF,
+operating point at tt (``mallard_cells.vref.benches.two_path_estimate``): C(VO) = 8.35 pF,
 C(VDD, VO) = 0.453 pF, C(VREF) = 11.22 pF, C(VO, VREF) = 0.394 pF, and no capacitance from VDD
 to VREF. The whole 10 kHz figure comes through VO, and the estimate falls within 0.001 dB of the
 bench.

@@ -7,7 +7,7 @@ from .device import Device, probe
 from .drawing import Transistor
 from .geometry import Rect, bounding
 from .ring import GuardRing
-from .sizing.circuit import DeviceSize
+from .sizes import DeviceSize
 from .stack import StackedArray
 
 

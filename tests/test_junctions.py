@@ -10,7 +10,7 @@ from mallard_cells.junctions import DrawnTransistor, drawn_transistors, extent, 
 from mallard_cells.kit import device_type
 from mallard_cells.magic import MagicScript, read_mag, run_magic
 from mallard_cells.ring import CLEARANCE
-from mallard_cells.sizing.circuit import DeviceSize
+from mallard_cells.vref.sizing.circuit import DeviceSize
 from mallard_cells.placement import CONTACTED_END, INNER_DIFFUSION
 from mallard_cells.testcells import PORTS
 

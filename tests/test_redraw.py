@@ -4,7 +4,7 @@ import json
 import pytest
 
 from conftest import ROOT, need
-from mallard_cells.sizing.report import insert_section, redraw, redrawn_section
+from mallard_cells.vref.sizing.report import insert_section, redraw, redrawn_section
 
 TABLE = json.loads((ROOT / "cells" / "vref" / "sizing.json").read_text())
 PAGE = "Title\n=====\n\nIntro.\n\nKept sizes\n----------\n\nSizes.\n"

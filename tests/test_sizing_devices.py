@@ -5,11 +5,11 @@ import numpy as np
 import pytest
 
 from conftest import need
-from mallard_cells.sizing import devices
-from mallard_cells.sizing.circuit import THICK, THIN
-from mallard_cells.sizing.devices import (Geometry, alpha, candidate, deck, dibl, extract, operating_slope,
+from mallard_cells.vref.sizing import devices
+from mallard_cells.vref.sizing.circuit import THICK, THIN
+from mallard_cells.vref.sizing.devices import (Geometry, alpha, candidate, deck, dibl, extract, operating_slope,
                                           read_sweep, slope_factor, thermal_voltage, threshold, write_devices)
-from mallard_cells.sizing.ngspice import GMIN, SpiceError
+from mallard_cells.vref.sizing.ngspice import GMIN, SpiceError
 
 VGS = np.arange(0, 1.0005, 0.002)
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mallard_cells.sizing.equations import (
+from mallard_cells.vref.sizing.equations import (
     DOCUMENT_C1, EPS_OX, Infeasible, NotConverged, StageOne, Transistor, dibl_ratio_needed,
     drain_current, fit_line, fit_ln_one_minus_x, length_for_dibl, oxide_capacitance,
     oxide_thickness, predicted_k, predicted_k_numeric, ptat_exponent, size_l15,

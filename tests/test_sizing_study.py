@@ -5,13 +5,13 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, need
-from mallard_cells.sizing import bounds, figures
-from mallard_cells.sizing.benches import operating_point
-from mallard_cells.sizing.circuit import Capacitor, DeviceSize, Sizing
-from mallard_cells.sizing.evaluate import CURRENTS, NODES, Result, probes
-from mallard_cells.sizing.netlist import (DEEP_WELL_DIODE, DIODE_CARDS, WELL_DIODE, NetlistError, check_pockets,
+from mallard_cells.vref.sizing import bounds, figures
+from mallard_cells.vref.sizing.benches import operating_point
+from mallard_cells.vref.sizing.circuit import Capacitor, DeviceSize, Sizing
+from mallard_cells.vref.sizing.evaluate import CURRENTS, NODES, Result, probes
+from mallard_cells.vref.sizing.netlist import (DEEP_WELL_DIODE, DIODE_CARDS, WELL_DIODE, NetlistError, check_pockets,
                                           reference_netlist, well_diodes_of)
-from mallard_cells.sizing.ngspice import GMIN, SpiceError, figures as printed, header, run
+from mallard_cells.vref.sizing.ngspice import GMIN, SpiceError, figures as printed, header, run
 from test_junctions import drawn_diffusion
 
 THIN, THICK = "nfet_01v8", "nfet_g5v0d10v5"
@@ -310,7 +310,7 @@ PASSIVE = (CASES / "passive_core.spice").read_text()
 
 def test_rejection_of_capacitive_dividers(tmp_path):
     need("ngspice")
-    from mallard_cells.sizing.benches import supply_rejection
+    from mallard_cells.vref.sizing.benches import supply_rejection
     found = supply_rejection([("passive", PASSIVE, 0.0)], "tt", tmp_path)["passive"]
     assert found["psrr_worst_db"] == pytest.approx(-40.0, abs=0.01)
     assert found["vo_vdd_10k_db"] == pytest.approx(-20.0, abs=0.01)
@@ -322,7 +322,7 @@ def test_rejection_of_capacitive_dividers(tmp_path):
 
 def test_node_capacitance_of_known_capacitors(tmp_path):
     need("ngspice")
-    from mallard_cells.sizing.benches import node_capacitance
+    from mallard_cells.vref.sizing.benches import node_capacitance
     found = node_capacitance([("passive", PASSIVE)], "tt", tmp_path)["passive"]
     # VDD is AC ground, so the coupling capacitors add to the node's own
     assert found["vref"] == pytest.approx(100e-12, rel=1e-3)
@@ -332,7 +332,7 @@ def test_node_capacitance_of_known_capacitors(tmp_path):
 
 def test_settle_time_of_a_known_time_constant(tmp_path):
     need("ngspice")
-    from mallard_cells.sizing.benches import startup
+    from mallard_cells.vref.sizing.benches import startup
     core = (CASES / "rc_core.spice").read_text()
     found = startup(core, "tt", 27, tmp_path)
     # tau = 100 ms; within 1 % after tau ln(100), less the half ramp that the exponent already saw
@@ -345,7 +345,7 @@ def test_settle_time_of_a_known_time_constant(tmp_path):
 
 def test_mismatch_samples_repeat_with_their_seed(tmp_path):
     need("ngspice")
-    from mallard_cells.sizing.benches import mismatch
+    from mallard_cells.vref.sizing.benches import mismatch
     core = (CASES / "mismatch_core.spice").read_text()
     first = mismatch(core, 4, 3, tmp_path / "a")
     again = mismatch(core, 4, 3, tmp_path / "b")

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import re
@@ -8,21 +7,14 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, need
-from mallard_cells import vref_benches as benches
+from mallard_cells.vref import benches, generate
 from mallard_cells.schematic import netlist
-from mallard_cells.sizing.ngspice import SpiceError
+from mallard_cells.vref.sizing.ngspice import SpiceError
 
 TABLE = json.loads((ROOT / "cells" / "vref" / "sizing.json").read_text())
 WELLS = ROOT / "cells" / "vref" / "well_junctions.spice"
 STANDINS = CASES / "vref_standins"
 BENCH_NAMES = ("tc", "ls", "psrr", "op", "noise", "startup")
-
-
-def generator():
-    spec = importlib.util.spec_from_file_location("vref_generate", ROOT / "cells" / "vref" / "generate.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
@@ -57,11 +49,11 @@ def instances(text: str) -> dict[str, dict]:
 
 
 def test_schematic_is_current_with_the_sizing_table():
-    assert generator().main(["--check"]) == 0
+    assert generate.main(["--check"]) == 0
 
 
 def test_generator_check_fails_on_a_stale_or_missing_schematic(tmp_path, monkeypatch, capsys):
-    module = generator()
+    module = generate
     stale = tmp_path / "mallard_vref.sch"
     stale.write_text(module.SCHEMATIC.read_text().replace("W=287.1 ", "W=287.025 "))
     monkeypatch.setattr(module, "SCHEMATIC", stale)
@@ -77,7 +69,7 @@ def test_ports_in_the_order_of_the_plan(cell_netlist):
 
 def test_every_drawn_transistor_is_an_instance_with_its_junctions(cell_netlist):
     found = {name: item for name, item in instances(cell_netlist).items() if "nfet" in item["model"]}
-    module = generator()
+    module = generate
     expected = 0
     for device, size in TABLE["devices"].items():
         for junction in size["junctions"]:
@@ -104,7 +96,7 @@ def test_every_drawn_transistor_is_an_instance_with_its_junctions(cell_netlist):
     (["M1_1", "MD1_d", "M2_1", "MD2_s"], ["M3_1_1", "M3_dummy_1_d", "M3_2_1", "M3_dummy_2_s"]),
 ])
 def test_instance_names_of_rows_and_stacks(junctions, expected):
-    module = generator()
+    module = generate
     rows = module.drawn_rows([{"name": name} for name in junctions])
     assert [module.instance_name("M3", name, rows) for name in junctions] == expected
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..kit import pdk_root
+from ...kit import pdk_root
 from .circuit import ISOLATED, ROLES, body
 
 BOLTZMANN = 1.380649e-23

@@ -87,7 +87,7 @@ def sizing_of(genes: dict, variant: str, pocket_net: str, l15: float,
 
 def _probe(job):
     size, folder = job
-    from .. import junctions
+    from ... import junctions
     junctions.drawn_transistors(size, {"D": "d", "G": "g", "S": "s", "B": "b"}, folder)
     junctions.ringed_extent(size, folder)
     return folder

@@ -10,7 +10,7 @@ import numpy as np
 from .sizing.netlist import DEEP_WELL_DIODE, WELL_DIODE
 from .sizing.ngspice import GMIN, SpiceError, figures, header, read_table, run
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "build" / "vref" / "benches"
 CELL = "mallard_vref"
 WELLS_CELL = "mallard_vref_wells"

@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from ..kit import pdk_root
+from ...kit import pdk_root
 
 CORNERS = ("tt", "ss", "ff")
 GMIN = 1e-15

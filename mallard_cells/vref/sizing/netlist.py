@@ -42,7 +42,7 @@ class Layout:
     """What the layout generator draws for a sizing: transistors with their junctions, and pockets."""
 
     def __init__(self, sizing: Sizing, workdir: Path):
-        from .. import junctions, pocket
+        from ... import junctions, pocket
 
         self.sizing = sizing
         self.transistors = {}

@@ -4,6 +4,8 @@ import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from ...sizes import DeviceSize
+
 NETS = ("vdd", "vss", "vo", "vp", "vx", "vref")
 THIN = "nfet_01v8"
 THICK = "nfet_g5v0d10v5"
@@ -67,27 +69,6 @@ def pockets(variant: str, pocket_net: str) -> list[Pocket]:
     if variant == "C":
         found.append(Pocket("dnw_stage2", STAGE_TWO_POCKET_NET, STAGE_TWO_POCKET))
     return found
-
-
-@dataclass(frozen=True)
-class DeviceSize:
-    """One device as drawn: a kit device in fingers, or a stacked array."""
-
-    model: str
-    form: str            # "device" or "stack"
-    w: float             # um, total width of a device, width of each column of a stack
-    l: float             # um, drawn length; a stack's whole length
-    fingers: int = 1
-    series: int = 1
-    columns: int = 1
-
-    def __post_init__(self):
-        if self.form not in ("device", "stack"):
-            raise ValueError(f"form {self.form!r} is not device or stack")
-        if self.form == "device" and (self.series != 1 or self.columns != 1):
-            raise ValueError("a kit device has no series or columns")
-        if self.form == "stack" and self.fingers != 1:
-            raise ValueError("a stacked array has columns, not fingers")
 
 
 @dataclass(frozen=True)

@@ -16,7 +16,7 @@ RESULTS = BUILD / "study.pickle"
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m mallard_cells.sizing",
+    parser = argparse.ArgumentParser(prog="python -m mallard_cells.vref.sizing",
                                      description="sizing study of the voltage reference")
     parser.add_argument("--workers", type=int, default=max(1, min(8, os.cpu_count() or 1)))
     parser.add_argument("--population", type=int, default=32)

@@ -1,6 +1,6 @@
 """Writes mallard_vref.sch and well_junctions.spice from sizing.json.
 
-    python cells/vref/generate.py [--check]
+    python -m mallard_cells.vref.generate [--check]
 
 --check rewrites nothing and exits 1 when a committed file differs from what the table gives.
 """
@@ -11,13 +11,13 @@ import json
 import sys
 from pathlib import Path
 
-from mallard_cells.kit import DEVICES, xschem_symbol
-from mallard_cells.schematic import Schematic, symbol_pins
-from mallard_cells.sizing.circuit import ROLES
-from mallard_cells.sizing.netlist import DEEP_WELL_DIODE, DIODE_CARDS, DIODE_SERIES_RESISTANCE, WELL_DIODE
-from mallard_cells.sizing.report import drawn_rows
+from ..kit import DEVICES, xschem_symbol
+from ..schematic import Schematic, symbol_pins
+from .sizing.circuit import ROLES
+from .sizing.netlist import DEEP_WELL_DIODE, DIODE_CARDS, DIODE_SERIES_RESISTANCE, WELL_DIODE
+from .sizing.report import drawn_rows
 
-HERE = Path(__file__).resolve().parent
+HERE = Path(__file__).resolve().parents[2] / "cells" / "vref"
 SIZING = HERE / "sizing.json"
 SCHEMATIC = HERE / "mallard_vref.sch"
 WELLS = HERE / "well_junctions.spice"
