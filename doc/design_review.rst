@@ -451,6 +451,53 @@ Its findings are entered here as the parts that they concern are built.
      - fix
      - covered by
      - state
+   * - V1
+     - equation 8 misses the swept K by a factor of 2
+     - alpha and n taken from test devices of W = 1 um and W = 10 um gave K = 119 against a
+       swept optimum of 59.7
+     - medium
+     - alpha and n of M1 to M4 are extracted on each device as the table draws it (total
+       width, fingers, rows and series count) at its own current and source-to-body voltage at
+       the operating point, at tt, ss and ff; the check holds predicted and swept K within 1.25,
+       and the sweep of M3's width is refined to steps of 2 % around its best points (sizing
+       report, section Temperature compensation and K)
+     - ``test_k_check_just_inside_and_past_the_tolerance`` and the other K tests in
+       ``tests/test_robust_sizing.py``; sizing report, section Temperature compensation and K
+       (``make sizing`` of this change, 58.4 minutes with 8 workers)
+     - open: on the drawn devices the prediction is 1.33, 1.18 and 1.45 times the swept K at tt,
+       ss and ff, so the check holds at ss alone; against the K at which the slope at 27 C
+       changes sign it is 1.01, 0.95 and 1.07 times. The box optimum lies below the zero-slope
+       point, where the curvature balances the slope over 0 to 85 C, and equation 8 has no
+       curvature term
+   * - V2
+     - the TC row has no room for the layout
+     - the worst box TC was 144.0 ppm/C at tt; 20 % more drain area on M3's VREF terminal gave
+       150.6 at tt and 150.8 at ss, and a fine sweep of M3's width bottomed out at 142.9
+     - high
+     - the search minimises the worst box TC over tt, ss and ff with every junction that leaks
+       into VREF or VP at 0.8, 1.0 and 1.2 of its drawn size; L3 from 1 to 8 um, M1, M2 and M4
+       are in the search; design target 135 ppm/C; the specification's 150 ppm/C on the drawn
+       junctions is a bound of the search
+     - sizing report, section Temperature coefficient against the layout (``make sizing`` of
+       this change, 58.4 minutes with 8 workers); the check of
+       the extracted junction areas against the table comes with the layout
+       (``unbuilt:vref:layout``)
+     - built; the target is missed. The kept sizing's worst figure is 174.1 ppm/C (ff, junctions
+       at 1.2), the best of it and of the three attempts of the report, which gave 188.5, 239.2 and
+       397.5 ppm/C. With the leakage off the best corner keeps 156.8 ppm/C of curvature. On the
+       drawn junctions the box TC is 143.9, 148.1 and 140.1 ppm/C at tt, ss and ff, and the
+       schematic gives 148.3 ppm/C at ss in run A of the reference schematic page
+   * - V3
+     - the kept design depends on the number of workers
+     - ``evaluate`` put len / workers candidates in one deck, and a deck that did not converge
+       rejected all of them (R24)
+     - medium
+     - every deck holds four cores in the order in which the candidates were made, whatever the
+       number of workers, and a deck that does not converge is run again one core a deck
+     - ``test_search_ranks_the_same_at_one_and_three_workers``,
+       ``test_a_core_that_does_not_converge_fails_alone``; the rerun of R24 (section Found in the
+       sizing study)
+     - fixed
    * - V4
      - wide primitives break the latch-up rules
      - A ring taps only the edge of a primitive. M3 of the sizing table, 15 fingers of
@@ -468,4 +515,66 @@ Its findings are entered here as the parts that they concern are built.
        every primitive kind, n and p, and the two cells of the draw, all in
        ``signoff/primitives.toml``; ``tests/test_latchup.py``, which holds the check to Magic
        at each device type's largest whole finger
+     - fixed
+   * - V5
+     - the capacitors do not fit in the area as the kit draws them
+     - the kit generator spaces 30 x 30 um units 1.2 um apart with a contact each, and two
+       2 x 2 arrays took 8206 um2; the devices drew 6170 um2 and needed a 7765 um2 cell
+     - high
+     - the search bounds a floorplan estimate: the ringed primitives and pockets in rows, every
+       box may be turned, with a channel of six metal 1 and metal 2 tracks between neighbours and
+       rows, at most 7200 um2; CO and CR are counted as units at the capm.2a spacing of 0.84 um
+       and must fit over that outline
+     - the floorplan tests in ``tests/test_robust_sizing.py``; the estimate checked once against
+       the Magic extents of the kept table (page Floorplan estimate of the reference against
+       Magic); the area row after layout is part of ``vref:spec:area``
+     - built in the sizing: 7175.4 um2 against 7200 um2, with a listed miss of 30 nm on the box
+       of a thin-oxide ring
+   * - V6
+     - start-up at ss and 0 C takes seconds
+     - 1.75 s with four units each of CO and CR, 1.88 s at signoff's ss corner; VREF settles
+       last
+     - medium
+     - design target under 1 s at ss and 0 C, judged with the MIM capacitance high; the sizing
+       runs start-up at tt, ss and ff at 27 C and at ss and 0 C with the MIM corners
+     - sizing report, section Start-up; run C of the reference schematic page
+     - open: 1925 ms at ss and 0 C with the MIM high in the sizing, 1920 ms in run C of the
+       reference schematic page; the design target of 1 s is missed. CR and CO are held by the
+       PSRR budget, which comes first
+   * - V8
+     - the robust objective scaled the wrong junctions, and the well diodes were never held to
+       the layout
+     - the sources of M2 and M4 sit at zero bias; M2's drain on VO inside the VP p-well carries
+       about 21 of the 23.7 pA into VP at ss and 85 C, while the diffusions on VP leak 0.07 pA
+     - high
+     - a junction is scaled when one of its two nets is VP or VREF and the other is not: the
+       diffusions on those nets, the drains and dummies of M2 and M4 inside their p-wells, and
+       the two p-well to deep n-well diodes of the stage-two pocket
+     - ``test_only_the_junctions_into_vp_and_vref_are_scaled``,
+       ``test_a_junction_scale_of_zero_or_less_is_refused``; the per-node comparison of the
+       extracted areas and the measured wells comes with the layout (``unbuilt:vref:layout``,
+       ``unbuilt:vref:well_junctions``)
+     - built in the sizing; the layout half open
+   * - V9
+     - one unit of CR breaks the PSRR budget
+     - C(VREF) falls to about 5.8 pF and the path through VO to about -48.7 dB against -52 dB
+     - medium
+     - CO and CR are the pair with the fewest units whose path through VO holds -52 dB at tt,
+       ss and ff with the MIM capacitance high and low, and whose plates fit over the floorplan
+     - ``test_smallest_pair_just_inside_and_past_the_budget``,
+       ``test_smallest_pair_in_either_order_and_fewer_cr_on_a_tie``; sizing report, section
+       CO, CR and supply rejection (``make sizing`` of this change, 58.4 minutes with 8
+       workers); the psrr row after extraction is part of ``vref:spec:psrr``
+     - open: plates of seven units at most fit over the 7175 um2 outline, and the best pair,
+       four units of CO and three of CR, gives -51.5 dB on the path through VO at ss with the
+       MIM low against -52.0 dB; with the direct path at 0.25 % of C(VREF) both give -45.8 dB
+       against the -46 dB design point. The psrr row on the schematic is -54.7 dB against -40
+   * - V11
+     - the plan misquoted M3's current density
+     - about 11 pA over 114.8 squares is 0.1 pA per square, not 0.1 fA
+     - low
+     - the current density of each of M1 to M4 is taken from the operating point and printed
+       with the drawn devices
+     - sizing report, section Temperature compensation and K (``make sizing`` of this change,
+       58.4 minutes with 8 workers)
      - fixed

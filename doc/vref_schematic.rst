@@ -7,9 +7,9 @@ VDD). The schematic is written by ``mallard_cells.vref.generate`` from the table
 in one place, and a test fails when the committed schematic differs from what the table gives.
 Every transistor is a kit device carrying the AD, AS, PD and PS that the layout generator draws.
 The series devices of the stacked arrays M14, M1 and M4 are separate instances, with the two
-shorted dummies of each array. M3 is drawn in two rows of 15 fingers to keep its diffusion
+shorted dummies of each array. M3 is drawn in two rows of 11 fingers to keep its diffusion
 within the tap distance (design review V4), so it is two instances, M3_1 and M3_2, each with its
-own row's width. CO and CR are four units each of sky130_fd_pr__cap_mim_m3_1,
+own row's width. CO is four units and CR three units of sky130_fd_pr__cap_mim_m3_1,
 30 x 30 um, with the metal 4 plate on VO and VREF. The cell holds no ideal element.
 
 .. list-table::
@@ -101,8 +101,9 @@ measured and fails.
 Results on the schematic
 ------------------------
 
-Run A is ``signoff run signoff/vref.toml`` (signoff 1.6c) on the change that draws M3 in two
-rows for the latch-up rules and redraws the sizing table from it (design review V4). It
+Run A is ``signoff run signoff/vref.toml`` (signoff 1.6c) on the change of the robust sizing
+(design review V1 to V11), whose table the sizing study chose against junctions scaled by 0.8 to
+1.2 and a floorplan of at most 7200 um2. It
 simulates every bench on the schematic at tt, ss and ff with the well diodes in place, and ends in
 SIGNOFF OPEN. The ss and ff corners of the specification also set the MIM capacitors high and
 low, which the sizing runs did not. Every binding row holds on the schematic. It stays open
@@ -120,31 +121,31 @@ without one.
      - on the schematic
    * - tc (ppm/C)
      - 150
-     - 143.5
-     - 140.3
-     - 139.9
+     - 143.9
+     - 148.3
+     - 140.5
      - met
    * - ls (ppm/V)
      - 1000
-     - 287.7
-     - 318.1
-     - 293.6
+     - 459.6
+     - 484.3
+     - 497.5
      - met
    * - psrr (dB)
      - -40
-     - -54.4
-     - -53.8
-     - -55.3
+     - -55.2
+     - -54.7
+     - -56.2
      - met
    * - supply_current at 27 C (nA)
      - 1
-     - 0.178
-     - 0.085
-     - 0.374
+     - 0.129
+     - 0.059
+     - 0.283
      - met
    * - mc_vref, sigma/mean at tt, 30 samples
      - 0.10
-     - 0.0053
+     - 0.0041
      -
      -
      - met
@@ -156,42 +157,46 @@ without one.
      - no layout
    * - noise (uVrms), stretch
      - 100
-     - 14.0
-     - 11.9
-     - 15.3
+     - 14.6
+     - 11.8
+     - 16.3
      - met
    * - supply_current_hot at 85 C (nA), stretch
      - 1
-     - 5.39
-     - 2.97
-     - 10.0
+     - 3.90
+     - 2.11
+     - 7.43
      - missed
    * - tc_wide (ppm/C), stretch
      - 150
-     - 208.3
-     - 204.4
-     - 203.6
+     - 209.1
+     - 216.0
+     - 194.4
      - missed
    * - startup (ms), stretch
      - 10
-     - 98.0
-     - 162.4
-     - 58.9
+     - 95.7
+     - 169.5
+     - 56.0
      - missed
 
-VREF at 3.3 V and 27 C is 127.04 mV at tt, 134.23 mV at ss and 119.96 mV at ff (op bench of
-run A). The schematic has no wiring, so its PSRR carries no direct coupling from VDD to VREF.
+VREF at 3.3 V and 27 C is 129.22 mV at tt, 135.61 mV at ss and 122.97 mV at ff (op bench of
+run A). The tc row holds with 1.7 ppm/C to spare at ss; the sizing study's worst figure with the
+junctions into VP and VREF at 0.8 to 1.2 of their drawn size is 174.1 ppm/C (sizing report,
+section Temperature coefficient against the layout), so the layout must bring those junctions
+close to the table for the row to hold after extraction. The schematic has no wiring, so its PSRR carries no direct coupling from VDD to VREF.
 The layout must keep that path within the half of the -46 dB budget that the sizing left for it
 (design review R9).
 
 Run B is ``signoff sim signoff/vref.toml op --schematic --samples 300``, outside CI. Over 300
-mismatch samples at tt, VREF has a mean of 127.07 mV and a sigma of 0.601 mV, so sigma/mean is
-0.47 %. It was run on the same change as run A. The sizing study's own Monte Carlo of the kept design (30 samples, seed 11, section on
-the width of M4 in the sizing report) gave 0.47 % as well.
+mismatch samples at tt, VREF has a mean of 129.23 mV and a sigma of 0.501 mV, so sigma/mean is
+0.39 %. It was run on the same change as run A. The sizing study's own Monte Carlo of the kept
+design (30 samples, seed 11, section Mismatch and M4 of the sizing report) gave 0.43 %.
 
 Run C is ``signoff sim signoff/vref.toml startup --corner ss --schematic --at temp=0``. VREF
-settles after 1879 ms at ss and 0 C, with a final value of 135.41 mV, on the same change. The stretch row of 10 ms
-is missed at every corner by one to two orders of magnitude.
+settles after 1920 ms at ss and 0 C, with a final value of 136.84 mV, on the same change; the
+sizing's design target of 1 s is missed (design review V6). The stretch row of 10 ms is missed
+at every corner by one to two orders of magnitude.
 
 Second computations
 -------------------
@@ -199,7 +204,8 @@ Second computations
 Each figure that a control script computes is checked against Python on the same sweep data,
 against a hand calculation, and where the plan gives one, against an estimate. The tests are in
 ``tests/test_vref.py`` and run in CI. The figures below come from one run of the functions that
-those tests call (``mallard_cells.vref.benches``), on the change of run A.
+those tests call (``mallard_cells.vref.benches``), on the change of run A; the hand
+calculations use stand-in cells and do not change with the sizing, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -209,22 +215,22 @@ those tests call (``mallard_cells.vref.benches``), on the change of run A.
      - hand calculation
      - estimate
    * - tc_ppm_per_c, tc_wide_ppm_per_c
-     - 143.5248 and 208.3424 printed, 143.5248 and 208.3423 recomputed
+     - 143.9429 and 209.0639 printed, 143.9429 and 209.0639 recomputed
      - VREF = 0.1 V x (1 +- 1e-4 (T - 27)) gives 99.845 and 100.155 ppm/C
      -
    * - ls_ppm_per_v
-     - 287.719 printed, 287.716 recomputed
+     - 459.5975 printed, 459.5987 recomputed
      - VREF = 0.1 V x (1 +- 1e-3 (VDD - 1.2)) gives 998.95 and 1001.05 ppm/V
      -
    * - psrr_worst_db
-     - -54.3967 printed and recomputed
+     - -55.2389 printed and recomputed
      - -40.0 dB from a 1:99 capacitive divider (worst at 10 kHz) and from a 1:99 resistive
        divider with a pole at 161 Hz (worst at 1 Hz)
-     - two paths at 10 kHz: -54.397 dB against -54.397 dB from the bench
+     - two paths at 10 kHz: -55.240 dB against -55.239 dB from the bench
    * - settle_ms
-     - 97.966 printed and recomputed
+     - 95.724 printed and recomputed
      - 10 ms RC after the ramp: 46.00 ms by hand, 45.85 ms from the bench
-     - C x V / I at ss: 386 ms against 150.4 ms from the bench
+     - C x V / I at ss: 439 ms against 153.7 ms from the bench
    * - idd_na, vref_mv
      -
      - 3.3 Gohm divider: 1.000 nA and 1000 mV
@@ -238,17 +244,18 @@ The stand-in cells of the hand calculations are in ``tests/cases/vref_standins``
 the cell and its well junctions, and the bench's control script runs unchanged.
 
 The two-path estimate of the plan (Budgets) is built from the capacitances at VO and VREF in the
-operating point at tt (``mallard_cells.vref.benches.two_path_estimate``): C(VO) = 8.35 pF,
-C(VDD, VO) = 0.453 pF, C(VREF) = 11.22 pF, C(VO, VREF) = 0.394 pF, and no capacitance from VDD
+operating point at tt (``mallard_cells.vref.benches.two_path_estimate``): C(VO) = 8.17 pF,
+C(VDD, VO) = 0.301 pF, C(VREF) = 8.41 pF, C(VO, VREF) = 0.395 pF, and no capacitance from VDD
 to VREF. The whole 10 kHz figure comes through VO, and the estimate falls within 0.001 dB of the
 bench.
 
-The C x V / I estimate of the sizing report (section Start-up) at ss and 27 C adds 67.6 ms at VO,
-38.4 ms at VP and 280 ms at VREF to 386 ms. The bench at ss gives 150.4 ms with the kit's ss
-models alone and 162.4 ms in run A, where the MIM capacitors are at their high corner. The
+The C x V / I estimate of the sizing report (section Start-up) at ss and 27 C adds 96.9 ms at VO,
+37.4 ms at VP and 304.6 ms at VREF to 439 ms. The bench at ss gives 153.7 ms with the kit's ss
+models alone and 169.5 ms in run A, where the MIM capacitors are at their high corner. The
 estimate adds the three charges as if one followed the other, and is read as an upper bound.
-The bench at tt gives 98.0 ms, against 99.6 ms from the sizing study's own start-up run, which
-takes the first point inside the band with steps of up to 2.5 ms and simulated M3 as one row.
+The bench at tt gives 95.7 ms, against 96.9 ms from the sizing study's own start-up run, which
+takes the first point inside the band with steps of up to 2.5 ms.
 
-The operating point was rerun at ten times lower gmin (1e-16) at tt: VREF moved by 0.8 uV and
-the supply current by 0.0075 % (``test_op_bench_at_ten_times_lower_gmin``).
+The operating point was rerun at ten times lower gmin (1e-16) at tt: VREF moved by 1.2 uV and
+the supply current by 0.010 % (one run of the functions that
+``test_op_bench_at_ten_times_lower_gmin`` calls, on the change of run A).

@@ -3,10 +3,12 @@ import json
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import CASES, ROOT, need
 from mallard_cells.vref.sizing.report import insert_section, redraw, redrawn_section
 
 TABLE = json.loads((ROOT / "cells" / "vref" / "sizing.json").read_text())
+# the table of the first study after the latch-up redraw, with its record of what changed
+REDRAWN = json.loads((CASES / "redrawn_sizing.json").read_text())
 PAGE = "Title\n=====\n\nIntro.\n\nKept sizes\n----------\n\nSizes.\n"
 
 
@@ -31,10 +33,10 @@ def test_a_stale_junction_and_well_are_drawn_again():
 
 
 def test_the_section_names_each_change():
-    section = "\n".join(redrawn_section(TABLE))
+    section = "\n".join(redrawn_section(REDRAWN))
     assert "M3 is drawn in 2 rows (AD 88.8 um2, PD 622 um)" in section
     assert "the deep n-well of dnw_stage2 is 993.847 um2 and 133.17 um" in section
-    assert redrawn_section({key: value for key, value in TABLE.items() if key != "redrawn"}) == []
+    assert redrawn_section({key: value for key, value in REDRAWN.items() if key != "redrawn"}) == []
 
 
 def test_the_section_goes_before_the_kept_sizes_once():
@@ -53,7 +55,7 @@ def test_a_page_without_the_kept_sizes_fails():
 
 def test_the_section_counts_rows_not_junctions():
     # M14 is one row of four series devices and two dummies, six junctions in the table
-    table = copy.deepcopy(TABLE)
+    table = copy.deepcopy(REDRAWN)
     table["redrawn"] = {**table["redrawn"], "changed": ["M14", "M3"]}
     assert len(table["devices"]["M14"]["junctions"]) == 6
     section = "\n".join(redrawn_section(table))

@@ -158,6 +158,28 @@ def test_vo_ceiling_at_limit(vo, holds):
     assert verdict(results_with(ff__volts__vo=vo), "vo_ceiling").holds == holds
 
 
+# a slope s over 0, 27 and 85 C from 100 mV gives a box TC of s / (0.1 + 112 s / 3) per C
+TC_150_SLOPE = 1.5e-5 / (1 - 1.5e-4 * 112 / 3)
+
+
+@pytest.mark.parametrize("factor, holds", [(0.999, True), (1.001, False)])
+def test_tc_limit_at_limit(factor, holds):
+    results = results_with()
+    results["ss"] = synthetic(lambda t, v: 0.1 + factor * TC_150_SLOPE * t, "ss")
+    found = verdict(results, "tc_limit")
+    assert found.value == pytest.approx(150 * factor, rel=2e-3)
+    assert found.holds == holds and found.where.startswith("ss")
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ff"), ("ff", "tt")])
+def test_tc_limit_takes_the_worst_corner_in_either_order(first, second):
+    results = results_with()
+    results[first] = synthetic(lambda t, v: 0.1 + 1.2 * TC_150_SLOPE * t, first)
+    results[second] = synthetic(lambda t, v: 0.1 + 0.5 * TC_150_SLOPE * t, second)
+    found = verdict(results, "tc_limit")
+    assert found.where.startswith(first) and not found.holds
+
+
 def test_lost_junctions_fail():
     with pytest.raises(ValueError, match="lost its junctions"):
         bounds.check(results_with(ss__leakage__vp=0.0))

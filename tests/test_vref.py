@@ -55,7 +55,10 @@ def test_schematic_is_current_with_the_sizing_table():
 def test_generator_check_fails_on_a_stale_or_missing_schematic(tmp_path, monkeypatch, capsys):
     module = generate
     stale = tmp_path / "mallard_vref.sch"
-    stale.write_text(module.SCHEMATIC.read_text().replace("W=287.1 ", "W=287.025 "))
+    text = module.SCHEMATIC.read_text()
+    changed = re.sub(r" W=(\S+) ", lambda match: f" W={float(match.group(1)) / 2:g} ", text, count=1)
+    assert changed != text
+    stale.write_text(changed)
     monkeypatch.setattr(module, "SCHEMATIC", stale)
     assert module.main(["--check"]) == 1
     assert "mallard_vref.sch" in capsys.readouterr().err
@@ -311,11 +314,11 @@ def test_psrr_at_10k_against_the_two_path_estimate(tmp_path):
 
 
 def test_settle_time_against_the_sizing_run(tmp_path):
-    # the sizing report (section Start-up) gives 99.6 ms at tt and 27 C, read at the first
+    # the sizing report (section Start-up) gives 96.9 ms at tt and 27 C, read at the first
     # point inside the band with steps of up to 2.5 ms
     need("ngspice")
     printed = benches.run_bench("startup", tmp_path)
-    assert 99.6 - 2.5 <= printed["settle_ms"] <= 99.6
+    assert 96.9 - 2.5 <= printed["settle_ms"] <= 96.9
 
 
 def test_op_bench_at_ten_times_lower_gmin(tmp_path):

@@ -28,7 +28,18 @@ def main(argv: list[str] | None = None) -> int:
                         help="rewrite the table and the report from the last run's results, running nothing")
     parser.add_argument("--redraw", action="store_true",
                         help="draw the committed sizes again: junctions and pockets, no search")
+    parser.add_argument("--repeat", type=int, nargs="+", metavar="WORKERS",
+                        help="run one short search at each worker count and compare the rankings")
     args = parser.parse_args(argv)
+
+    if args.repeat:
+        from .study import repeat_search
+        found = repeat_search(args.repeat, args.variant_population, 2, args.seed,
+                              log=lambda text: print(text, flush=True))
+        for workers, ranking in found["rankings"].items():
+            print(f"{workers} workers: {len(ranking)} candidates, best {ranking[0][0]} score {ranking[0][2]:.3f}")
+        print("rankings agree" if found["same"] else "rankings differ")
+        return 0 if found["same"] else 1
 
     if args.redraw:
         table, changed = redraw(json.loads(SIZING.read_text()))

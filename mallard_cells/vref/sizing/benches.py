@@ -11,8 +11,10 @@ from .ngspice import SpiceError, header, parse_number, read_table, run
 
 FREQUENCY = 10e3
 PSRR_BUDGET_DB = -46.0
-# the direct path from VDD to VREF gets half of the budget, as a capacitor c2 of this share of C(VREF)
+# the direct path from VDD to VREF gets half of the budget, as a capacitor c2 of this share of C(VREF),
+# and the path through VO the other half
 C2_SHARE = 10 ** (PSRR_BUDGET_DB / 20) / 2
+PATH_BUDGET_DB = 20 * math.log10(C2_SHARE)
 RAMP = 100e-6
 SETTLE_BAND = 0.01
 STARTUP_STOP = 5.0
@@ -22,9 +24,10 @@ def _instance(text: str, cell: str) -> str:
     return text.replace(f".subckt {SUBCKT} ", f".subckt {cell} ").replace(f".ends {SUBCKT}", f".ends {cell}")
 
 
-def node_capacitance(cores: list[tuple[str, str]], corner: str, rundir: Path, temp: float = 27) -> dict:
+def node_capacitance(cores: list[tuple[str, str]], corner: str, rundir: Path, temp: float = 27,
+                     mim: str | None = None) -> dict:
     """Capacitance to AC ground of VO, VP and VREF at 3.3 V and 10 kHz, from the impedance at each node."""
-    lines = [header("node capacitance at 10 kHz", corner, temp).rstrip()]
+    lines = [header("node capacitance at 10 kHz", corner, temp, mim=mim).rstrip()]
     saves, repairs = [], []
     for index, (name, text) in enumerate(cores):
         lines += [_instance(text, f"core{index}")]
@@ -54,9 +57,10 @@ def node_capacitance(cores: list[tuple[str, str]], corner: str, rundir: Path, te
     return found
 
 
-def supply_rejection(cores: list[tuple[str, str, float]], corner: str, rundir: Path, temp: float = 27) -> dict:
+def supply_rejection(cores: list[tuple[str, str, float]], corner: str, rundir: Path, temp: float = 27,
+                     mim: str | None = None) -> dict:
     """VREF/VDD from 1 Hz to 10 kHz at 3.3 V, and VO/VDD and VREF/VO at 10 kHz, for cores given with c2."""
-    lines = [header("supply rejection", corner, temp).rstrip()]
+    lines = [header("supply rejection", corner, temp, mim=mim).rstrip()]
     saves, repairs = [], []
     for index, (name, text, c2) in enumerate(cores):
         lines += [_instance(text, f"core{index}"),
@@ -97,9 +101,9 @@ def mismatch(text: str, samples: int, seed: int, rundir: Path, temp: float = 27)
     return np.array(values)
 
 
-def startup(text: str, corner: str, temp: float, rundir: Path) -> dict:
+def startup(text: str, corner: str, temp: float, rundir: Path, mim: str | None = None) -> dict:
     """Settle time of VREF to 1 % after a 100 us ramp of VDD from 0 to 3.3 V."""
-    lines = [header("start-up", corner, temp).rstrip(), _instance(text, "core"),
+    lines = [header("start-up", corner, temp, mim=mim).rstrip(), _instance(text, "core"),
              f"vdd vdd 0 pwl(0 0 {RAMP:g} 3.3)", "x1 vdd 0 vo vp vx vref core",
              "vsettled settled 0 3.3", "x2 settled 0 vo2 vp2 vx2 vref2 core",
              ".control", *diode_repairs(text, "x1"), *diode_repairs(text, "x2"), "op",

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from . import figures
 from .equations import thermal_voltage
 
 FLOOR_RATIO = 20.0          # each branch over the leakage of its nodes, ss at 0 C and -20 C
@@ -13,6 +14,7 @@ CURRENT_TYPICAL = (100e-12, 350e-12)   # tt, 27 C, 3.3 V
 CURRENT_FAST = 1e-9                    # ff, 27 C, 3.3 V
 VO_FLOOR_MARGIN = 0.050     # over VP + 4 kT/q, ss at 0 C and 1.2 V
 VO_CEILING = 1.5            # ff at 85 C and 3.3 V
+TC_LIMIT = 150.0            # the specification's box TC from 0 to 85 C, on the drawn junctions
 
 
 @dataclass(frozen=True)
@@ -94,4 +96,7 @@ def check(results: dict) -> list[Verdict]:
     verdicts.append(Verdict("vo_floor", vo - need, 0.0, "min", "ss, 0 C, 1.2 V (VO less VP + 4 kT/q + 50 mV)"))
     verdicts.append(Verdict("vo_ceiling", fast.at(fast.volts["vo"], 85, high), VO_CEILING, "max",
                             "ff, 85 C, 3.3 V"))
+
+    where, value = worst({corner: figures.tc(result) for corner, result in results.items()}, "max")
+    verdicts.append(Verdict("tc_limit", value, TC_LIMIT, "max", f"{where}, 0 to 85 C, drawn junctions"))
     return verdicts

@@ -138,6 +138,10 @@ class Geometry:
     series: int
     vsb: float           # V, source above the body at VSS
     current: float       # A, operating current, where n is read
+    fingers: int = 1
+    row_widths: tuple[float, ...] = ()   # um, rows in parallel as drawn; one row of w when empty
+    junction_scale: float = 1.0
+    at_current: bool = False   # threshold at the operating current, not at THRESHOLD_DENSITY x W/L
 
     def __post_init__(self):
         if self.model not in (THIN, THICK):
@@ -150,10 +154,16 @@ class Geometry:
             raise ValueError(f"{self.name}: vsb {self.vsb:g} V is negative")
         if not self.current > 0:
             raise ValueError(f"{self.name}: operating current must be positive")
+        if not (isinstance(self.fingers, int) and self.fingers >= 1):
+            raise ValueError(f"{self.name}: fingers {self.fingers!r} is not a positive count")
+        if self.row_widths and abs(sum(self.row_widths) - self.w) > 1e-6 * self.w:
+            raise ValueError(f"{self.name}: rows of {self.row_widths} um do not add up to w = {self.w:g} um")
+        if not self.junction_scale > 0:
+            raise ValueError(f"{self.name}: junction scale {self.junction_scale!r} must be above zero")
 
     @property
     def threshold_current(self) -> float:
-        return THRESHOLD_DENSITY * self.w / self.l
+        return self.current if self.at_current else THRESHOLD_DENSITY * self.w / self.l
 
 
 def candidate(model: str, w: float, l: float, series: int = 1, vsb: float = 0.0) -> Geometry:
@@ -180,8 +190,8 @@ def drain_voltages(geometry: Geometry, vds_low: float = VDS_LOW, vds_high=VDS_HI
     return vds_low, vds_high[geometry.model]
 
 
-def vgs_start(temp: float) -> float:
-    return round(min(VGS_START_MAX, VGS_START_AT_0C + VGS_START_PER_C * temp), 3)
+def vgs_start(temp: float, offset: float = 0.0) -> float:
+    return round(min(VGS_START_MAX, VGS_START_AT_0C + VGS_START_PER_C * temp) + offset, 3)
 
 
 def _number(value: float) -> str:
@@ -194,18 +204,25 @@ def _column(index: int, position: int) -> str:
 
 def _instances(geometry: Geometry, tag: str) -> list[str]:
     length = geometry.l / geometry.series
-    w = geometry.w
-    junctions = (f"ad={_number(w * JUNCTION_EXTENT)} as={_number(w * JUNCTION_EXTENT)} "
-                 f"pd={_number(2 * (w + JUNCTION_EXTENT))} ps={_number(2 * (w + JUNCTION_EXTENT))}")
-    nodes = [f"d_{tag}", *(f"m_{tag}_{step}" for step in range(1, geometry.series)), f"s_{tag}"]
-    return [f"x{tag}_{step} {nodes[step]} g_{tag} {nodes[step + 1]} 0 sky130_fd_pr__{geometry.model} "
-            f"w={_number(w)} l={_number(length)} nf=1 {junctions}"
-            for step in range(geometry.series)]
+    lines = []
+    for row, w in enumerate(geometry.row_widths or (geometry.w,)):
+        scale = geometry.junction_scale
+        junctions = (f"ad={_number(w * JUNCTION_EXTENT * scale)} as={_number(w * JUNCTION_EXTENT * scale)} "
+                     f"pd={_number(2 * (w + JUNCTION_EXTENT) * scale)} ps={_number(2 * (w + JUNCTION_EXTENT) * scale)}")
+        inner = [f"m_{tag}_{step}" if len(geometry.row_widths) <= 1 else f"m_{tag}_{row}_{step}"
+                 for step in range(1, geometry.series)]
+        nodes = [f"d_{tag}", *inner, f"s_{tag}"]
+        name = f"x{tag}" if len(geometry.row_widths) <= 1 else f"x{tag}_r{row}"
+        lines += [f"{name}_{step} {nodes[step]} g_{tag} {nodes[step + 1]} 0 sky130_fd_pr__{geometry.model} "
+                  f"w={_number(w)} l={_number(length)} nf={geometry.fingers} {junctions}"
+                  for step in range(geometry.series)]
+    return lines
 
 
-def deck(geometries, corner: str, temp: float, vds_low: float = VDS_LOW, vds_high=VDS_HIGH) -> str:
+def deck(geometries, corner: str, temp: float, vds_low: float = VDS_LOW, vds_high=VDS_HIGH,
+         offset: float = 0.0) -> str:
     """Every geometry at both drain voltages side by side, gates on one swept source."""
-    start = vgs_start(temp)
+    start = vgs_start(temp, offset)
     lines = [f"vgs vg 0 dc {_number(start)}"]
     columns = []
     for index, geometry in enumerate(geometries):
@@ -247,13 +264,13 @@ def read_sweep(path: Path, geometries, start: float) -> tuple[list[float], dict[
 
 
 def sweep(geometries, corner: str, temp: float, rundir: Path, vds_low: float = VDS_LOW,
-          vds_high=VDS_HIGH):
+          vds_high=VDS_HIGH, offset: float = 0.0):
     """One ngspice run of every geometry at one corner and temperature."""
     rundir = Path(rundir)
     # drop the table of an earlier run: a deck that writes none must not read it back
     (rundir / TABLE).unlink(missing_ok=True)
-    run(deck(geometries, corner, temp, vds_low, vds_high), rundir, name="sweep")
-    return read_sweep(rundir / TABLE, geometries, vgs_start(temp))
+    run(deck(geometries, corner, temp, vds_low, vds_high, offset), rundir, name="sweep")
+    return read_sweep(rundir / TABLE, geometries, vgs_start(temp, offset))
 
 
 def _key(value: float) -> str:
@@ -304,8 +321,11 @@ def _figures(geometry: Geometry, corner: str, temps, sweeps, vds_low, vds_high) 
 
 
 def extract(geometries=CANDIDATES, corners=CORNERS, temps=TEMPS, vds_low: float = VDS_LOW,
-            vds_high=VDS_HIGH, builddir: Path = BUILD, workers: int = 1) -> dict:
-    """Threshold, alpha, n and DIBL of each geometry at each corner; one run per corner and temperature."""
+            vds_high=VDS_HIGH, builddir: Path = BUILD, workers: int = 1, offset: float = 0.0) -> dict:
+    """Threshold, alpha, n and DIBL of each geometry at each corner; one run per corner and temperature.
+
+    offset moves the start of every VGS sweep, for devices that carry their operating current
+    below the usual start."""
     geometries, corners, temps = tuple(geometries), tuple(corners), tuple(temps)
     _check(geometries, corners, temps, vds_low, vds_high, workers)
 
@@ -313,7 +333,8 @@ def extract(geometries=CANDIDATES, corners=CORNERS, temps=TEMPS, vds_low: float 
     jobs = [(corner, temp) for corner in corners for temp in temps]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {job: pool.submit(sweep, geometries, job[0], job[1],
-                                    Path(builddir) / "runs" / f"{job[0]}_{job[1]:g}", vds_low, vds_high)
+                                    Path(builddir) / "runs" / f"{job[0]}_{job[1]:g}", vds_low, vds_high,
+                                    offset)
                    for job in jobs}
         sweeps = {job: future.result() for job, future in futures.items()}
 
@@ -322,14 +343,16 @@ def extract(geometries=CANDIDATES, corners=CORNERS, temps=TEMPS, vds_low: float 
     for geometry in geometries:
         devices[geometry.name] = {
             "model": geometry.model, "w": geometry.w, "l": geometry.l, "series": geometry.series,
-            "vsb": geometry.vsb, "current": geometry.current,
+            "vsb": geometry.vsb, "current": geometry.current, "fingers": geometry.fingers,
+            "row_widths": list(geometry.row_widths), "junction_scale": geometry.junction_scale,
+            "at_current": geometry.at_current,
             "threshold_current": geometry.threshold_current,
             "vds": list(drain_voltages(geometry, vds_low, vds_high)),
             "corners": {corner: _figures(geometry, corner, temps, sweeps, vds_low, vds_high)
                         for corner in corners}}
 
     settings = {"corners": list(corners), "temps": list(temps), "reference_temp": REFERENCE_TEMP,
-                "vgs": {"start": {_key(temp): vgs_start(temp) for temp in temps},
+                "vgs": {"start": {_key(temp): vgs_start(temp, offset) for temp in temps},
                         "stop": VGS_STOP, "step": VGS_STEP},
                 "vds_low": vds_low, "vds_high": dict(sorted(vds_high.items())),
                 "threshold_density": THRESHOLD_DENSITY, "slope_span": SLOPE_SPAN,

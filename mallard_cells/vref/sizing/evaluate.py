@@ -17,6 +17,8 @@ NODES = ("vo", "vp", "vx", "vref")
 # the device whose channel current is each branch
 BRANCHES = {"vo": "M14", "vp": "M1", "vx": "M11", "vref": "M3"}
 CURRENTS = ("M15", "M14", "M13", "M12", "M11", "M2", "M1", "M4", "M3")
+# cores in one deck of the search
+BATCH = 4
 
 _CHANNEL = re.compile(r"[mM]\d+(_1)?")
 _TRANSISTOR = re.compile(r"^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(nfet_01v8|nfet_g5v0d10v5)\s")
@@ -150,13 +152,27 @@ def _simulate_job(job):
         if not tolerate:
             raise
         (Path(rundir) / "failed.txt").write_text(str(error))
-        return [Failed(name, corner, str(error)) for name, _ in cores]
-
+    # one core that does not converge must not reject the others of its deck, so each is run alone
+    found = []
+    for index, core in enumerate(cores):
+        alone = Path(rundir) / f"alone_{index}"
+        try:
+            found += simulate([core], corner, alone)
+        except SpiceError as error:
+            (alone / "failed.txt").write_text(str(error))
+            found.append(Failed(core[0], corner, str(error)))
+    return found
 
 
 def simulate_many(cores: list[tuple[str, str]], corners, rundir: Path, workers: int,
-                  batch: int = 24, tolerate: bool = False) -> dict[str, dict[str, Result]]:
-    """Every core at every corner, in batches, one run folder a job."""
+                  batch: int = BATCH, tolerate: bool = False) -> dict[str, dict[str, Result]]:
+    """Every core at every corner, in decks of batch cores, one run folder a deck.
+
+    The decks depend on the cores and the batch alone, never on the worker count, so that the
+    same cores give the same results on any machine.
+    """
+    if not (isinstance(batch, int) and batch >= 1):
+        raise ValueError(f"batch {batch!r} is not a positive count")
     jobs = []
     for corner in corners:
         for start in range(0, len(cores), batch):
@@ -167,4 +183,3 @@ def simulate_many(cores: list[tuple[str, str]], corners, rundir: Path, workers: 
             for result in results:
                 found[result.name][result.corner] = result
     return found
-

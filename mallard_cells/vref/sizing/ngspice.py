@@ -9,6 +9,7 @@ from pathlib import Path
 from ...kit import pdk_root
 
 CORNERS = ("tt", "ss", "ff")
+MIM_CORNERS = ("high", "low")
 GMIN = 1e-15
 # a hang guard only; a run that reaches it fails
 TIMEOUT_S = 1800
@@ -24,19 +25,60 @@ class SpiceError(RuntimeError):
     """An ngspice run failed or printed something that could not be read."""
 
 
-def library(corner: str, mismatch: bool = False) -> str:
+def library(corner: str, mismatch: bool = False, mim: str | None = None) -> str:
+    """The kit's models at a corner; mim = "high" or "low" moves the capacitors off typical."""
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     path = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    return f".lib {path} {corner}_mm" if mismatch else f".lib {path} {corner}"
+    section = f"{corner}_mm" if mismatch else corner
+    if mim is None:
+        return f".lib {path} {section}"
+    if mim not in MIM_CORNERS:
+        raise ValueError(f"mim {mim!r} is not one of {', '.join(MIM_CORNERS)}")
+    return "\n".join(_section_with_capacitors(path, section, mim))
+
+
+def _section_with_capacitors(path: Path, section: str, mim: str) -> list[str]:
+    # the kit has no section for a transistor corner with other capacitors, so its lines are
+    # copied with the capacitor parameters and the discrete rescap models swapped
+    swaps = {"continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{mim}.spice",
+             "rescap/res_typical__cap_typical.spice": f"rescap/res_{mim}__cap_{mim}.spice",
+             "rescap/res_typical__cap_typical__lin.spice": f"rescap/res_{mim}__cap_{mim}__lin.spice"}
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist")
+    lines, inside, swapped = [], False, set()
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words[:2] == [".lib", section] and len(words) == 2:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if words[:1] == [".endl"]:
+            missing = set(swaps) - swapped
+            if missing:
+                raise ValueError(f"section {section} of {path} includes no {', '.join(sorted(missing))}")
+            return lines
+        if words[:1] == [".include"] and len(words) == 2:
+            name = words[1].strip("\"'")
+            if name in swaps:
+                swapped.add(name)
+                name = swaps[name]
+            target = path.parent / name
+            if not target.is_file():
+                raise ValueError(f"{target} does not exist")
+            lines.append(f".include {target}")
+        elif words and not words[0].startswith("*"):
+            lines.append(line.strip())
+    raise ValueError(f"{path} has no complete .lib {section} section")
 
 
 def header(title: str, corner: str, temp: float | None = None, gmin: float = GMIN,
-           mismatch: bool = False) -> str:
+           mismatch: bool = False, mim: str | None = None) -> str:
     """Title line, models, gmin and temperature of a sizing deck."""
     if gmin > GMIN:
         raise ValueError(f"gmin = {gmin:g} is above {GMIN:g}, where junction currents drown")
-    lines = [f"* {title}", library(corner, mismatch), f".option gmin={gmin:g}"]
+    lines = [f"* {title}", library(corner, mismatch, mim), f".option gmin={gmin:g}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
     return "\n".join(lines) + "\n"

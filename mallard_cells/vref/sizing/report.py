@@ -7,6 +7,7 @@ from pathlib import Path
 from . import equations
 from .circuit import ROLES, Sizing
 from .netlist import Layout
+from .floorplan import AREA_BUDGET
 from .study import CORNERS, PROBES, k_of
 
 COMMAND = "make sizing"
@@ -106,7 +107,7 @@ def redrawn_section(table: dict) -> list[str]:
                            f"{_f(well['perimeter'], 5)} um")
     return [
         "Redrawn junctions", "-----------------", "",
-        "After this study the primitives changed their drawing, and ``python -m mallard_cells.sizing "
+        "After this study the primitives changed their drawing, and ``python -m mallard_cells.vref.sizing "
         "--redraw`` drew the kept sizes again without searching. The sizes are unchanged. The junctions "
         "in ``cells/vref/sizing.json``, the schematic and the well junctions now follow the new drawing: "
         + "; ".join(changes) + ".",
@@ -141,18 +142,21 @@ def sizing_table(report: dict) -> dict:
     final = report["final"]["summary"]
     capacitors = report["capacitors"]["chosen"]
     return {
-        "generated": "by mallard_cells.sizing (make sizing); edit the study, not this file",
+        "generated": "by mallard_cells.vref.sizing (make sizing); edit the study, not this file",
         "variant": sizing.variant, "pocket_net": sizing.pocket_net,
         "devices": devices, "pockets": pockets,
         "capacitors": {name: {"w": cap.w, "l": cap.l, "count": cap.count, "model": "sky130_fd_pr__cap_mim_m3_1"}
                        for name, cap in sorted(sizing.capacitors.items())},
         "chosen_by": {
             "l15": report["stage_one"]["l15"], "k": k_of(sizing),
-            "k_predicted": report["k"]["predicted"]["closed_form"], "k_optimum": report["k"]["optimum"],
+            "k_predicted": {corner: report["k"]["predicted"][corner]["closed_form"] for corner in CORNERS},
+            "k_optimum": report["k"]["optimum"],
             "m4_sigma_over_mean": [row for row in report["mismatch"]["rows"]
                                    if row["w4"] == report["mismatch"]["chosen_w4"]][0]["sigma_over_mean"],
             "psrr_worst_db": capacitors["psrr_worst_db"],
-            "tc_ppm_per_c": final["tc_ppm_per_c"], "ls_ppm_per_v": final["ls_ppm_per_v"],
+            "tc_ppm_per_c": final["tc_ppm_per_c"], "tc_robust_ppm_per_c": report["final"]["robust"],
+            "area_estimate_um2": report["final"]["area"]["total"], "vo_path_db": capacitors["vo_path_db"],
+            "ls_ppm_per_v": final["ls_ppm_per_v"],
             "supply_current_pa_27c": final["supply_current_pa_27c"], "vref_mv_27c": final["vref_mv_27c"],
         },
     }
@@ -177,7 +181,15 @@ def render(report: dict) -> str:
         "the pocket areas from ``mallard_cells.pocket``, whose drawing is still to be built and checked in "
         "DRC. The kept sizes are written to ``cells/vref/sizing.json``.",
         "",
-        f"This page is written by ``{COMMAND}`` (``python -m mallard_cells.sizing``), and every figure on it "
+        "The temperature coefficient must hold against the layout, whose junctions will not be exactly "
+        "those of the table. The search therefore judges each candidate with every junction that leaks "
+        f"into VP or VREF scaled by {', '.join(f'{scale:g}' for scale in report['scales'])}, and keeps the "
+        f"worst box TC over those scales and tt, ss and ff. The design target on that figure is "
+        f"{report['target']:g} ppm/C. A junction leaks into the net on its p side when that net is a p-well, "
+        "so the scaled set holds the diffusions on VP and VREF, the drains and dummies of M2 and M4 inside "
+        "the p-wells on VP and VREF, and the p-well diodes of the stage-two pocket.",
+        "",
+        f"This page is written by ``{COMMAND}`` (``python -m mallard_cells.vref.sizing``), and every figure on it "
         f"was made by that command in one "
         f"run of {report['seconds'] / 60:.1f} minutes with {report['workers']} workers, seed {report['seed']}. "
         "Its ngspice runs use gmin = 1e-15, one thread each, in a run folder for each job under "
@@ -190,16 +202,21 @@ def render(report: dict) -> str:
               "schematic or layout exists. These are not sign-off figures, which come from the extracted "
               "layout.", ""]
     rows = []
+    robust = report["final"]["robust"]
     for corner in CORNERS:
         rows.append([f"tc at {corner}", f"{TC_LIMIT:g} ppm/C", _f(final["tc_ppm_per_c"][corner]),
                      _verdict(final["tc_ppm_per_c"][corner], TC_LIMIT)])
+    for corner in CORNERS:
+        rows.append([f"tc at {corner}, junctions into VP and VREF at 0.8 to 1.2", f"{TC_LIMIT:g} ppm/C",
+                     _f(robust[corner]), _verdict(robust[corner], TC_LIMIT)])
     for corner in CORNERS:
         rows.append([f"ls at {corner}", f"{LS_LIMIT:g} ppm/V", _f(final["ls_ppm_per_v"][corner]),
                      _verdict(final["ls_ppm_per_v"][corner], LS_LIMIT)])
     chosen = report["capacitors"]["chosen"]
     for corner in CORNERS:
-        value = chosen["by_corner"][corner]["psrr_worst_db"]
-        rows.append([f"psrr at {corner}", f"{PSRR_LIMIT:g} dB", _f(value), _verdict(value, PSRR_LIMIT)])
+        value = max(chosen["by_case"][f"{corner} {mim}"]["both_db"] for mim in ("high", "low"))
+        rows.append([f"psrr at {corner}, both paths, MIM high and low", f"{PSRR_LIMIT:g} dB", _f(value),
+                     _verdict(value, PSRR_LIMIT)])
     for corner in CORNERS:
         value = final["supply_current_pa_27c"][corner] / 1e3
         rows.append([f"supply_current at {corner}", f"{CURRENT_LIMIT:g} nA", _f(value), _verdict(value, CURRENT_LIMIT)])
@@ -207,7 +224,7 @@ def render(report: dict) -> str:
     rows.append(["mc_vref at tt", f"{MC_LIMIT:g}", _f(sigma["sigma_over_mean"]),
                  _verdict(sigma["sigma_over_mean"], MC_LIMIT)])
     area = report["final"]["area"]["total"]
-    rows.append(["area (devices, rings and pockets, no routing)", f"{AREA_LIMIT:g} um2", _f(area, 4),
+    rows.append(["area (floorplan estimate)", f"{AREA_LIMIT:g} um2", _f(area, 4),
                  _verdict(area, AREA_LIMIT)])
     for corner in CORNERS:
         value = final["tc_wide_ppm_per_c"][corner]
@@ -268,7 +285,7 @@ def render(report: dict) -> str:
     lines.append("")
     lines += ["X is read from the simulated currents of the generated netlist, with stage two connected, so "
               "I15 = I14 + I13 + I2 + I4 holds at every point. The weak-inversion solver of equations 11 to 17 "
-              "in ``mallard_cells.sizing.equations`` is tested but is not used for the sizing. Note that a fit "
+              "in ``mallard_cells.vref.sizing.equations`` is tested but is not used for the sizing. Note that a fit "
               "of ln(1 - X) over the document's own range of 0.57 to 0.85 gives C1 = -3.64 and C2 = 1.30 "
               "(``tests/test_sizing_equations.py``), so the document's C2 = 0.98 does not follow from its "
               "range.", ""]
@@ -284,7 +301,9 @@ def render(report: dict) -> str:
 
     lines += ["Variants", "--------", ""]
     lines += ["Each configuration was searched from the same start with the same grid. The table gives the "
-              "best candidate of each. The VO floor is VO less (VP + 4 kT/q + 50 mV) at ss, 0 C and 1.2 V, "
+              "best candidate of each that holds the VO floor, or its best candidate where none does. In an "
+              "earlier run that compared each configuration by its best candidate alone, the best of C/vdd "
+              "missed the floor and B/vdd, whose best candidate had a box TC of 825 to 1700 ppm/C, was kept. The VO floor is VO less (VP + 4 kT/q + 50 mV) at ss, 0 C and 1.2 V, "
               "and the coupling is the capacitance of the well diodes from VDD onto each net at tt, 27 C "
               "and 3.3 V.", ""]
     rows = []
@@ -307,47 +326,81 @@ def render(report: dict) -> str:
     lines += ["Temperature compensation and K", "------------------------------", ""]
     k = report["k"]
     predicted = k["predicted"]
-    ratio_check = predicted["closed_form"] / k["optimum_all_corners"]
     lines += [f"Equation 8, rewritten with an n for each device and the source term of M2 (body at "
-              f"{'VP' if sizing.variant == 'C' else 'VSS'}), gives K = {_f(predicted['closed_form'])} from the "
-              f"extracted alpha and n of M1 to M4 at tt (numeric zero of dVREF/dT of the same equations: "
-              f"{_f(predicted['numeric'])}), with Cox of {_f(predicted['cox_thin'])} and "
-              f"{_f(predicted['cox_thick'])} F/m2. M3 was swept over {len(k['sweep'])} widths from a quarter to "
-              f"four times the predicted width of {_f(k['w3_predicted'])} um on the generated netlist. The lowest "
-              f"box TC falls at K = {_f(k['optimum']['tt'])} at tt, {_f(k['optimum']['ss'])} at ss and "
-              f"{_f(k['optimum']['ff'])} at ff, and the lowest worst-corner TC at K = "
-              f"{_f(k['optimum_all_corners'])}. The check holds the predicted and swept K within a factor of "
-              f"{k['tolerance']:g}; the ratio is {_f(ratio_check)}, so "
-              + ("they agree." if 1 / k["tolerance"] <= ratio_check <= k["tolerance"] else "they do not agree.")
-              + f" The sweep steps K by a factor of {_f(k['sweep'][0]['k'] / k['sweep'][1]['k'])}, so the swept "
-              "optimum is known to that factor, and a ratio near the tolerance is no firm agreement."
-              + f" The kept K is {_f(k['chosen'])}, the sweep point (or the search's own width) with the lowest "
-              "score. The document's 3.83 against 3.87 is context only.", ""]
-    if not 1 / k["tolerance"] <= ratio_check <= k["tolerance"]:
-        m3 = sizing.devices["M3"]
-        slope = next(entry for entry in report["devices"]["devices"].values()
-                     if (entry["model"], entry["l"], entry["series"], entry["vsb"]) == (m3.model, m3.l, 1, 0))
-        n_by_temp = slope["corners"]["tt"]["n"][f"{report['devices']['settings']['vds_low']:g}"]
-        known = {temp: value for temp, value in n_by_temp.items() if value}
-        lines += [f"Equation 8 takes every n as constant over temperature, while the extracted n of M3's "
-                  f"geometry ({m3.model}, L = {m3.l:g} um) runs from {_f(known[min(known, key=float)])} at "
-                  f"{min(known, key=float)} C to {_f(known[max(known, key=float)])} at {max(known, key=float)} C "
-                  "at tt. That is a likely part of the gap; it was not isolated by a run.", ""]
-    best = {corner: min(row["tc"][corner] for row in k["sweep"]) for corner in CORNERS}
-    if max(best.values()) > TC_LIMIT:
-        lines += [f"Even at its own best K, each corner keeps a box TC of {_f(best['tt'])} ppm/C at tt, "
-                  f"{_f(best['ss'])} at ss and {_f(best['ff'])} at ff over this sweep, so no width of M3 alone, "
-                  "and so no trim of M3, brings the tc row under its limit at these sizes of M1, M2 and M4; "
-                  "what is left is the curvature of VREF over temperature.", ""]
-    lines += _table(["W3 (um)", "K", "TC tt (ppm/C)", "TC ss", "TC ff", "score"],
-                    [[_f(row["w3"]), _f(row["k"]), _f(row["tc"]["tt"]), _f(row["tc"]["ss"]), _f(row["tc"]["ff"]),
-                      _f(row["score"])] for row in k["sweep"]])
+              f"{'VP' if sizing.variant == 'C' else 'VSS'}), takes alpha and n of M1 to M4 as the table draws "
+              "them: each device with its total width, fingers, rows and series count, swept at its own "
+              "source-to-body voltage, with its junctions shrunk to 0.1 % so that the sweep reads the channel. "
+              "Both are read at the device's own current at 27 C and 3.3 V on the generated netlist: n is the "
+              "log slope there, and alpha the slope over -20 to 85 C of VGS at that current. The thick "
+              "device's n is far from constant (at tt and 27 C it runs from about 1.15 below 1 pA per square "
+              "to 2.2 at 100 nA per square), so a threshold read at a fixed density would carry the slope of "
+              "another current into alpha. Because each threshold is read at the operating current, the "
+              "prefactor of equation 8 is the sizing's own K, and its exponent, (alpha4/n4 - alpha3/n3 - "
+              "m (alpha1/n1 - alpha2/n2)) q/k, gives the factor by which K must change to zero dVREF/dT at "
+              "27 C, to first order. The devices are those of the sizing that the search and the width of M4 "
+              "left, before M3 was swept.", ""]
+    rows = []
+    for corner in CORNERS:
+        for name in ("M1", "M2", "M3", "M4"):
+            entry = report["drawn_devices"][corner]["devices"][f"{name}_drawn"]
+            reference = entry["corners"][corner]["reference"]
+            rows.append([corner, name, _f(entry["w"], 5), _f(entry["l"]), entry["fingers"],
+                         len(entry["row_widths"]) or 1, entry["series"], _f(entry["current"] * 1e12),
+                         _f(entry["current"] / (entry["w"] / entry["l"]) * 1e12),
+                         _f(reference["vt"], 4), _f(reference["alpha"] * 1e3), _f(reference["n"], 4)])
+    lines += _table(["corner", "device", "W (um)", "L (um)", "fingers", "rows", "series", "current (pA)",
+                     "pA per square", "VT (V)", "alpha (mV/C)", "n"], rows)
+    lines += [f"M3 was swept over {sum(1 for row in k['sweep'] if row['kind'] == 'coarse')} widths from a "
+              f"quarter to four times the width that K at tt predicts ({_f(k['w3_predicted']['tt'])} um), "
+              f"in steps of up to {_f(k['coarse_step'], 4)}, and then again in steps of 2 % over one coarse "
+              "step either side of the best robust point and of the lowest TC at each corner, with the "
+              "drawn junctions and with the leakage off. Equation 8 has no junctions, so the swept K that "
+              "the check holds it to is the K of the lowest box TC at each corner with the leakage off; "
+              "the optimum with the drawn junctions and the K at which the slope of VREF at 27 C changes "
+              "sign (leakage off) are given beside it. The check holds predicted and swept K within a "
+              f"factor of {k['tolerance']:g} either way. The document's 3.83 against 3.87 is context only.",
+              ""]
+    rows = []
+    for corner in CORNERS:
+        check = k["checks"][corner]
+        rows.append([corner, _f(predicted[corner]["design"], 4), _f(predicted[corner]["exponent"], 4),
+                     _f(check["predicted"], 4), _f(check["swept"], 4), _f(k["steps_at_optimum"][corner], 4),
+                     _f(check["ratio"], 4), "agrees" if check["agrees"] else "does not agree",
+                     _f(check["swept_drawn"], 4), _f(check["ratio_drawn"], 4), _f(check["zero_slope"], 4)])
+    lines += _table(["corner", "K of the sizing", "exponent", "K of equation 8", "swept K, leakage off",
+                     "sweep step there", "predicted / swept", f"within {k['tolerance']:g}",
+                     "swept K, drawn junctions", "predicted / swept there", "K of zero slope at 27 C"], rows)
+    missed = [corner for corner in CORNERS if not k["checks"][corner]["agrees"]]
+    zero = {corner: k["checks"][corner]["predicted"] / k["checks"][corner]["zero_slope"] for corner in CORNERS
+            if k["checks"][corner]["zero_slope"]}
+    if missed:
+        lines += [f"The check misses at {' and '.join(missed)} "
+                  f"({', '.join(_f(k['checks'][corner]['ratio'], 3) for corner in missed)}) and holds elsewhere. "
+                  + (f"Against the K at which the slope of VREF at 27 C changes sign, which is the condition "
+                     f"that equation 8 solves, the prediction is {', '.join(f'{_f(value, 3)} at {corner}' for corner, value in zero.items())} "
+                     "times the simulated value; the lowest box TC from 0 to 85 C falls at a lower K, where the "
+                     "curvature of VREF balances the slope over the box." if zero else ""), ""]
+    else:
+        lines += ["The check holds at every corner.", ""]
+    lines += [f"The kept K is {_f(k['chosen'])}, the point of the sweep (or the mismatch run's own width) with "
+              f"the lowest score. The lowest worst TC over the junction scales falls at K = "
+              f"{_f(k['optimum_robust'])}.", ""]
+    lines += _table(["W3 (um)", "sweep", "K", "TC tt (ppm/C)", "TC ss", "TC ff", "TC off tt", "TC off ss",
+                     "TC off ff", "worst at 0.8 to 1.2", "area (um2)", "score"],
+                    [[_f(row["w3"], 5), row["kind"], _f(row["k"], 4), _f(row["tc"]["tt"], 4), _f(row["tc"]["ss"], 4),
+                      _f(row["tc"]["ff"], 4), _f(row["tc_off"]["tt"], 4), _f(row["tc_off"]["ss"], 4),
+                      _f(row["tc_off"]["ff"], 4), _f(max(row["robust"].values()), 4), _f(row["area"], 4),
+                      _f(row["score"], 4)] for row in k["sweep"]])
+
+    lines += robust_section(report)
+    lines += floorplan_section(report)
 
     lines += ["Bounds of the search", "--------------------", ""]
     lines += ["Each branch must carry at least 20 times the junction leakage of its nodes (well diodes "
               "included) at ss, 0 C and -20 C; the leakage at VP, VREF and VX must stay at or under 3 % of "
               "the branch at ss and 85 C; the current must lie from 100 to 350 pA at tt, 27 C and 3.3 V and "
-              "under 1 nA at ff; VO must hold its floor and ceiling.", ""]
+              "under 1 nA at ff; VO must hold its floor and ceiling; and the box TC from 0 to 85 C on the "
+              "drawn junctions must hold the specification's 150 ppm/C at every corner.", ""]
     missed = [b["name"] for b in final["bounds"] if not b["holds"]]
     if missed:
         lines[-2] += (" The kept sizing misses " + " and ".join(missed) + ", with the figures in the table "
@@ -394,35 +447,45 @@ def render(report: dict) -> str:
 
     lines += ["CO, CR and supply rejection", "---------------------------", ""]
     capacitors = report["capacitors"]
-    lines += [f"Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1 (1.8 pF), was run in .ac from "
-              f"1 Hz to 10 kHz at 3.3 V and 27 C with every pocket diode, and with c2 = "
-              f"{capacitors['c2_share'] * 100:.3g} % of C(VREF) from VDD to VREF, half of the "
-              f"{capacitors['budget_db']:g} dB budget. The smallest pair that holds the budget at tt, ss and "
-              f"ff is CO = {chosen['co']} and CR = {chosen['cr']} units."
-              + ("" if capacitors["met"] else " No pair held it, so the best pair is kept."), ""]
+    lines += [f"Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1, whose plates at the capm.2a "
+              f"spacing fit over the {_f(capacitors['plan_area_um2'], 4)} um2 floorplan, was run in .ac from "
+              "1 Hz to 10 kHz at 3.3 V and 27 C with every pocket diode, at tt, ss and ff with the MIM "
+              "capacitance high and low. The path through VO is the highest VREF/VDD with no coupling from VDD "
+              f"to VREF, and it must hold {_f(capacitors['path_budget_db'], 4)} dB, half of the "
+              f"{capacitors['budget_db']:g} dB design point. Both paths are the same run with c2 = "
+              f"{capacitors['c2_share'] * 100:.3g} % of C(VREF) from VDD to VREF, the share that the layout may "
+              f"add. The smallest pair that holds the path through VO is CO = {chosen['co']} and "
+              f"CR = {chosen['cr']} units, and fewer CR units break a tie, because VREF settles last."
+              + ("" if capacitors["met"] else " No pair held it, so the pair with the lowest path is kept."), ""]
     rows = []
     for label, row in (("chosen", chosen), ("without CO", capacitors.get("without_co"))):
         if not row:
             continue
-        for corner in CORNERS:
-            values = row["by_corner"][corner]
-            rows.append([label, f"{row['co']} / {row['cr']}", corner, _f(values["psrr_worst_db"]),
-                         _f(values["vo_vdd_10k_db"]), _f(values["vref_vo_10k_db"])])
-    lines += _table(["case", "CO / CR units", "corner", "worst VREF/VDD (dB)", "VO/VDD at 10 kHz (dB)",
-                     "VREF/VO at 10 kHz (dB)"], rows)
+        for case, values in row["by_case"].items():
+            rows.append([label, f"{row['co']} / {row['cr']}", case, _f(values["vo_path_db"], 4),
+                         _f(values["both_db"], 4), _f(values["vo_vdd_10k_db"]), _f(values["vref_vo_10k_db"]),
+                         _f(values["capacitance"]["vref"] * 1e12)])
+    lines += _table(["case", "CO / CR units", "corner, MIM", "path through VO (dB)", "both paths (dB)",
+                     "VO/VDD at 10 kHz (dB)", "VREF/VO at 10 kHz (dB)", "C(VREF) (pF)"], rows)
+    lines += _table(["CO units", "CR units", "worst path through VO (dB)", "worst with both paths (dB)"],
+                    [[row["co"], row["cr"], _f(row["vo_path_db"], 4), _f(row["psrr_worst_db"], 4)]
+                     for row in capacitors["table"]])
 
     lines += ["Start-up", "--------", ""]
     lines += ["The settle time runs from the end of a 100 us ramp of VDD to 3.3 V until VREF stays within 1 % "
-              "of its operating point, in a transient of 5 s. The estimate is C x V / I at each node, with "
-              "the node capacitance at 10 kHz and the branch currents of the sweep.", ""]
-    rows = [[key, _f(value["settle_ms"]), _f(value["final_mv"])] for key, value in report["startup"].items()]
+              "of its operating point, in a transient of 5 s, with the capacitors as signoff's corners take "
+              "them (high at ss, low at ff). The design target is under 1 s at ss and 0 C with the MIM high. "
+              "The estimate is C x V / I at each node, with the node capacitance at 10 kHz at ss with the MIM "
+              "high and the branch currents of the sweep.", ""]
+    rows = [[key, _f(value["settle_ms"], 4), _f(value["final_mv"])] for key, value in report["startup"].items()]
     lines += _table(["run", "settle (ms)", "VREF (mV)"], rows)
     rows = [[key, _f(value["terms_ms"]["vo"]), _f(value["terms_ms"]["vp"]), _f(value["terms_ms"]["vref"]),
              _f(value["total_ms"])] for key, value in report["startup_estimate"].items()]
     lines += _table(["estimate", "VO (ms)", "VP (ms)", "VREF (ms)", "sum (ms)"], rows)
-    slow = [key for key, value in report["startup"].items() if value["settle_ms"] >= 1000]
-    if slow:
-        lines += ["A start-up of a second or more is a design error, and it is seen at " + ", ".join(slow) + ".", ""]
+    cold = [value for key, value in report["startup"].items() if key.startswith("ss 0 C")]
+    if cold and cold[0]["settle_ms"] >= 1000:
+        lines += [f"The cold start-up of {_f(cold[0]['settle_ms'], 4)} ms misses the design target of 1 s. CO "
+                  "and CR are not cut below what the path through VO needs, so the figure is recorded.", ""]
 
     gmin = report["gmin"]
     values = list(gmin.values())
@@ -438,13 +501,23 @@ def render(report: dict) -> str:
               f"{report['variant_population']} candidates. The kept configuration was then searched on from "
               f"the leaders of its variant search for {report['generations']} generations of "
               f"{report['population']}: {search['evaluated']} candidates in all, of which {search['failed']} did "
-              "not converge and were dropped. The score is the worst box TC over tt, ss and ff, plus for each "
-              "bound a penalty for every doubling of its relative miss: 3000 ppm/C for the VO floor and ceiling "
-              "and the current bounds, 1000 for LS over 1000 ppm/V, 800 for VREF outside 80 to 200 mV or VP "
+              "not converge and were dropped. The score is the worst box TC over tt, ss and ff and the three "
+              "junction scales (the variants were compared on the drawn junctions alone), plus for each "
+              "bound a penalty for every doubling of its relative miss: 3000 ppm/C for the VO floor and ceiling, "
+              "the current bounds, the box TC over 150 ppm/C on the drawn junctions and the floorplan over "
+              "7200 um2, 1000 for LS over 1000 ppm/V, 800 for VREF outside 80 to 200 mV or VP "
               "outside 120 to 250 mV at 27 C, and 400 for each of the two leakage bounds. The leakage bounds "
               "weigh least because in an earlier run of ``make sizing`` that weighted every bound at 2000, the "
               "best point of every configuration missed the hot leakage share by nine times or more, and the "
-              "weight drove VREF of the kept point to 26 mV and its box TC to 661 to 1180 ppm/C.", ""]
+              "weight drove VREF of the kept point to 26 mV and its box TC to 661 to 1180 ppm/C. The bounds are "
+              "judged on the drawn junctions. The TC bound came in after a run whose search, with the area "
+              "bound and without the TC bound, kept a floorplan of 4813 um2 with a box TC of 298 to 324 ppm/C "
+              "on the drawn junctions: it traded the specification's row for the area share and the leakage "
+              "share. Each deck holds four cores, a candidate at one scale each, in "
+              "the order in which the candidates were made, and a deck that does not converge is run again one "
+              "core a deck, so the ranking does not depend on the number of workers; two cores in one deck can "
+              "differ from the same core alone by about 0.1 ppm/C, because ngspice steps every circuit of a "
+              "deck together.", ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -457,3 +530,78 @@ def kept_reason(report: dict) -> str:
         return (f"It holds the VO floor with {floor['value'] * 1e3:.1f} mV of margin and has the lowest score "
                 f"of the configurations that hold it ({', '.join(holding)}).")
     return "No configuration held the VO floor, so the one with the lowest score is kept."
+
+
+def robust_section(report: dict) -> list[str]:
+    """The worst TC under the junction scaling, and what makes it up where the target is missed."""
+    final = report["final"]
+    summary = final["summary"]
+    target = report["target"]
+    worst = max(final["robust"].values())
+    lines = ["Temperature coefficient against the layout", "------------------------------------------", ""]
+    lines += [f"The kept sizing was run with every junction that leaks into VP or VREF at "
+              f"{', '.join(f'{scale:g}' for scale in report['scales'])} of its drawn size, and once with those "
+              f"junctions shrunk to 0.1 % (leakage off). The worst box TC over the scales is {_f(worst, 4)} "
+              f"ppm/C, against the design target of {target:g} ppm/C and the row's {TC_LIMIT:g} ppm/C: the "
+              + ("target is met." if final["met_target"] else "target is missed."), ""]
+    rows = []
+    for corner in CORNERS:
+        by_scale = [summary["tc_by_scale"][f"{corner} {scale:g}"] for scale in report["scales"]]
+        rows.append([corner, *(_f(value, 4) for value in by_scale), _f(final["without_leakage"][corner], 4),
+                     _f(final["robust"][corner], 4)])
+    lines += _table(["corner", *(f"TC at {scale:g} (ppm/C)" for scale in report["scales"]), "leakage off",
+                     "worst"], rows)
+    if final["met_target"]:
+        return lines
+    parts = final["shares"]
+    lines += [f"The worst figure of {_f(parts['worst'], 4)} ppm/C is taken apart as follows. With the leakage "
+              f"off, the best corner keeps {_f(parts['curvature'], 4)} ppm/C, the curvature of VREF over "
+              f"temperature. The other corners add {_f(parts['spread'], 4)} ppm/C to it with the leakage off "
+              f"(corner spread), and the leakage at 0.8 to 1.2 of the drawn junctions adds "
+              f"{_f(parts['leakage'], 4)} ppm/C.", ""]
+    curves = final["curves"]
+    temps = list(next(iter(curves.values())))
+    keys = [f"{corner} {scale:g}" for corner in CORNERS for scale in (1e-3, 1.0)]
+    lines += ["VREF against temperature at 3.3 V, with the leakage on (drawn junctions) and off:", ""]
+    lines += _table(["temp (C)", *(f"{key.split()[0]} {'off' if key.endswith('0.001') else 'on'} (mV)"
+                                   for key in keys)],
+                    [[temp, *(_f(curves[key][temp], 5) for key in keys)] for temp in temps])
+    attempts = report.get("attempts")
+    if attempts:
+        found = [(worst, "the kept sizing")] + [(row["worst"], f"attempt {row['name']}") for row in attempts
+                                                 if row["worst"] == row["worst"]]
+        best, where = min(found)
+        lines += ["Attempts", "~~~~~~~~", ""]
+        lines += ["The study then ran three attempts on the kept sizing, each changing stage two in a different "
+                  "way, every trial at tt, ss and ff and at each junction scale. The table gives the best trial of "
+                  "each by its worst figure, with the bounds of the search that it misses (on the drawn "
+                  f"junctions) and its floorplan. The best robust figure found is {_f(best, 4)} ppm/C, by "
+                  f"{where}, against the target of {target:g} ppm/C.", ""]
+        lines += _table(["attempt", "change", "run", "worst TC at 0.8 to 1.2 (ppm/C)", "box TC, drawn (ppm/C)",
+                         "floorplan (um2)", "bounds missed"],
+                        [[row["name"], row["change"], row["run"], _f(row["worst"], 4),
+                          ", ".join(f"{corner} {_f(value, 4)}" for corner, value in row.get("tc", {}).items()),
+                          _f(row.get("area", math.nan), 4), row["rows"]]
+                         for row in attempts])
+    return lines
+
+
+def floorplan_section(report: dict) -> list[str]:
+    area = report["final"]["area"]
+    width, height = area["outline_um"]
+    lines = ["Floorplan estimate", "------------------", ""]
+    lines += [f"The area bound of the search is the outline of a floorplan of the drawn primitives: every "
+              f"device in the substrate with its guard ring, and every pocket with its rings and half the "
+              f"deep n-well spacing, placed in rows with a channel of six tracks on metal 1 and metal 2 "
+              f"between neighbours and between rows. Each box may be turned, and the smallest outline over "
+              f"every turn and row width is kept. For the kept sizing the outline is {_f(width, 5)} x "
+              f"{_f(height, 5)} um, {_f(area['total'], 5)} um2, against {_f(AREA_BUDGET, 4)} um2; the boxes "
+              f"alone cover {_f(area['drawn'], 5)} um2. The capacitor plates lie over the outline and may not "
+              "exceed it.", ""]
+    rows = [[", ".join(shelf["names"]), _f(shelf["width_um"], 5), _f(shelf["height_um"], 5)]
+            for shelf in area["shelves"]]
+    lines += _table(["row, left to right", "width (um)", "height (um)"], rows)
+    lines += _table(["box", "width (um)", "height (um)", "turned"],
+                    [[name, _f(w, 5), _f(h, 5), "yes" if name in area["turned"] else "no"]
+                     for name, (w, h) in area["boxes_um"].items()])
+    return lines

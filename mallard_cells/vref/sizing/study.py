@@ -13,6 +13,7 @@ import numpy as np
 from . import bounds, equations, figures
 from .circuit import ROLES, THICK, THIN, Capacitor, DeviceSize, Sizing
 from .evaluate import Result, simulate_many
+from .floorplan import AREA_BUDGET, Floorplan, estimate, plates_fit
 from .netlist import Layout, probe_folder, reference_netlist
 
 BUILD = Path("build/sizing")
@@ -29,12 +30,12 @@ GRID = {
     "m11_l": (0.5, 1, 2, 4),
     "m13_w": (0.5, 1, 2, 4, 8),
     "m13_l": (0.5, 1, 2, 4),
-    "m1_w": (0.42, 0.6, 1, 1.5, 2, 3, 4),
-    "m2_w": (0.5, 1, 2, 4, 8, 16, 32, 64, 128),
-    "m2_l": (0.5, 1, 2, 5),
-    "m4_w": (0.42, 1, 2, 4, 8, 16, 32),
-    "m3_w": (0.5, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512),
-    "m3_l": (0.5, 1, 2, 5),
+    "m1_w": (0.42, 0.6, 0.8, 1, 1.5, 2, 3, 4),
+    "m2_w": (4, 8, 16, 24, 32, 48, 64, 96, 128, 192),
+    "m2_l": (0.5, 0.75, 1, 2, 5),
+    "m4_w": (1, 2, 4, 6, 8, 12, 16, 24, 32),
+    "m3_w": (8, 16, 32, 48, 64, 96, 128, 192, 256, 384, 576, 768),
+    "m3_l": (1, 1.5, 2, 3, 4, 5, 6, 8),
 }
 # widths at which a kit device is split into fingers
 FINGER_W = {THIN: 20.0, THICK: 40.0}
@@ -43,14 +44,25 @@ STACK_SERIES = 4
 L12 = 0.5
 # penalty in ppm/C of the score for each doubling of a bound's relative miss. The leakage
 # bounds were out of reach at every point of the first searches, so they weigh less than the
-# voltage and current bounds; at full weight they drove VREF to 25 mV and the box TC up.
+# voltage and current bounds; at full weight they drove VREF to 25 mV and the box TC up. The
+# specification's TC limit on the drawn junctions weighs as the voltage and current bounds: in
+# the first run with the area bound and without it, the search kept 4813 um2 and a worst box
+# TC of 324 ppm/C, trading the binding row for the area share and the leakage bound.
 PENALTY = {"branch_over_leakage": 400.0, "hot_leakage_share": 400.0, "vo_floor": 3000.0, "vo_ceiling": 3000.0,
-           "current_typical_low": 3000.0, "current_typical_high": 3000.0, "current_fast": 3000.0}
+           "current_typical_low": 3000.0, "current_typical_high": 3000.0, "current_fast": 3000.0,
+           "tc_limit": 3000.0}
+AREA_PENALTY = 3000.0
 LS_LIMIT = 1000.0
 LS_PENALTY = 1000.0
 TARGET_PENALTY = 800.0
 VREF_RANGE = (0.080, 0.200)
 VP_RANGE = (0.120, 0.250)
+# every junction that leaks into VP or VREF at these shares of its drawn size
+SCALES = (0.8, 1.0, 1.2)
+NOMINAL = 1.0
+# stage two's leakage switched off for the out-of-reach analysis; zero area would leak more
+LEAKAGE_OFF = 1e-3
+TC_TARGET = 135.0
 
 
 def snap(value: float, grid_nm: int = 5) -> float:
@@ -112,16 +124,24 @@ class Candidate:
     name: str
     genes: dict
     sizing: Sizing
+    # the drawn junctions by corner; scaled holds every (corner, scale) that was run
     results: dict[str, Result] = field(default_factory=dict)
+    scaled: dict[tuple[str, float], Result] = field(default_factory=dict)
     score: float = math.inf
     verdicts: list = field(default_factory=list)
     tc: dict = field(default_factory=dict)
+    robust: dict = field(default_factory=dict)
+    plan: Floorplan | None = None
     failed: bool = False
 
     def summary(self) -> dict:
         typical = self.results["tt"]
         return {
             "tc_ppm_per_c": self.tc,
+            "tc_robust_ppm_per_c": self.robust,
+            "tc_by_scale": {f"{corner} {scale:g}": figures.tc(result)
+                            for (corner, scale), result in sorted(self.scaled.items())},
+            "area_um2": self.plan.area_um2 if self.plan else None,
             "tc_wide_ppm_per_c": {corner: figures.tc(result, -20, 85) for corner, result in self.results.items()},
             "ls_ppm_per_v": {corner: figures.ls(result) for corner, result in self.results.items()},
             "vref_mv_27c": {corner: 1e3 * result.at(result.volts["vref"], 27, 3.3)
@@ -138,17 +158,34 @@ def miss(verdict) -> float:
     return math.log2(1 + max(0.0, -verdict.margin))
 
 
+def area_penalty(area: float) -> float:
+    return AREA_PENALTY * math.log2(1 + max(0.0, area / AREA_BUDGET - 1))
+
+
 def bound_penalty(candidate: Candidate) -> float:
-    return sum(PENALTY[verdict.name] * miss(verdict) for verdict in candidate.verdicts) \
-        if candidate.verdicts else math.inf
+    if not candidate.verdicts or candidate.plan is None:
+        return math.inf
+    return (sum(PENALTY[verdict.name] * miss(verdict) for verdict in candidate.verdicts)
+            + area_penalty(candidate.plan.area_um2))
+
+
+def robust_tc(scaled: dict[tuple[str, float], Result]) -> dict[str, float]:
+    """The worst box TC of each corner over the junction scales that were run."""
+    found: dict[str, float] = {}
+    for (corner, _), result in scaled.items():
+        found[corner] = max(found.get(corner, -math.inf), figures.tc(result))
+    return found
 
 
 def score(candidate: Candidate) -> float:
-    """Worst box TC over the corners, plus a penalty for each bound and target that is missed."""
+    """Worst box TC over the corners and junction scales, plus a penalty for each bound and target
+    that is missed. The bounds are judged on the drawn junctions."""
     results = candidate.results
     candidate.tc = {corner: figures.tc(result) for corner, result in results.items()}
+    candidate.robust = robust_tc({key: result for key, result in candidate.scaled.items() if key[1] != LEAKAGE_OFF})
     candidate.verdicts = bounds.check(results)
     penalty = sum(PENALTY[verdict.name] * miss(verdict) for verdict in candidate.verdicts)
+    penalty += area_penalty(candidate.plan.area_um2)
     worst_ls = max(figures.ls(result) for result in results.values())
     penalty += LS_PENALTY * math.log2(1 + max(0.0, worst_ls / LS_LIMIT - 1))
     typical = results["tt"]
@@ -156,19 +193,43 @@ def score(candidate: Candidate) -> float:
     vp = typical.at(typical.volts["vp"], 27, 3.3)
     for value, (low, high) in ((vref, VREF_RANGE), (vp, VP_RANGE)):
         penalty += TARGET_PENALTY * math.log2(1 + max(0.0, (low - value) / low) + max(0.0, (value - high) / high))
-    return max(candidate.tc.values()) + penalty
+    return max(candidate.robust.values()) + penalty
 
 
-def evaluate(candidates: list[Candidate], rundir: Path, workers: int) -> None:
+def drawn_boxes(layout: Layout) -> dict:
+    """The ringed box of every device in the substrate and the footprint of every pocket, nm."""
+    inside = {device for item, _ in layout.pockets.values() for device in item.devices}
+    boxes = {name: layout.extents[name] for name in ROLES if name not in inside}
+    boxes.update({name: geometry.outer for name, (_, geometry) in layout.pockets.items()})
+    return boxes
+
+
+def core_name(candidate: str, scale: float) -> str:
+    return f"{candidate}@{scale:g}"
+
+
+def evaluate(candidates: list[Candidate], rundir: Path, workers: int, scales=SCALES, corners=CORNERS) -> None:
+    """Every candidate at every corner and junction scale; the decks do not depend on workers."""
+    if NOMINAL not in scales:
+        raise ValueError(f"the scales {scales} leave out the drawn junctions")
     prefetch([candidate.sizing for candidate in candidates], workers)
-    cores = [(candidate.name, reference_netlist(candidate.sizing, PROBES)) for candidate in candidates]
-    # a deck that does not converge rejects its candidates; the search counts them
-    results = simulate_many(cores, CORNERS, rundir, workers, batch=max(1, math.ceil(len(cores) / workers)),
-                            tolerate=True)
+    cores = []
     for candidate in candidates:
-        candidate.results = results[candidate.name]
-        if any(not isinstance(result, Result) for result in candidate.results.values()):
+        layout = Layout(candidate.sizing, PROBES)
+        candidate.plan = estimate(drawn_boxes(layout))
+        cores += [(core_name(candidate.name, scale), reference_netlist(candidate.sizing, PROBES, layout, scale))
+                  for scale in scales]
+    # a core that does not converge fails its candidate; the search counts them
+    results = simulate_many(cores, corners, rundir, workers, tolerate=True)
+    for candidate in candidates:
+        candidate.scaled = {(corner, scale): results[core_name(candidate.name, scale)].get(corner)
+                            for corner in corners for scale in scales}
+        if any(not isinstance(result, Result) for result in candidate.scaled.values()):
             candidate.failed = True
+            continue
+        candidate.results = {corner: candidate.scaled[(corner, NOMINAL)] for corner in corners}
+        if set(corners) != set(CORNERS):
+            # a sweep of one corner is read for its figures, not scored
             continue
         try:
             candidate.score = score(candidate)
@@ -187,8 +248,11 @@ def mutate(genes: dict, rng: random.Random, count: int) -> dict:
 
 
 def search(starts: list[dict], variant: str, pocket_net: str, l15: float, rundir: Path, workers: int,
-           seed: int, population: int, generations: int, log=print) -> list[Candidate]:
-    """(mu + lambda) search over the grid from start points; fixed seed, fixed counts."""
+           seed: int, population: int, generations: int, log=print, scales=SCALES) -> list[Candidate]:
+    """(mu + lambda) search over the grid from start points; fixed seed, fixed counts.
+
+    Ties in score keep the order in which the candidates were made, so the ranking depends on
+    the seed and the counts alone."""
     rng = random.Random(seed)
     keep = max(2, population // 4)
     seen: dict[str, Candidate] = {}
@@ -208,12 +272,12 @@ def search(starts: list[dict], variant: str, pocket_net: str, l15: float, rundir
         child = make(mutate(starts[tries % len(starts)], rng, rng.randint(2, 5)), "g0")
         if child:
             batch.append(child)
-    evaluate(batch, rundir / "g0", workers)
+    evaluate(batch, rundir / "g0", workers, scales)
     for generation in range(1, generations + 1):
         ranked = sorted(seen.values(), key=lambda item: item.score)
         parents = ranked[:keep]
         log(f"  {variant}/{pocket_net} generation {generation}: best {parents[0].score:.0f} "
-            f"(tc {', '.join(f'{c} {v:.0f}' for c, v in parents[0].tc.items())})")
+            f"(tc {', '.join(f'{c} {v:.0f}' for c, v in parents[0].robust.items())})")
         batch = []
         tries = 0
         while len(batch) < population and tries < 50 * population:
@@ -222,10 +286,17 @@ def search(starts: list[dict], variant: str, pocket_net: str, l15: float, rundir
             child = make(mutate(parent.genes, rng, rng.randint(1, 3)), f"g{generation}")
             if child:
                 batch.append(child)
-        evaluate(batch, rundir / f"g{generation}", workers)
+        evaluate(batch, rundir / f"g{generation}", workers, scales)
     return sorted(seen.values(), key=lambda item: item.score)
 
 
+# the design kept by the first study, on this grid; the search of its configuration also starts here
+KEPT_BEFORE = {
+    "m15_fingers": 10, "m15_finger_w": 60, "m14_w": 3, "m12_w": 8, "m11_w": 2, "m11_l": 2,
+    "m13_w": 8, "m13_l": 4, "m1_w": 0.6, "m2_w": 128, "m2_l": 0.5, "m4_w": 16, "m3_w": 576, "m3_l": 5,
+}
+KEPT_BEFORE_CONFIGURATION = "C/vdd"
+KEPT_L15 = 0.74
 # the best point of variant C with its pockets on the sources in an earlier, shorter search;
 # every configuration starts here
 START = {
@@ -264,11 +335,18 @@ MC_SEED = 11
 MC_TARGET = 0.10
 MC_MARGIN = 0.7
 CAP_UNIT = (30.0, 30.0)
-CAP_COUNTS = (0, 1, 2, 3, 4)
-STARTUP_RUNS = (("tt", 27), ("ss", 27), ("ff", 27), ("ss", 0))
+CAP_COUNTS = (0, 1, 2, 3, 4, 5, 6)
+MIM_CORNERS = ("high", "low")
+# start-up with the capacitors as signoff's corners take them; the design target is the cold run
+STARTUP_RUNS = (("tt", 27, None), ("ss", 27, "high"), ("ff", 27, "low"), ("ss", 0, "high"))
+STARTUP_TARGET_MS = 1000.0
 K_STEPS = 17
-# predicted and swept K agree when within this factor of each other
-K_TOLERANCE = 2.0
+K_SPAN = 4.0
+# the refined sweep steps the width by 2 % over one coarse step either side of its best points
+K_FINE = 1.02
+K_TOLERANCE = 1.25
+STAGE_TWO = ("M1", "M2", "M3", "M4")
+DRAWN_VGS_OFFSETS = (0.0, -0.1, -0.2, -0.3, -0.4)
 
 
 def ratio(size: DeviceSize) -> float:
@@ -280,37 +358,173 @@ def k_of(sizing: Sizing) -> float:
     return ratio(devices["M4"]) * ratio(devices["M2"]) / (ratio(devices["M3"]) * ratio(devices["M1"]))
 
 
-def predicted_k(devices: dict, sizing: Sizing) -> dict:
-    """Equation 8 with the extracted alpha and n of M1 to M4, for this variant and PTAT ratio."""
-    picks = {"M1": (THIN, STACK_L, STACK_SERIES), "M4": (THIN, STACK_L, STACK_SERIES),
-             "M2": (THIN, sizing.devices["M2"].l, 1), "M3": (THICK, sizing.devices["M3"].l, 1)}
+def k_ratio(predicted: float, swept: float) -> float:
+    """Predicted over swept K."""
+    for name, value in (("predicted", predicted), ("swept", swept)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} K = {value!r} is not a positive number")
+    return predicted / swept
+
+
+def k_agrees(predicted: float, swept: float, tolerance: float = K_TOLERANCE) -> bool:
+    """Predicted and swept K within a factor of tolerance of each other, either way."""
+    if not tolerance > 1:
+        raise ValueError(f"tolerance {tolerance!r} must be above 1")
+    value = k_ratio(predicted, swept)
+    return 1 / tolerance <= value <= tolerance
+
+
+def drawn_geometries(sizing: Sizing, result: Result):
+    """M1 to M4 as the table draws them, each at its own current and source-to-body voltage at
+    27 C and 3.3 V, with its junctions shrunk so that the sweep reads the channel alone. The
+    threshold whose slope is alpha is taken at that current too, since K follows alpha / n
+    exponentially and alpha moves with the current density at which it is read."""
+    from .devices import Geometry
+
+    layout = Layout(sizing, PROBES)
+    volts = {"vss": 0.0, **{node: result.at(result.volts[node], 27, 3.3) for node in ("vo", "vp", "vref")}}
+    found = []
+    for name in STAGE_TWO:
+        size = sizing.devices[name]
+        drawn = [item for item in layout.transistors[name] if not item.dummy]
+        rows: dict[str, list] = {}
+        for item in drawn:
+            rows.setdefault(item.name.partition("_")[0], []).append(item)
+        if any(len(items) != size.series for items in rows.values()):
+            raise ValueError(f"{name}: rows of {[len(items) for items in rows.values()]} devices, "
+                             f"not {size.series} in series")
+        fingers = {item.device.fingers for item in drawn}
+        if len(fingers) != 1:
+            raise ValueError(f"{name}: rows drawn with {sorted(fingers)} fingers")
+        role = ROLES[name]
+        source = volts[role.source] - volts[drawn[0].body]
+        found.append(Geometry(f"{name}_drawn", size.model, sum(items[0].w for items in rows.values()), size.l,
+                              size.series, round(max(0.0, source), 4),
+                              result.at(result.currents[name], 27, 3.3), fingers=fingers.pop(),
+                              row_widths=tuple(items[0].w for items in rows.values()), junction_scale=LEAKAGE_OFF,
+                              at_current=True))
+    return found
+
+
+def predicted_k(extracted: dict, sizing: Sizing, corner: str) -> dict:
+    """Equation 8 at the operating point of the sizing, with alpha and n of M1 to M4 as drawn.
+
+    Each threshold is read at the device's own current, so the prefactor of equation 8, the oxide
+    capacitances and (W/L)2/(W/L)1 to the power 1 - m, is the sizing's own K, and the exponent
+    gives the factor by which K must change to zero dVREF/dT at 27 C, to first order in ln K.
+    """
     alpha, n, vt = {}, {}, {}
-    for name, (model, l, series) in picks.items():
-        reference = device_entry(devices, model, l, series)["corners"]["tt"]["reference"]
+    for name in STAGE_TWO:
+        reference = extracted["devices"][f"{name}_drawn"]["corners"][corner]["reference"]
+        if reference["n"] is None:
+            raise ValueError(f"{name} at {corner}: junction leakage carries the operating current, so n is unread")
         alpha[name], n[name], vt[name] = reference["alpha"], reference["n"], reference["vt"]
     isolated = sizing.variant == "C"
-    ratio_21 = ratio(sizing.devices["M2"]) / ratio(sizing.devices["M1"])
-    cox_thin, cox_thick = equations.oxide_capacitance(THIN), equations.oxide_capacitance(THICK)
-    closed = equations.predicted_k(alpha, n, cox_thin, cox_thick, isolated, ratio_21)
-    numeric = equations.predicted_k_numeric(alpha, n, cox_thin, cox_thick, isolated, ratio_21, vt)
-    return {"closed_form": closed, "numeric": numeric, "alpha": alpha, "n": n, "vt": vt,
-            "ratio_21": ratio_21, "cox_thin": cox_thin, "cox_thick": cox_thick}
+    m = equations.ptat_exponent(n, isolated)
+    exponent = (alpha["M4"] / n["M4"] - alpha["M3"] / n["M3"]
+                - m * (alpha["M1"] / n["M1"] - alpha["M2"] / n["M2"])) * equations.CHARGE / equations.BOLTZMANN
+    design = k_of(sizing)
+    return {"closed_form": design * math.exp(exponent), "design": design, "exponent": exponent, "m": m,
+            "alpha": alpha, "n": n, "vt": vt}
+
+
+def _extract_job(job):
+    from .devices import extract
+    geometries, corner, rundir = job
+    found = {"devices": {}, "offsets": {}}
+    for geometry in geometries:
+        # a wide device at a low current still carries it at the usual start when cold, so its
+        # sweeps start lower, one step at a time, until the first point is below its current
+        for offset in DRAWN_VGS_OFFSETS:
+            try:
+                entry = extract([geometry], corners=(corner,), builddir=rundir / geometry.name / f"{offset:g}",
+                                workers=1, offset=offset)
+            except ValueError as error:
+                if ("starts too high" in str(error) or "already above" in str(error)) \
+                        and offset != DRAWN_VGS_OFFSETS[-1]:
+                    continue
+                raise
+            found["devices"].update(entry["devices"])
+            found["offsets"][geometry.name] = offset
+            found["settings"] = entry["settings"]
+            break
+    return corner, found
+
+
+def coarse_widths(predicted: float, searched: float) -> list[float]:
+    """Widths from K_SPAN below to K_SPAN above both the predicted and the searched width, evenly in
+    log, in steps no larger than those of K_STEPS widths over K_SPAN either side of one width."""
+    low, high = min(predicted, searched) / K_SPAN, max(predicted, searched) * K_SPAN
+    step = K_SPAN ** (2 / (K_STEPS - 1))
+    count = max(K_STEPS, math.ceil(math.log(high / low) / math.log(step) - 1e-9) + 1)
+    return sorted({max(0.42, snap(low * (high / low) ** (index / (count - 1)), 10)) for index in range(count)})
+
+
+def fine_widths(centers, reach: float) -> list[float]:
+    """Widths in steps of K_FINE from center / reach to center x reach around each center."""
+    count = math.ceil(math.log(reach) / math.log(K_FINE))
+    widths = {max(0.42, snap(center * K_FINE ** step, 10)) for center in centers for step in range(-count, count + 1)}
+    return sorted(widths)
+
+
+def largest_step(widths: list[float]) -> float:
+    ordered = sorted(set(widths))
+    if len(ordered) < 2:
+        raise ValueError("a sweep needs two or more widths")
+    return max(high / low for low, high in zip(ordered, ordered[1:]))
+
+
+def slope_at(result: Result, temp: float, vdd: float = 3.3) -> float:
+    """dVREF/dT at temp from the two sweep points either side of it, V/C."""
+    below = max(value for value in result.temps if value < temp)
+    above = min(value for value in result.temps if value > temp)
+    vref = result.volts["vref"]
+    return (result.at(vref, above, vdd) - result.at(vref, below, vdd)) / (above - below)
+
+
+def zero_slope_k(rows: list[dict], corner: str, key: str) -> float | None:
+    """K where the slope at 27 C changes sign between neighbouring sweep points, interpolated in log K."""
+    ordered = sorted(rows, key=lambda row: row["k"])
+    for low, high in zip(ordered, ordered[1:]):
+        first, second = low[key][corner], high[key][corner]
+        if first == 0:
+            return low["k"]
+        if first * second < 0:
+            share = first / (first - second)
+            return math.exp(math.log(low["k"]) + share * (math.log(high["k"]) - math.log(low["k"])))
+    return None
+
+
+def step_at(widths: list[float], width: float) -> float:
+    """The larger ratio from width to its neighbours in the sweep."""
+    ordered = sorted(set(widths))
+    if width not in ordered or len(ordered) < 2:
+        raise ValueError(f"width {width:g} um is not in a sweep of two or more widths")
+    index = ordered.index(width)
+    ratios = []
+    if index > 0:
+        ratios.append(width / ordered[index - 1])
+    if index < len(ordered) - 1:
+        ratios.append(ordered[index + 1] / width)
+    return max(ratios)
 
 
 def area_um2(sizing: Sizing) -> dict:
-    """Drawn footprint of the devices with their rings, and of each deep n-well pocket."""
+    """Drawn footprint of the devices with their rings, of each deep n-well pocket, and the floorplan."""
     layout = Layout(sizing, PROBES)
+    boxes = drawn_boxes(layout)
+    plan = estimate(boxes)
     inside = {device for item, _ in layout.pockets.values() for device in item.devices}
     devices = sum(layout.extents[name].width * layout.extents[name].height / 1e6
                   for name in ROLES if name not in inside)
     pockets = {name: geometry.outer.width * geometry.outer.height / 1e6
                for name, (item, geometry) in layout.pockets.items()}
-    stage_one = sum(layout.extents[name].width * layout.extents[name].height / 1e6
-                    for name in ("M11", "M12", "M13", "M14", "M15"))
-    stage_two = sum(layout.extents[name].width * layout.extents[name].height / 1e6
-                    for name in ("M1", "M2", "M3", "M4"))
-    return {"devices": devices, "pockets": pockets, "total": devices + sum(pockets.values()),
-            "stage_one_devices": stage_one, "stage_two_devices": stage_two}
+    return {"devices": devices, "pockets": pockets, "drawn": devices + sum(pockets.values()),
+            "total": plan.area_um2, "outline_um": (plan.width / 1000, plan.height / 1000),
+            "boxes_um": {name: (box.width / 1000, box.height / 1000) for name, box in sorted(boxes.items())},
+            "shelves": [{"names": list(shelf.names), "width_um": shelf.width / 1000, "height_um": shelf.height / 1000}
+                        for shelf in plan.shelves],
+            "turned": list(plan.turned)}
 
 
 def _pool_map(function, jobs, workers):
@@ -327,20 +541,20 @@ def _mismatch_job(job):
 
 def _capacitance_job(job):
     from .benches import node_capacitance
-    cores, corner, rundir = job
-    return corner, node_capacitance(cores, corner, rundir)
+    cores, corner, mim, rundir = job
+    return (corner, mim), node_capacitance(cores, corner, rundir, mim=mim)
 
 
 def _rejection_job(job):
     from .benches import supply_rejection
-    cores, corner, rundir = job
-    return corner, supply_rejection(cores, corner, rundir)
+    cores, corner, mim, rundir = job
+    return (corner, mim), supply_rejection(cores, corner, rundir, mim=mim)
 
 
 def _startup_job(job):
     from .benches import startup
-    text, corner, temp, rundir = job
-    return (corner, temp), startup(text, corner, temp, rundir)
+    text, corner, temp, mim, rundir = job
+    return (corner, temp, mim), startup(text, corner, temp, rundir, mim)
 
 
 def with_capacitors(sizing: Sizing, co: int, cr: int) -> Sizing:
@@ -348,28 +562,132 @@ def with_capacitors(sizing: Sizing, co: int, cr: int) -> Sizing:
     return Sizing(sizing.variant, sizing.pocket_net, sizing.devices, capacitors)
 
 
-def choose_capacitors(sizing: Sizing, rundir: Path, workers: int) -> dict:
-    """The smallest CO and CR that hold the PSRR budget at tt, ss and ff, with c2 placed."""
-    from .benches import C2_SHARE, PSRR_BUDGET_DB
+def smallest_holding(rows: list[dict], budget_db: float) -> dict | None:
+    """The pair with the fewest units whose path through VO holds the budget; fewer CR units break a tie."""
+    holding = [row for row in rows if row["vo_path_db"] <= budget_db]
+    return min(holding, key=lambda row: (row["co"] + row["cr"], row["cr"])) if holding else None
 
-    pairs = [(co, cr) for co in CAP_COUNTS for cr in CAP_COUNTS if cr > 0]
+
+def choose_capacitors(sizing: Sizing, plan: Floorplan, rundir: Path, workers: int) -> dict:
+    """The smallest CO and CR whose path through VO holds its half of the PSRR budget at tt, ss
+    and ff with the MIM capacitance high and low, and whose plates fit over the floorplan."""
+    from .benches import C2_SHARE, PATH_BUDGET_DB, PSRR_BUDGET_DB
+
+    pairs = [(co, cr) for co in CAP_COUNTS for cr in CAP_COUNTS
+             if cr > 0 and plates_fit(co + cr, CAP_UNIT, plan)]
+    if not pairs:
+        raise ValueError(f"no capacitor unit fits over the {plan.area_um2:.0f} um2 outline")
     cores = [(f"co{co}_cr{cr}", reference_netlist(with_capacitors(sizing, co, cr), PROBES)) for co, cr in pairs]
-    capacitance = dict(_pool_map(_capacitance_job, [(cores, corner, rundir / f"c_{corner}") for corner in CORNERS],
-                                 workers))
-    jobs = [([(name, text, C2_SHARE * capacitance[corner][name]["vref"]) for name, text in cores],
-             corner, rundir / f"ac_{corner}") for corner in CORNERS]
-    rejection = dict(_pool_map(_rejection_job, jobs, workers))
+    cases = [(corner, mim) for corner in CORNERS for mim in MIM_CORNERS]
+    capacitance = dict(_pool_map(_capacitance_job, [(cores, corner, mim, rundir / f"c_{corner}_{mim}")
+                                                    for corner, mim in cases], workers))
+    # the path through VO alone: no c2 from VDD to VREF
+    alone = dict(_pool_map(_rejection_job, [([(name, text, 0.0) for name, text in cores], corner, mim,
+                                             rundir / f"vo_path_{corner}_{mim}") for corner, mim in cases], workers))
+    both = dict(_pool_map(_rejection_job, [([(name, text, C2_SHARE * capacitance[(corner, mim)][name]["vref"])
+                                             for name, text in cores], corner, mim,
+                                            rundir / f"both_{corner}_{mim}") for corner, mim in cases], workers))
     table = []
     for (co, cr), (name, _) in zip(pairs, cores):
-        worst = max(rejection[corner][name]["psrr_worst_db"] for corner in CORNERS)
-        table.append({"co": co, "cr": cr, "psrr_worst_db": worst,
-                      "by_corner": {corner: rejection[corner][name] for corner in CORNERS},
-                      "capacitance": {corner: capacitance[corner][name] for corner in CORNERS}})
-    holding = [row for row in table if row["psrr_worst_db"] <= PSRR_BUDGET_DB]
-    chosen = min(holding, key=lambda row: (row["co"] + row["cr"], row["cr"])) if holding else \
-        min(table, key=lambda row: row["psrr_worst_db"])
-    return {"table": table, "chosen": chosen, "met": bool(holding), "c2_share": C2_SHARE,
-            "budget_db": PSRR_BUDGET_DB}
+        cases_of = {f"{corner} {mim}": {"vo_path_db": alone[(corner, mim)][name]["psrr_worst_db"],
+                                        "both_db": both[(corner, mim)][name]["psrr_worst_db"],
+                                        "vo_vdd_10k_db": alone[(corner, mim)][name]["vo_vdd_10k_db"],
+                                        "vref_vo_10k_db": alone[(corner, mim)][name]["vref_vo_10k_db"],
+                                        "capacitance": capacitance[(corner, mim)][name]}
+                    for corner, mim in cases}
+        table.append({"co": co, "cr": cr,
+                      "vo_path_db": max(value["vo_path_db"] for value in cases_of.values()),
+                      "psrr_worst_db": max(value["both_db"] for value in cases_of.values()),
+                      "by_case": cases_of})
+    chosen = smallest_holding(table, PATH_BUDGET_DB)
+    met = chosen is not None
+    if chosen is None:
+        chosen = min(table, key=lambda row: row["vo_path_db"])
+    return {"table": table, "chosen": chosen, "met": met, "c2_share": C2_SHARE, "path_budget_db": PATH_BUDGET_DB,
+            "budget_db": PSRR_BUDGET_DB, "plan_area_um2": plan.area_um2}
+
+
+def _step(name: str, value: float, steps: int) -> float:
+    values = GRID[name]
+    return values[min(max(values.index(value) + steps, 0), len(values) - 1)]
+
+
+def attempt_designs(genes: dict) -> list[tuple[str, str, list[dict]]]:
+    """Three changes of the kept design, each in a different part of stage two, with M3's width
+    around the value that holds K: (name, change, the genes of each trial)."""
+    shorter = _step("m3_l", genes["m3_l"], -1)
+    narrower = {"m1_w": max(GRID["m1_w"][0], round(0.7 * genes["m1_w"], 3)), "m2_w": round(0.7 * genes["m2_w"], 2)}
+    kept_k = genes["m3_w"] * (narrower["m1_w"] / genes["m1_w"]) * (narrower["m2_w"] / genes["m2_w"])
+    return [
+        ("shorter M3", f"L3 at {shorter:g} um instead of {genes['m3_l']:g} um, W3 at 0.9 to 1.4 times the width "
+                       "that holds K: less drain area on VREF and less area",
+         [{**genes, "m3_l": shorter, "m3_w": round(genes["m3_w"] * shorter / genes["m3_l"] * factor, 2)}
+          for factor in (0.9, 1.0, 1.1, 1.25, 1.4)]),
+        ("narrower M1 and M2", f"M1 at {narrower['m1_w']:g} um and M2 at {narrower['m2_w']:g} um, 0.7 of their "
+                               "widths or M1's least, W3 at 0.85 to 1.15 times the width that holds K: less of "
+                               "M2's drain in the p-well on VP",
+         [{**genes, **narrower, "m3_w": round(kept_k * factor, 2)} for factor in (0.85, 0.95, 1.0, 1.05, 1.15)]),
+        ("wider M4 and M3", "M4 at twice its width and W3 at 1.7 to 2.3 times: more current in the VREF "
+                            "branch against the fixed part of its junctions, the well diode of M4's p-well",
+         [{**genes, "m4_w": 2 * genes["m4_w"], "m3_w": round(genes["m3_w"] * factor, 2)}
+          for factor in (1.7, 1.85, 2.0, 2.15, 2.3)]),
+    ]
+
+
+def run_attempts(genes: dict, variant: str, pocket_net: str, l15: float, workers: int) -> list[dict]:
+    """Each attempt at every corner and junction scale; its best trial by the worst robust figure."""
+    rows = []
+    for index, (name, change, trials_genes) in enumerate(attempt_designs(genes), start=1):
+        trials = [Candidate(f"a{index}_{number}", trial, sizing_of(trial, variant, pocket_net, l15))
+                  for number, trial in enumerate(trials_genes)]
+        evaluate(trials, BUILD / f"attempt_{index}", workers)
+        scored = [item for item in trials if not item.failed and item.robust]
+        if not scored:
+            rows.append({"name": name, "change": change, "run": f"attempt {index}: {len(trials)} trials",
+                         "worst": math.nan, "rows": "no trial converged", "genes": None})
+            continue
+        best = min(scored, key=lambda item: max(item.robust.values()))
+        missed = [verdict.name for verdict in best.verdicts if not verdict.holds]
+        area = best.plan.area_um2
+        if area > AREA_BUDGET:
+            missed.append(f"area {area:.0f} um2")
+        rows.append({"name": name, "change": change,
+                     "run": f"attempt {index}: {len(trials)} trials, {len(trials) - len(scored)} not converged",
+                     "worst": max(best.robust.values()), "rows": ", ".join(missed) or "all held",
+                     "genes": best.genes, "area": area, "tc": dict(best.tc)})
+    return rows
+
+
+def temperature_curves(candidate: Candidate) -> dict:
+    """VREF against temperature at 3.3 V for each corner and junction scale that was run, mV."""
+    curves = {}
+    for (corner, scale), result in sorted(candidate.scaled.items()):
+        column = int(np.argmin(abs(result.supplies - 3.3)))
+        curves[f"{corner} {scale:g}"] = {f"{temp:g}": 1e3 * float(result.volts["vref"][row, column])
+                                         for row, temp in enumerate(result.temps) if 0 <= temp <= 85}
+    return curves
+
+
+def shares(robust: dict[str, float], without: dict[str, float]) -> dict:
+    """The worst figure taken apart: what the best corner keeps with the leakage off (curvature),
+    what the corners add to it with the leakage off (spread), and what the leakage adds."""
+    if set(robust) != set(without) or not robust:
+        raise ValueError(f"corners {sorted(robust)} and {sorted(without)} differ")
+    worst = max(robust.values())
+    curvature = min(without.values())
+    spread = max(without.values()) - curvature
+    return {"worst": worst, "curvature": curvature, "spread": spread, "leakage": worst - curvature - spread}
+
+
+def representative(ranked: list[Candidate]) -> Candidate:
+    """The configurations are compared on the VO floor: each by its best-scored candidate that
+    holds the floor, or by its best candidate where none does."""
+    if not ranked:
+        raise ValueError("no candidates to pick from")
+    ordered = sorted(ranked, key=lambda item: item.score)
+    holding = [item for item in ordered if item.verdicts
+               and next(v for v in item.verdicts if v.name == "vo_floor").holds]
+    return holding[0] if holding else ordered[0]
 
 
 def run_study(workers: int, population: int, generations: int, variant_population: int,
@@ -379,7 +697,8 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
     started = time.time()
     BUILD.mkdir(parents=True, exist_ok=True)
     report: dict = {"workers": workers, "seed": seed, "population": population, "generations": generations,
-                    "variant_population": variant_population, "variant_generations": variant_generations}
+                    "variant_population": variant_population, "variant_generations": variant_generations,
+                    "scales": list(SCALES), "target": TC_TARGET}
 
     log("extraction")
     devices = extract(builddir=BUILD / "extraction", workers=workers)
@@ -402,13 +721,13 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
 
     stage_one["l15_document"] = l15
     report["stage_one"] = stage_one
-    # variants
+    # variants, on the drawn junctions only: they are compared on the VO floor
     variants = {}
     for index, (variant, pocket_net) in enumerate(CONFIGURATIONS):
         log(f"variant {variant}, stage-one pockets on {pocket_net}")
         ranked = search([START], variant, pocket_net, l15, BUILD / f"variant_{variant}_{pocket_net}", workers,
-                        seed + index, variant_population, variant_generations, log)
-        best = ranked[0]
+                        seed + index, variant_population, variant_generations, log, scales=(NOMINAL,))
+        best = representative(ranked)
         coupling = {}
         if variant != "A":
             from .benches import pocket_coupling
@@ -450,11 +769,13 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
     report["stage_one"] = stage_one
 
     log(f"search of {kept}")
-    ranked = search(variants[kept]["leaders"], variant, pocket_net, l15, BUILD / "search", workers,
+    starts = variants[kept]["leaders"] + ([KEPT_BEFORE] if kept == KEPT_BEFORE_CONFIGURATION else [])
+    ranked = search(starts, variant, pocket_net, l15, BUILD / "search", workers,
                     seed + 100, population, generations, log)
     best = ranked[0]
     report["search"] = {"evaluated": len(ranked), "failed": sum(1 for item in ranked if item.failed),
-                        "best_score": best.score}
+                        "best_score": best.score, "starts": len(starts),
+                        "ranked": [{"genes": item.genes, "score": item.score} for item in ranked[:8]]}
 
     # M4: the smallest that holds sigma/mean with margin and the bounds as well as the search did
     log("mismatch of M4")
@@ -477,56 +798,111 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
                           "target": MC_TARGET, "margin": MC_MARGIN, "met": bool(holding),
                           "search_w4": best.genes["m4_w"]}
     genes = {**best.genes, "m4_w": w4}
-
-    # M3 swept four times either side of the width that equation 8 predicts
-    log("K sweep")
-    sizing = sizing_of(genes, variant, pocket_net, l15)
-    predicted = predicted_k(devices, sizing)
-    devices_now = sizing.devices
-    w3_predicted = (ratio(devices_now["M4"]) * ratio(devices_now["M2"])
-                    / (predicted["closed_form"] * ratio(devices_now["M1"])) * devices_now["M3"].l)
-    sweep = []
-    for step in range(K_STEPS):
-        w3 = max(0.42, snap(w3_predicted * 4 ** (2 * step / (K_STEPS - 1) - 1), 10))
-        trial_genes = {**genes, "m3_w": w3}
-        sweep.append(Candidate(f"k{step}", trial_genes, sizing_of(trial_genes, variant, pocket_net, l15)))
-    evaluate(sweep, BUILD / "k_sweep", workers)
-    k_rows = [{"w3": item.genes["m3_w"], "k": k_of(item.sizing), "score": item.score,
-               "tc": {corner: figures.tc(result) for corner, result in item.results.items()}}
-              for item in sweep if not item.failed]
-    optimum = {corner: min(k_rows, key=lambda row: row["tc"][corner])["k"] for corner in CORNERS}
-    worst_optimum = min(k_rows, key=lambda row: max(row["tc"].values()))["k"]
     m4_trial = trials[[trial.genes["m4_w"] for trial in trials].index(w4)]
-    scored = [item for item in sweep if not item.failed] + [m4_trial]
-    final_genes = min(scored, key=lambda item: item.score).genes
+    if m4_trial.failed:
+        raise RuntimeError(f"the sizing with W4 = {w4:g} um did not converge at some corner")
+
+    # equation 8 on M1 to M4 as drawn, at their own currents at each corner
+    log("equation 8 on the drawn devices")
+    sizing = sizing_of(genes, variant, pocket_net, l15)
+    extracted = dict(_pool_map(_extract_job, [(drawn_geometries(sizing, m4_trial.results[corner]), corner,
+                                               BUILD / "drawn" / corner) for corner in CORNERS], workers))
+    predicted = {corner: predicted_k(extracted[corner], sizing, corner) for corner in CORNERS}
+    report["drawn_devices"] = extracted
+
+    # M3 swept four times either side of the width that equation 8 predicts at tt, then refined
+    log("K sweep")
+    devices_now = sizing.devices
+    per_k = ratio(devices_now["M4"]) * ratio(devices_now["M2"]) / ratio(devices_now["M1"]) * devices_now["M3"].l
+    w3_predicted = {corner: per_k / predicted[corner]["closed_form"] for corner in CORNERS}
+
+    def sweep_of(widths, tag):
+        trials = []
+        for index, w3 in enumerate(widths):
+            trial_genes = {**genes, "m3_w": w3}
+            trials.append(Candidate(f"{tag}{index}", trial_genes, sizing_of(trial_genes, variant, pocket_net, l15)))
+        evaluate(trials, BUILD / f"k_{tag}", workers, scales=(LEAKAGE_OFF,) + SCALES)
+        return [item for item in trials if not item.failed]
+
+    coarse = sweep_of(coarse_widths(w3_predicted["tt"], genes["m3_w"]), "coarse")
+    if not coarse:
+        raise RuntimeError("no width of the K sweep converged")
+    centers = {min(coarse, key=lambda item: item.score).genes["m3_w"]}
+    centers |= {min(coarse, key=lambda item: item.tc[corner]).genes["m3_w"] for corner in CORNERS}
+    centers |= {min(coarse, key=lambda item: figures.tc(item.scaled[(corner, LEAKAGE_OFF)])).genes["m3_w"]
+                for corner in CORNERS}
+    reach = largest_step([item.genes["m3_w"] for item in coarse])
+    known = {item.genes["m3_w"] for item in coarse}
+    fine = sweep_of([w3 for w3 in fine_widths(sorted(centers), reach) if w3 not in known], "fine")
+    swept = sorted(coarse + fine, key=lambda item: item.genes["m3_w"])
+
+    def row_of(item, kind):
+        return {"w3": item.genes["m3_w"], "k": k_of(item.sizing), "score": item.score, "kind": kind,
+                "tc": dict(item.tc), "robust": dict(item.robust), "area": item.plan.area_um2,
+                "tc_off": {corner: figures.tc(item.scaled[(corner, LEAKAGE_OFF)]) for corner in CORNERS},
+                "slope_27": {corner: slope_at(item.results[corner], 27) for corner in CORNERS},
+                "slope_27_off": {corner: slope_at(item.scaled[(corner, LEAKAGE_OFF)], 27) for corner in CORNERS}}
+
+    coarse_ids = {id(item) for item in coarse}
+    k_rows = [row_of(item, "coarse" if id(item) in coarse_ids else "fine") for item in swept]
+    optimum = {corner: min(k_rows, key=lambda row: row["tc"][corner])["k"] for corner in CORNERS}
+    optimum_off = {corner: min(k_rows, key=lambda row: row["tc_off"][corner])["k"] for corner in CORNERS}
+    robust_optimum = min(k_rows, key=lambda row: max(row["robust"].values()))["k"]
+    scored = swept + [m4_trial]
+    final = min(scored, key=lambda item: item.score)
+    final_genes = final.genes
+    widths = [row["w3"] for row in k_rows]
+    steps = {corner: step_at(widths, min(k_rows, key=lambda row: row["tc_off"][corner])["w3"]) for corner in CORNERS}
+    steps["robust"] = step_at(widths, final.genes["m3_w"]) if final is not m4_trial else None
+    # equation 8 has no junctions, so it is held to the sweep with the leakage off
+    checks = {corner: {"predicted": predicted[corner]["closed_form"], "swept": optimum_off[corner],
+                       "ratio": k_ratio(predicted[corner]["closed_form"], optimum_off[corner]),
+                       "agrees": k_agrees(predicted[corner]["closed_form"], optimum_off[corner]),
+                       "swept_drawn": optimum[corner],
+                       "ratio_drawn": k_ratio(predicted[corner]["closed_form"], optimum[corner]),
+                       "zero_slope": zero_slope_k(k_rows, corner, "slope_27_off")}
+              for corner in CORNERS}
     report["k"] = {"predicted": predicted, "w3_predicted": w3_predicted, "sweep": k_rows, "optimum": optimum,
-                   "optimum_all_corners": worst_optimum, "tolerance": K_TOLERANCE,
-                   "chosen": k_of(sizing_of(final_genes, variant, pocket_net, l15))}
+                   "optimum_off": optimum_off,
+                   "optimum_robust": robust_optimum, "tolerance": K_TOLERANCE, "checks": checks,
+                   "coarse_step": reach, "steps_at_optimum": steps,
+                   "chosen": k_of(final.sizing)}
 
     log("CO and CR")
     bare = sizing_of(final_genes, variant, pocket_net, l15)
     prefetch([bare], workers)
-    capacitors = choose_capacitors(bare, BUILD / "capacitors", workers)
+    capacitors = choose_capacitors(bare, final.plan, BUILD / "capacitors", workers)
     chosen = capacitors["chosen"]
     report["capacitors"] = capacitors
     without_co = [row for row in capacitors["table"] if row["co"] == 0 and row["cr"] == chosen["cr"]]
     report["capacitors"]["without_co"] = without_co[0] if without_co else None
 
     final_sizing = with_capacitors(bare, chosen["co"], chosen["cr"])
-    final = Candidate("final", final_genes, final_sizing)
-    evaluate([final], BUILD / "final", workers)
-    if final.failed:
+    kept_candidate = Candidate("final", final_genes, final_sizing)
+    evaluate([kept_candidate], BUILD / "final", workers, scales=(LEAKAGE_OFF,) + SCALES)
+    if kept_candidate.failed:
         raise RuntimeError("the final sizing did not converge at some corner")
-    report["final"] = {"summary": final.summary(), "genes": final_genes, "area": area_um2(final_sizing),
-                       "table": operating_table(final), "leakage": leakage_table(final)}
+    robust = robust_tc({key: value for key, value in kept_candidate.scaled.items() if key[1] in SCALES})
+    without = {corner: figures.tc(kept_candidate.scaled[(corner, LEAKAGE_OFF)]) for corner in CORNERS}
+    kept_candidate.robust = robust
+    report["final"] = {"summary": kept_candidate.summary(), "genes": final_genes, "area": area_um2(final_sizing),
+                       "table": operating_table(kept_candidate), "leakage": leakage_table(kept_candidate),
+                       "robust": robust, "without_leakage": without, "shares": shares(robust, without),
+                       "curves": temperature_curves(kept_candidate),
+                       "met_target": max(robust.values()) <= TC_TARGET}
+    if not report["final"]["met_target"]:
+        log("attempts")
+        report["attempts"] = run_attempts(final_genes, variant, pocket_net, l15, workers)
     text = reference_netlist(final_sizing, PROBES)
     (BUILD / "vref_core.spice").write_text(text)
 
     log("start-up")
-    runs = _pool_map(_startup_job, [(text, corner, temp, BUILD / f"startup_{corner}_{temp}")
-                                    for corner, temp in STARTUP_RUNS], workers)
-    report["startup"] = {f"{corner} {temp} C": value for (corner, temp), value in runs}
-    report["startup_estimate"] = startup_estimate(final, capacitors["chosen"]["capacitance"])
+    runs = _pool_map(_startup_job, [(text, corner, temp, mim, BUILD / f"startup_{corner}_{temp}_{mim or 'typical'}")
+                                    for corner, temp, mim in STARTUP_RUNS], workers)
+    report["startup"] = {f"{corner} {temp} C" + (f", MIM {mim}" if mim else ""): value
+                         for (corner, temp, mim), value in runs}
+    high = next(row for key, row in capacitors["chosen"]["by_case"].items() if key == "ss high")
+    report["startup_estimate"] = startup_estimate(kept_candidate, high["capacitance"])
 
     log("gmin rerun")
     from .benches import operating_point
@@ -536,6 +912,18 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
     report["sizing"] = final_sizing
     report["seconds"] = time.time() - started
     return report
+
+
+def repeat_search(worker_counts, population: int, generations: int, seed: int = 1, log=print) -> dict:
+    """One short search of variant C from START at each worker count, and whether the rankings agree."""
+    rankings = {}
+    for workers in worker_counts:
+        log(f"search at {workers} workers")
+        found = search([START], "C", "vdd", KEPT_L15, BUILD / f"repeat_{workers}", workers, seed, population,
+                       generations, log)
+        rankings[workers] = [(item.name, item.genes, item.score) for item in found]
+    first = rankings[worker_counts[0]]
+    return {"same": all(ranking == first for ranking in rankings.values()), "rankings": rankings}
 
 
 def operating_table(candidate: Candidate) -> list[dict]:
@@ -563,13 +951,13 @@ def leakage_table(candidate: Candidate) -> list[dict]:
 
 
 def startup_estimate(candidate: Candidate, capacitance: dict) -> dict:
-    """C x V / I at VO, VP and VREF, at ss with 27 C and with 0 C."""
+    """C x V / I at VO, VP and VREF, at ss with 27 C and with 0 C, with the node capacitance given."""
     found = {}
     slow = candidate.results["ss"]
     for temp in (27, 0):
         currents = {name: slow.at(slow.currents[name], temp, 3.3) for name in ("M15", "M2", "M4")}
         volts = {node: slow.at(slow.volts[node], temp, 3.3) for node in ("vo", "vp", "vref")}
-        caps = capacitance["ss"]
+        caps = capacitance
         terms = {"vo": caps["vo"] * volts["vo"] / (currents["M15"] - currents["M2"] - currents["M4"]),
                  "vp": caps["vp"] * volts["vp"] / currents["M2"],
                  "vref": caps["vref"] * volts["vref"] / currents["M4"]}

@@ -34,3 +34,7 @@ the hand calculations of the reference's benches. Each defines mallard_vref with
 resistors or capacitors whose figure is known by hand (its first lines give the value), and an
 empty mallard_vref_wells. vref_bench_without_wells.spice is a hand-written op bench that leaves
 out the well junction include.
+
+redrawn_sizing.json is the sizing table of the first study after `python -m
+mallard_cells.vref.sizing --redraw` drew M3 in two rows. It is generated, and the tests of the
+redrawn section of the sizing report read its record of what changed.
