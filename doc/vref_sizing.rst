@@ -413,7 +413,7 @@ Kept: C/vdd. It holds the VO floor with 17.9 mV of margin and has the lowest sco
 Temperature compensation and K
 ------------------------------
 
-Equation 8, rewritten with an n for each device and the source term of M2 (body at VP), takes alpha and n of M1 to M4 as the table draws them: each device with its total width, fingers, rows and series count, swept at its own source-to-body voltage, with its junctions shrunk to 0.1 % so that the sweep reads the channel. Both are read at the device's own current at 27 C and 3.3 V on the generated netlist: n is the log slope there, and alpha the slope over -20 to 85 C of VGS at that current. The thick device's n is far from constant (at tt and 27 C it runs from about 1.15 below 1 pA per square to 2.2 at 100 nA per square), so a threshold read at a fixed density would carry the slope of another current into alpha. Because each threshold is read at the operating current, the prefactor of equation 8 is the sizing's own K, and its exponent, (alpha4/n4 - alpha3/n3 - m (alpha1/n1 - alpha2/n2)) q/k, gives the factor by which K must change to zero dVREF/dT at 27 C, to first order.
+Equation 8, rewritten with an n for each device and the source term of M2 (body at VP), takes alpha and n of M1 to M4 as the table draws them: each device with its total width, fingers, rows and series count, swept at its own source-to-body voltage, with its junctions shrunk to 0.1 % so that the sweep reads the channel. Both are read at the device's own current at 27 C and 3.3 V on the generated netlist: n is the log slope there, and alpha the slope over -20 to 85 C of VGS at that current. The thick device's n is far from constant (at tt and 27 C it runs from about 1.15 below 1 pA per square to 2.2 at 100 nA per square), so a threshold read at a fixed density would carry the slope of another current into alpha. Because each threshold is read at the operating current, the prefactor of equation 8 is the sizing's own K, and its exponent, (alpha4/n4 - alpha3/n3 - m (alpha1/n1 - alpha2/n2)) q/k, gives the factor by which K must change to zero dVREF/dT at 27 C, to first order. The devices are those of the sizing that the search and the width of M4 left, before M3 was swept.
 
 .. list-table::
    :header-rows: 1
@@ -624,6 +624,8 @@ M3 was swept over 21 widths from a quarter to four times the width that K at tt 
      - 61.11
      - 1.813
      - 103.1
+
+The check misses at tt and ff (1.33, 1.45) and holds elsewhere. Against the K at which the slope of VREF at 27 C changes sign, which is the condition that equation 8 solves, the prediction is 1.01 at tt, 0.947 at ss, 1.07 at ff times the simulated value; the lowest box TC from 0 to 85 C falls at a lower K, where the curvature of VREF balances the slope over the box.
 
 The kept K is 62.3, the point of the sweep (or the mismatch run's own width) with the lowest score. The lowest worst TC over the junction scales falls at K = 64.1.
 
@@ -1792,7 +1794,7 @@ The kept sizing was run with every junction that leaks into VP or VREF at 0.8, 1
      - 156.8
      - 174.1
 
-The worst figure of 174.1 ppm/C is taken apart as follows. With the leakage off, the best corner keeps 156.8 ppm/C, the curvature of VREF over temperature. The other corners add 86.3 ppm/C to it with the leakage off (corner spread), and the leakage at 0.8 to 1.2 of the drawn junctions adds -69.08 ppm/C.
+The worst figure of 174.1 ppm/C is taken apart as follows. With the leakage off, the best corner keeps 156.8 ppm/C, the curvature of VREF over temperature. The other corners add 86.3 ppm/C to it with the leakage off (corner spread), and the leakage at 0.8 to 1.2 of the drawn junctions takes 69.08 ppm/C off, since M3's width was chosen with the junctions in place.
 
 VREF against temperature at 3.3 V, with the leakage on (drawn junctions) and off:
 
@@ -2404,7 +2406,7 @@ A Monte Carlo of 30 mismatch samples (tt, 27 C, 3.3 V, seed 11) was run for each
 CO, CR and supply rejection
 ---------------------------
 
-Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1, whose plates at the capm.2a spacing fit over the 7175 um2 floorplan, was run in .ac from 1 Hz to 10 kHz at 3.3 V and 27 C with every pocket diode, at tt, ss and ff with the MIM capacitance high and low. The path through VO is the highest VREF/VDD with no coupling from VDD to VREF, and it must hold -52.02 dB, half of the -46 dB design point. Both paths are the same run with c2 = 0.251 % of C(VREF) from VDD to VREF, the share that the layout may add. The smallest pair that holds the path through VO is CO = 4 and CR = 3 units, and fewer CR units break a tie, because VREF settles last. No pair held it, so the pair with the lowest path is kept.
+Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1, whose plates at the capm.2a spacing fit over the 7175 um2 floorplan, was run in .ac from 1 Hz to 10 kHz at 3.3 V and 27 C with every pocket diode, at tt, ss and ff with the MIM capacitance high and low. The path through VO is the highest VREF/VDD with no coupling from VDD to VREF, and it must hold -52.02 dB, half of the -46 dB design point. Both paths are the same run with c2 = 0.251 % of C(VREF) from VDD to VREF, the share that the layout may add. No pair whose plates fit over the outline holds the path through VO, so the pair with the lowest path is kept, CO = 4 and CR = 3 units, at -51.51 dB: the budget of the path is missed, and both paths together give -45.76 dB against -46 dB.
 
 .. list-table::
    :header-rows: 1

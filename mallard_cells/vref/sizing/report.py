@@ -454,9 +454,14 @@ def render(report: dict) -> str:
               f"to VREF, and it must hold {_f(capacitors['path_budget_db'], 4)} dB, half of the "
               f"{capacitors['budget_db']:g} dB design point. Both paths are the same run with c2 = "
               f"{capacitors['c2_share'] * 100:.3g} % of C(VREF) from VDD to VREF, the share that the layout may "
-              f"add. The smallest pair that holds the path through VO is CO = {chosen['co']} and "
-              f"CR = {chosen['cr']} units, and fewer CR units break a tie, because VREF settles last."
-              + ("" if capacitors["met"] else " No pair held it, so the pair with the lowest path is kept."), ""]
+              "add. "
+              + (f"The smallest pair that holds the path through VO is CO = {chosen['co']} and "
+                 f"CR = {chosen['cr']} units, and fewer CR units break a tie, because VREF settles last."
+                 if capacitors["met"] else
+                 f"No pair whose plates fit over the outline holds the path through VO, so the pair with "
+                 f"the lowest path is kept, CO = {chosen['co']} and CR = {chosen['cr']} units, at "
+                 f"{_f(chosen['vo_path_db'], 4)} dB: the budget of the path is missed, and both paths "
+                 f"together give {_f(chosen['psrr_worst_db'], 4)} dB against {capacitors['budget_db']:g} dB."), ""]
     rows = []
     for label, row in (("chosen", chosen), ("without CO", capacitors.get("without_co"))):
         if not row:
@@ -557,8 +562,10 @@ def robust_section(report: dict) -> list[str]:
     lines += [f"The worst figure of {_f(parts['worst'], 4)} ppm/C is taken apart as follows. With the leakage "
               f"off, the best corner keeps {_f(parts['curvature'], 4)} ppm/C, the curvature of VREF over "
               f"temperature. The other corners add {_f(parts['spread'], 4)} ppm/C to it with the leakage off "
-              f"(corner spread), and the leakage at 0.8 to 1.2 of the drawn junctions adds "
-              f"{_f(parts['leakage'], 4)} ppm/C.", ""]
+              f"(corner spread), and the leakage at 0.8 to 1.2 of the drawn junctions "
+              + (f"adds {_f(parts['leakage'], 4)} ppm/C." if parts["leakage"] >= 0 else
+                 f"takes {_f(-parts['leakage'], 4)} ppm/C off, since M3's width was chosen with the "
+                 "junctions in place."), ""]
     curves = final["curves"]
     temps = list(next(iter(curves.values())))
     keys = [f"{corner} {scale:g}" for corner in CORNERS for scale in (1e-3, 1.0)]
