@@ -430,9 +430,15 @@ Found in the sizing study
        moves the search and the worker count too may matter. The search is that sensitive to
        a 0.011 % change of one junction area.
      - medium
-     - none yet; the committed table and report are kept, and neither rerun was committed
-     - none
-     - open
+     - the cause was the batching of ``evaluate`` (V3): every deck now holds four cores in the
+       order in which the candidates were made, and a deck that does not converge is run again
+       one core a deck
+     - ``test_search_ranks_the_same_at_one_and_three_workers``; ``python -m
+       mallard_cells.vref.sizing --repeat 6 8`` on the change of the robust sizing ran one short
+       search of variant C from the study's start point (2 generations of 24, every candidate at
+       tt, ss and ff and at the three junction scales) at 6 and at 8 workers: both ranked the
+       same 72 candidates in the same order with the same scores, best 3399.897
+     - fixed
 
 Review of the robust sizing
 ---------------------------

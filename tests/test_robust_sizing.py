@@ -398,3 +398,21 @@ def test_floorplan_box_of_a_thin_stack_is_its_drawing(tmp_path):
     box = _estimate_box(tmp_path, DeviceSize("nfet_01v8", "stack", 0.8, 20, series=4))
     drawn = _magic_box(tmp_path, "thin_stack")
     assert (drawn.width, drawn.height) == (box.width, box.height)
+
+
+# the K check on the committed sizing table (design review V1)
+
+K_MISSES = {"tt": 1.33, "ff": 1.45}
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner, marks=pytest.mark.xfail(
+        strict=True, reason=f"listed miss: equation 8 on the drawn devices gives {K_MISSES[corner]} times the "
+                            "swept K with the leakage off at this corner"))
+    if corner in K_MISSES else corner
+    for corner in ("tt", "ss", "ff")])
+def test_k_check_of_the_committed_table(corner):
+    import json
+    from conftest import ROOT
+    chosen = json.loads((ROOT / "cells" / "vref" / "sizing.json").read_text())["chosen_by"]
+    assert study.k_agrees(chosen["k_predicted"][corner], chosen["k_optimum_leakage_off"][corner])

@@ -151,6 +151,7 @@ def sizing_table(report: dict) -> dict:
             "l15": report["stage_one"]["l15"], "k": k_of(sizing),
             "k_predicted": {corner: report["k"]["predicted"][corner]["closed_form"] for corner in CORNERS},
             "k_optimum": report["k"]["optimum"],
+            "k_optimum_leakage_off": report["k"]["optimum_off"],
             "m4_sigma_over_mean": [row for row in report["mismatch"]["rows"]
                                    if row["w4"] == report["mismatch"]["chosen_w4"]][0]["sigma_over_mean"],
             "psrr_worst_db": capacitors["psrr_worst_db"],
