@@ -142,12 +142,16 @@ def test_committed_well_junctions_match_the_sizing_table():
     benches.check_wells(WELLS.read_text(), TABLE)
 
 
-@pytest.mark.parametrize("change", ["area=809.3164 ", "perim=151.82\n"])
-def test_well_junctions_with_a_changed_size_fail(change):
+@pytest.mark.parametrize("diode, key", [("xdpw_m15", "area"), ("xddnw_m15", "perim")])
+def test_well_junctions_with_a_changed_size_fail(diode, key):
     text = WELLS.read_text()
-    assert change in text
-    key, _, value = change.partition("=")
-    changed = text.replace(change, f"{key}={float(value) * (1 + 1e-6):.10g}{value[-1]}")
+    line = re.search(rf"^{diode} .*$", text, re.M)
+    assert line, diode
+    value = re.search(rf"\b{key}=(\S+)", line.group(0))
+    assert value, key
+    changed_line = line.group(0).replace(value.group(0), f"{key}={float(value.group(1)) * (1 + 1e-6):.10g}")
+    changed = text.replace(line.group(0), changed_line)
+    assert changed != text
     with pytest.raises(benches.FigureError, match="differs"):
         benches.check_wells(changed, TABLE)
 
