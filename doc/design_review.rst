@@ -437,7 +437,11 @@ Found in the sizing study
        mallard_cells.vref.sizing --repeat 6 8`` on the change of the robust sizing ran one short
        search of variant C from the study's start point (2 generations of 24, every candidate at
        tt, ss and ff and at the three junction scales) at 6 and at 8 workers: both ranked the
-       same 72 candidates in the same order with the same scores, best 3399.897
+       same 72 candidates in the same order with the same scores, best 3399.897. A whole
+       ``python -m mallard_cells.vref.sizing --workers 6`` on commit a8bc09e, in a clone of its
+       own (73.5 minutes), kept the same sizes, pockets and capacitors as the committed table
+       made at 8 workers, with the same figures in the table, the same swept K and the same
+       attempts
      - fixed
 
 Review of the robust sizing
