@@ -14,6 +14,7 @@ import numpy as np
 
 from ...kit import pdk_root
 from .circuit import ISOLATED, ROLES, body
+from .ngspice import included, section_lines
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -386,20 +387,7 @@ def _full_name(model: str) -> str:
 
 
 def _included(library: Path, section: str) -> list[Path]:
-    lines = library.read_text(errors="replace").splitlines()
-    inside, found = False, []
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".lib" and len(words) == 2 and words[1].lower() == section:
-            inside = True
-        elif keyword == ".endl" and inside:
-            return found
-        elif keyword == ".include" and inside and len(words) >= 2:
-            found.append(library.parent / words[1].strip("\"'"))
-    raise ValueError(f"{library} has no complete .lib {section} section")
+    return [library.parent / name for name in map(included, section_lines(library, section)) if name]
 
 
 def _subckt(text: str, name: str, path: Path) -> tuple[str, str] | None:

@@ -38,39 +38,57 @@ def library(corner: str, mismatch: bool = False, mim: str | None = None) -> str:
     return "\n".join(_section_with_capacitors(path, section, mim))
 
 
+def section_lines(library: Path, section: str) -> list[str]:
+    """The lines of one .lib section of a kit library, comments and blank lines left out."""
+    library = Path(library)
+    if not library.is_file():
+        raise ValueError(f"{library} does not exist")
+    inside, found = False, []
+    for line in library.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+            inside = True
+        elif keyword == ".endl" and inside:
+            return found
+        elif inside:
+            found.append(line.strip())
+    raise ValueError(f"{library} has no complete .lib {section} section")
+
+
+def included(line: str) -> str | None:
+    """The file that an .include line names, or None for another line."""
+    words = line.split()
+    if words[:1] and words[0].lower() == ".include" and len(words) >= 2:
+        return words[1].strip("\"'")
+    return None
+
+
 def _section_with_capacitors(path: Path, section: str, mim: str) -> list[str]:
     # the kit has no section for a transistor corner with other capacitors, so its lines are
     # copied with the capacitor parameters and the discrete rescap models swapped
     swaps = {"continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{mim}.spice",
              "rescap/res_typical__cap_typical.spice": f"rescap/res_{mim}__cap_{mim}.spice",
              "rescap/res_typical__cap_typical__lin.spice": f"rescap/res_{mim}__cap_{mim}__lin.spice"}
-    if not path.is_file():
-        raise ValueError(f"{path} does not exist")
-    lines, inside, swapped = [], False, set()
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if words[:2] == [".lib", section] and len(words) == 2:
-            inside = True
+    lines, swapped = [], set()
+    for line in section_lines(path, section):
+        name = included(line)
+        if name is None:
+            lines.append(line)
             continue
-        if not inside:
-            continue
-        if words[:1] == [".endl"]:
-            missing = set(swaps) - swapped
-            if missing:
-                raise ValueError(f"section {section} of {path} includes no {', '.join(sorted(missing))}")
-            return lines
-        if words[:1] == [".include"] and len(words) == 2:
-            name = words[1].strip("\"'")
-            if name in swaps:
-                swapped.add(name)
-                name = swaps[name]
-            target = path.parent / name
-            if not target.is_file():
-                raise ValueError(f"{target} does not exist")
-            lines.append(f".include {target}")
-        elif words and not words[0].startswith("*"):
-            lines.append(line.strip())
-    raise ValueError(f"{path} has no complete .lib {section} section")
+        if name in swaps:
+            swapped.add(name)
+            name = swaps[name]
+        target = path.parent / name
+        if not target.is_file():
+            raise ValueError(f"{target} does not exist")
+        lines.append(f".include {target}")
+    missing = set(swaps) - swapped
+    if missing:
+        raise ValueError(f"section {section} of {path} includes no {', '.join(sorted(missing))}")
+    return lines
 
 
 def header(title: str, corner: str, temp: float | None = None, gmin: float = GMIN,
