@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 HOME_XSCHEM := $(HOME)/.xschem
 CONFIGS := signoff/primitives.toml signoff/vref.toml
 
-.PHONY: all layouts vref check-markers signoff test sizing clean
+.PHONY: all layouts vref vref-extracted check-markers signoff test sizing clean
 
 all: signoff
 
@@ -21,13 +21,25 @@ $(HOME_XSCHEM):
 layouts: $(BIN)/mallard | $(HOME_XSCHEM)
 	$(BIN)/python -m mallard_cells.cli build
 
-# the reference has no layout yet: its schematic and benches are netlisted for signoff
 vref: $(BIN)/mallard | $(HOME_XSCHEM)
+	$(BIN)/python -m mallard_cells.vref.layout --out build/vref --wells cells/vref/well_junctions.spice
 	$(BIN)/python -m mallard_cells.cli netlist cells/vref/mallard_vref.sch --out build/vref
 	$(BIN)/python -m mallard_cells.cli netlist benches/vref/*.sch --bench --out build/vref/benches --library cells/vref
 
-check-markers: layouts
+# signoff's netlist gives each shorted dummy its whole node's junction area (vref:spec:tc), so
+# the own checks run on that netlist with the dummies' drawn junctions put back
+vref-extracted: vref
+	signoff extract signoff/vref.toml
+	$(BIN)/python -m mallard_cells.vref.extraction repair --netlist build/extracted/mallard_vref.spice \
+		--mag build/vref/mag/mallard_vref.mag --out build/vref/repaired
+	$(BIN)/python -m mallard_cells.vref.junction_check --netlist build/vref/repaired/mallard_vref.spice \
+		--wells build/vref/wells.json --table cells/vref/sizing.json
+	$(BIN)/python -m mallard_cells.vref.extraction tc --netlist build/vref/repaired/mallard_vref.spice \
+		--out build/vref/repaired
+
+check-markers: layouts vref
 	$(BIN)/python -m mallard_cells.cli check-markers --all
+	$(BIN)/python -m mallard_cells.vref.layout --check-markers --out build/vref
 
 signoff: layouts vref
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -35,6 +47,8 @@ signoff: layouts vref
 test: layouts vref
 	$(BIN)/python -m pytest -q -rx
 	$(BIN)/python -m mallard_cells.cli check-markers --all
+	$(BIN)/python -m mallard_cells.vref.layout --check-markers --out build/vref
+	$(MAKE) vref-extracted
 	signoff lock
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -489,14 +489,17 @@ Its findings are entered here as the parts that they concern are built.
        are in the search; design target 135 ppm/C; the specification's 150 ppm/C on the drawn
        junctions is a bound of the search
      - sizing report, section Temperature coefficient against the layout (``make sizing`` of
-       this change, 58.4 minutes with 8 workers); the check of
-       the extracted junction areas against the table comes with the layout
-       (``unbuilt:vref:layout``)
+       the robust sizing, 58.4 minutes with 8 workers); the extracted junction check of
+       ``make vref-extracted``, which holds the junctions into VP and VREF after extraction to
+       1.000 of the table (reference layout page, section Wells and junctions)
      - built; the target is missed. The kept sizing's worst figure is 174.1 ppm/C (ff, junctions
        at 1.2), the best of it and of the three attempts of the report, which gave 188.5, 239.2 and
        397.5 ppm/C. With the leakage off the best corner keeps 156.8 ppm/C of curvature. On the
        drawn junctions the box TC is 143.9, 148.1 and 140.1 ppm/C at tt, ss and ff, and the
-       schematic gives 148.3 ppm/C at ss in run A of the reference schematic page
+       schematic gives 148.3 ppm/C at ss in run A of the reference schematic page. After
+       extraction the tc row is open on an extraction fault (L1): signoff reads 373.2 ppm/C at
+       ss, and with the dummies' drawn junctions the own check reads 137.1, 137.3 and
+       141.0 ppm/C at tt, ss and ff
    * - V3
      - the kept design depends on the number of workers
      - ``evaluate`` put len / workers candidates in one deck, and a deck that did not converge
@@ -537,9 +540,10 @@ Its findings are entered here as the parts that they concern are built.
        and must fit over that outline
      - the floorplan tests in ``tests/test_robust_sizing.py``; the estimate checked once against
        the Magic extents of the kept table (page Floorplan estimate of the reference against
-       Magic); the area row after layout is part of ``vref:spec:area``
-     - built in the sizing: 7175.4 um2 against 7200 um2, with a listed miss of 30 nm on the box
-       of a thin-oxide ring
+       Magic); the area row of ``signoff/vref.toml`` after layout
+     - fixed: 7175.4 um2 against 7200 um2 in the sizing, with a listed miss of 30 nm on the box
+       of a thin-oxide ring; the laid-out cell is the capacitor sheet, 122.80 x 61.12 um, and
+       the area row reads 7505.5 um2 against 8000 um2 in ``signoff run`` of the layout
    * - V6
      - start-up at ss and 0 C takes seconds
      - 1.75 s with four units each of CO and CR, 1.88 s at signoff's ss corner; VREF settles
@@ -551,6 +555,18 @@ Its findings are entered here as the parts that they concern are built.
      - open: 1925 ms at ss and 0 C with the MIM high in the sizing, 1920 ms in run C of the
        reference schematic page; the design target of 1 s is missed. CR and CO are held by the
        PSRR budget, which comes first
+   * - V7
+     - the layout plan put M1 into the stage-two pocket
+     - M1's body is VSS in the sizing table; in M2's p-well at VP its source junction would be
+       forward biased by 0.24 to 0.35 V, about 7.5e4 times its saturation current at 85 C
+     - high
+     - M1 and M11 sit in the substrate beside the pockets, drawn apart from M2 and M12; the
+       layout generator refuses a floorplan that puts a device into a pocket that the table
+       does not list it in, a table that lists a device the floorplan does not draw there, and a
+       device in a p-well whose body in the table is VSS
+     - ``test_a_floorplan_with_m1_in_the_stage_two_pocket_is_refused`` and the other refusals in
+       ``tests/test_vref_layout.py``; LVS of the reference layout in ``signoff/vref.toml``
+     - fixed
    * - V8
      - the robust objective scaled the wrong junctions, and the well diodes were never held to
        the layout
@@ -561,10 +577,13 @@ Its findings are entered here as the parts that they concern are built.
        diffusions on those nets, the drains and dummies of M2 and M4 inside their p-wells, and
        the two p-well to deep n-well diodes of the stage-two pocket
      - ``test_only_the_junctions_into_vp_and_vref_are_scaled``,
-       ``test_a_junction_scale_of_zero_or_less_is_refused``; the per-node comparison of the
-       extracted areas and the measured wells comes with the layout (``unbuilt:vref:layout``,
-       ``unbuilt:vref:well_junctions``)
-     - built in the sizing; the layout half open
+       ``test_a_junction_scale_of_zero_or_less_is_refused``; the extracted junction check of
+       ``make vref-extracted`` (``mallard_cells.vref.junction_check``, ``tests/test_junction_check.py``),
+       which measures every p-well and deep n-well on the drawn cell and writes the benches'
+       well-junction file from them
+     - fixed: the seven wells measure 1.000 of the table, and the junctions into VP and VREF
+       1.000 on the netlist with the dummies' drawn junctions (1.99 and 1.60 on signoff's
+       netlist, see L1)
    * - V9
      - one unit of CR breaks the PSRR budget
      - C(VREF) falls to about 5.8 pF and the path through VO to about -48.7 dB against -52 dB
@@ -574,11 +593,12 @@ Its findings are entered here as the parts that they concern are built.
      - ``test_smallest_pair_just_inside_and_past_the_budget``,
        ``test_smallest_pair_in_either_order_and_fewer_cr_on_a_tie``; sizing report, section
        CO, CR and supply rejection (``make sizing`` of this change, 58.4 minutes with 8
-       workers); the psrr row after extraction is part of ``vref:spec:psrr``
+       workers); the psrr row after extraction in ``signoff/vref.toml``
      - open: plates of seven units at most fit over the 7175 um2 outline, and the best pair,
        four units of CO and three of CR, gives -51.5 dB on the path through VO at ss with the
        MIM low against -52.0 dB; with the direct path at 0.25 % of C(VREF) both give -45.8 dB
-       against the -46 dB design point. The psrr row on the schematic is -54.7 dB against -40
+       against the -46 dB design point. The psrr row reads -54.7 dB on the schematic and
+       -50.3 dB after extraction (ss) against -40, and is met
    * - V11
      - the plan misquoted M3's current density
      - about 11 pA over 114.8 squares is 0.1 pA per square, not 0.1 fA
@@ -587,4 +607,81 @@ Its findings are entered here as the parts that they concern are built.
        with the drawn devices
      - sizing report, section Temperature compensation and K (``make sizing`` of this change,
        58.4 minutes with 8 workers)
+     - fixed
+
+Found in the layout
+-------------------
+
+The layout of the reference (reference layout page) was checked by ``signoff run
+signoff/vref.toml`` (signoff 1.6c) of this change. These findings came from its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 6 22 20 8
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - L1
+     - signoff's extraction gives a shorted dummy the whole junction area of its node (R18 at
+       full size)
+     - Magic's extractor records a device whose drain and source are one node with its
+       diffusion on one terminal and none on the other; ext2spice writes the node's whole
+       junction area in place of the none. The end dummy of M4 on VO carries 52.7 um2 of VO
+       diffusion inside VREF's p-well (2.32 um2 drawn on that terminal), M1's carries 21.7 um2
+       of VP in the substrate, and the tc row reads 302.0, 373.2 and 265.6 ppm/C at tt, ss and
+       ff, against 143.9, 148.3 and 140.5 on the schematic
+     - high
+     - none in the layout, since a dummy with its outer diffusion on the body conducts (R17);
+       the tc row stays open with a 'tool:' reason, and an own check stands in: signoff's
+       netlist with each shorted device's drawn junctions, every other transistor held to a
+       flat Magic extraction, and the tc bench at tt, ss and ff
+     - ``make vref-extracted`` (``mallard_cells.vref.extraction``, ``tests/test_extraction.py``):
+       137.1, 137.3 and 141.0 ppm/C
+     - open, tool
+   * - L2
+     - Magic's extractor itself gives a shorted dummy less than its drawn diffusion
+     - M4's drain-end dummy holds 4.64 um2 in the flat extraction where its outer diffusion and
+       half of the one that it shares with M4 make 6.96 um2, so the VO junction into VREF's well
+       reads 2.32 um2 short; with the extractor's areas the tc row reads 153.9, 160.6 and
+       137.0 ppm/C
+     - medium
+     - the repair of L1 takes the shorted devices' junctions from the drawing (the table's
+       dummy entries), not from the extractor
+     - ``test_the_drawn_vo_diffusion_of_m4_matches_the_table`` measures M4's drawn strip
+     - fixed in the own check
+   * - L3
+     - a thick device in two rows breaks met1.2 at its join bars
+     - the kit cell of a nfet_g5v0d10v5 keeps 30 nm slivers of metal 1 beside each contact
+       column; the probe read only the metal over the contact, so M3's right join bar sat 110 nm
+       from the last column, and the ringed M3 of the table had two met1.2 errors in Magic's
+       full rules
+     - the probe of a kit device takes the slivers into each column's metal, and probes cached
+       before are probed again
+     - Magic's full rules and the kit's KLayout deck on the reference in ``signoff/vref.toml``;
+       the primitive test cells in ``signoff/primitives.toml``
+     - fixed
+   * - L4
+     - the M15 pocket does not fit under the capacitor grid
+     - the pocket is 12.65 x 67.38 um with its 60 um fingers upright, taller than two rows of
+       30 um units (61.12 um); a cell tall enough for it and wide enough for four columns of
+       units would take over 8500 um2
+     - medium
+     - drawings, kit cells and pins turn by a quarter (Magic's orientation 90), and the pocket
+       lies along the top edge
+     - ``test_a_turn_is_magics_orientation_90``; the measured wells of the turned pocket equal
+       the table
+     - fixed
+   * - L5
+     - a layout short between two ports cannot be extracted
+     - with VO run straight onto VDD in metal 2, signoff reports that the ports vdd and vo are
+       shorted and simulates nothing, so the fault catches nothing
+     - low
+     - the fault joins them through a metal 2 resistor of well under an ohm, which keeps the
+       two port nets apart
+     - the fault ``vo_short_vdd`` of ``signoff/vref.toml``, caught by the ls row
      - fixed

@@ -42,8 +42,8 @@ the wiring in them and the capacitor plates were not drawn; the layout of the re
      - 33.850 x 4.230
      - none
    * - M3 (two rows)
-     - 60.615 x 41.490
-     - 60.615 x 41.490
+     - 60.645 x 41.490
+     - 60.645 x 41.490
      - none
    * - dnw_m12
      - 11.680 x 15.440
@@ -67,12 +67,18 @@ guard ring reaches 30 nm past the tap where the box ends. That is a listed miss
 (``test_floorplan_box_of_a_thin_stack_is_its_drawing``); beside M1 a channel keeps 110 nm of its
 140 nm metal 1 space, so the layout must widen that channel by 30 nm or move a track.
 
+The script was run again with the layout of the reference, after the device primitive began to
+read the kit's column metal with the slivers that Magic keeps beside it (design review L3). The
+join bars on M3's right side moved 30 nm out, so its box and the sizing's estimate of it grew
+from 60.615 to 60.645 um wide, and the first row to 69.645 um. The outline is set by the widest row,
+71.44 um, and does not change. The sizing report keeps the figures of its own run.
+
 The outline added up by hand
 ----------------------------
 
 The estimate placed the boxes in four rows (a star marks a box turned by a right angle):
 
-#. M3 and M13: 60.615 + 3.04 + 5.96 = 69.615 um wide, 41.49 um tall
+#. M3 and M13: 60.645 + 3.04 + 5.96 = 69.645 um wide, 41.49 um tall
 #. dnw_stage2, dnw_m12 and M11*: 50.295 + 3.04 + 11.68 + 3.04 + 3.22 = 71.275 um wide,
    28.89 um tall
 #. dnw_m15*: 71.44 um wide, 16.71 um tall

@@ -34,8 +34,8 @@ Well junctions
 
 Magic does not extract the junctions of the isolated p-wells to their deep n-wells (pw2dn) or of
 the deep n-wells to the substrate (ps2dn), so the cell leaves them out and every bench adds them.
-``cells/vref/well_junctions.spice``, written by the same script from the pocket table of
-``sizing.json``, defines ``mallard_vref_wells`` with seven kit diodes on the cell's ports, and a
+``cells/vref/well_junctions.spice``, written by the layout generator (``mallard_cells.vref.layout``)
+from the wells that it measures on the drawn cell, defines ``mallard_vref_wells`` with seven kit diodes on the cell's ports, and a
 control block that sets the series resistance of each diode card to 1e6 per unit area (design
 review R20). A bench instantiates it as ``xwells`` beside the cell ``xdut``, from the symbol
 ``cells/vref/mallard_vref_wells.sym``.
@@ -48,17 +48,18 @@ review R20). A bench instantiates it as ``xwells`` beside the cell ``xdut``, fro
      - diodes
    * - dnw_m15
      - vdd
-     - pw2dn vo to vdd (809.32 um2), ps2dn vss to vdd (969.93 um2)
+     - pw2dn vo to vdd (526.72 um2), ps2dn vss to vdd (678.11 um2)
    * - dnw_m12
      - vdd
-     - pw2dn vx to vdd (36.79 um2), ps2dn vss to vdd (70.69 um2)
+     - pw2dn vx to vdd (23.51 um2), ps2dn vss to vdd (49.17 um2)
    * - dnw_stage2
      - vo
      - pw2dn vp to vo (148.23 um2), pw2dn vref to vo (618.13 um2), ps2dn vss to vo (993.85 um2)
 
 ``test_every_bench_includes_the_well_junctions`` fails when a netlisted bench lacks the include
-or the ``xwells`` instance, and ``test_committed_well_junctions_match_the_sizing_table`` when a
-diode, its nets, area or perimeter differ from the table.
+or the ``xwells`` instance, and ``test_committed_well_junctions_are_the_wells_measured_on_the_layout``
+when a diode, its nets, area or perimeter differ from the wells measured on the built layout. The
+extracted junction check holds those wells to 0.8 to 1.2 of the table (reference layout page).
 
 Testbenches
 -----------

@@ -27,7 +27,7 @@ class DeviceShape:
     def to_json(self) -> dict:
         def flat(rect):
             return [rect.x0, rect.y0, rect.x1, rect.y1]
-        return {"diffusion": flat(self.diffusion), "columns": [flat(r) for r in self.columns],
+        return {"metal": "with slivers", "diffusion": flat(self.diffusion), "columns": [flat(r) for r in self.columns],
                 "gate_pads": [flat(r) for r in self.gate_pads], "extent": flat(self.extent),
                 "gates": [flat(r) for r in self.gates]}
 
@@ -48,12 +48,20 @@ def gencell_params(finger_w_nm: int, l_nm: int, fingers: int) -> tuple[tuple[str
             ("m", "1"), ("guard", "0"), ("topc", "1"), ("botc", "0"))
 
 
+def _touches(first: Rect, second: Rect) -> bool:
+    return first.x0 <= second.x1 and second.x0 <= first.x1 and first.y0 <= second.y1 and second.y0 <= first.y1
+
+
 def _metal_over(cell, rect: Rect) -> Rect:
-    pieces = [piece for piece in cell.rects("metal1", "viali")
+    """The metal 1 over a contact, with the slivers that Magic keeps as rects of their own beside it."""
+    metal = cell.rects("metal1", "viali")
+    pieces = [piece for piece in metal
               if piece.x0 < rect.x1 and rect.x0 < piece.x1 and piece.y0 < rect.y1 and rect.y0 < piece.y1]
     if not pieces:
         raise RuntimeError(f"{cell.name}: no metal 1 over the contact at {rect}")
-    return bounding(pieces)
+    found = bounding(pieces)
+    beside = [piece for piece in metal if _touches(piece, found) and found.y0 <= piece.y0 and piece.y1 <= found.y1]
+    return bounding(pieces + beside)
 
 
 def _channels(cell, layer: str) -> tuple[Rect, ...]:
@@ -69,9 +77,9 @@ def probe(device: DeviceType, finger_w_nm: int, l_nm: int, fingers: int, workdir
     key = f"{device.model}_w{finger_w_nm}_l{l_nm}_nf{fingers}"
     cache = workdir / f"{key}.json"
     if cache.exists():
-        # a cache written before the gates were recorded is probed again
+        # a cache written before the gates and the column slivers were recorded is probed again
         data = json.loads(cache.read_text())
-        if "gates" in data:
+        if "gates" in data and data.get("metal") == "with slivers":
             return DeviceShape.from_json(data)
     args = " ".join(f"{name} {value}" for name, value in gencell_params(finger_w_nm, l_nm, fingers))
     script = "\n".join([

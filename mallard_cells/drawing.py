@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .geometry import Rect, bounding
 from .magic import MagicScript
@@ -17,11 +17,17 @@ class Gencell:
     y: int
     extent: Rect
     diffusion: Rect | None = None
+    turns: int = 0      # quarter turns clockwise about the cell's own origin
 
     def moved(self, dx: int, dy: int) -> Gencell:
         diffusion = None if self.diffusion is None else self.diffusion.moved(dx, dy)
-        return Gencell(self.device, self.instance, self.params, self.x + dx, self.y + dy,
-                       self.extent.moved(dx, dy), diffusion)
+        return replace(self, x=self.x + dx, y=self.y + dy, extent=self.extent.moved(dx, dy),
+                       diffusion=diffusion)
+
+    def turned(self) -> Gencell:
+        diffusion = None if self.diffusion is None else self.diffusion.turned()
+        return replace(self, x=self.y, y=-self.x, extent=self.extent.turned(), diffusion=diffusion,
+                       turns=(self.turns + 1) % 4)
 
 
 @dataclass(frozen=True)
@@ -67,6 +73,15 @@ class Drawing:
             [(y0 + dy, y1 + dy) for y0, y1 in self.tap_strips],
         )
 
+    def turned(self) -> Drawing:
+        """The drawing turned a quarter clockwise about the origin; tap strips do not survive a turn."""
+        return Drawing(
+            [(layer, rect.turned()) for layer, rect in self.shapes],
+            [cell.turned() for cell in self.gencells],
+            {net: (layer, rect.turned()) for net, (layer, rect) in self.pins.items()},
+            [(kind, tuple(rect.turned() for rect in rects)) for kind, rects in self.markers],
+        )
+
     def add(self, other: Drawing) -> None:
         self.shapes += other.shapes
         self.gencells += other.gencells
@@ -77,7 +92,7 @@ class Drawing:
 
     def write(self, script: MagicScript, port_order: list[str]) -> None:
         for cell in self.gencells:
-            script.gencell(cell.device, cell.instance, dict(cell.params), cell.x, cell.y)
+            script.gencell(cell.device, cell.instance, dict(cell.params), cell.x, cell.y, cell.turns)
         for layer, rect in self.shapes:
             script.paint(layer, rect)
         for kind, rects in self.markers:

@@ -47,6 +47,10 @@ class Rect:
     def moved(self, dx: int, dy: int) -> Rect:
         return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
+    def turned(self) -> Rect:
+        """Turned a quarter clockwise about the origin, as Magic's orientation 90 turns a cell."""
+        return Rect(self.y0, -self.x1, self.y1, -self.x0)
+
     def grown(self, dx: int, dy: int | None = None) -> Rect:
         dy = dx if dy is None else dy
         return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)

@@ -40,8 +40,9 @@ class MagicScript:
         if port is not None:
             self.lines.append(f"port make {port}")
 
-    def gencell(self, device: str, instance: str, params: dict, x: int, y: int) -> None:
-        """A kit device with its own origin placed at (x, y)."""
+    def gencell(self, device: str, instance: str, params: dict, x: int, y: int, turns: int = 0) -> None:
+        """A kit device with its own origin placed at (x, y), turned clockwise by quarter turns."""
+        orientation = f"{90 * turns} " if turns else ""
         args = " ".join(f"{key} {value}" for key, value in params.items())
         self.lines += [
             "box values 0 0 0 0",
@@ -50,7 +51,7 @@ class MagicScript:
             "set mallard_def [instance list celldef]",
             "delete",
             "box values 0 0 0 0",
-            f"getcell $mallard_def child 0 0 parent {um(x)} {um(y)}",
+            f"getcell $mallard_def {orientation}child 0 0 parent {um(x)} {um(y)}",
             f"identify {instance}",
             "select clear",
         ]

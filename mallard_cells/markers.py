@@ -340,7 +340,11 @@ def _labels(layout: kdb.Layout, cell: kdb.Cell, name: str) -> list[tuple[str, kd
 
 def check_markers(mag: Path, schematic: Path, search: Sequence[Path] = ()) -> MarkerResult:
     """Check the guard ring and dummy markers of a layout against its schematic."""
-    declared = read_schematic(schematic)
+    return check_declared(mag, read_schematic(schematic), search)
+
+
+def check_declared(mag: Path, declared: Declared, search: Sequence[Path] = ()) -> MarkerResult:
+    """Check the guard ring and dummy markers of a layout against the counts declared for it."""
     layout = read_layout(mag, search)
     top = layout.top_cell()
     cell = top.name

@@ -8,6 +8,7 @@ import pytest
 
 from conftest import CASES, ROOT, need
 from mallard_cells.vref import benches, generate
+from mallard_cells.vref.junction_check import read_wells
 from mallard_cells.schematic import netlist
 from mallard_cells.vref.sizing.ngspice import SpiceError
 
@@ -138,8 +139,10 @@ def test_no_ideal_element_in_the_cell(cell_netlist):
 # well junctions
 
 
-def test_committed_well_junctions_match_the_sizing_table():
-    benches.check_wells(WELLS.read_text(), TABLE)
+def test_committed_well_junctions_are_the_wells_measured_on_the_layout():
+    measured = ROOT / "build" / "vref" / "wells.json"
+    assert measured.exists(), "build the layout first (make vref)"
+    benches.check_wells(WELLS.read_text(), {"pockets": read_wells(measured)})
 
 
 @pytest.mark.parametrize("diode, key", [("xdpw_m15", "area"), ("xddnw_m15", "perim")])

@@ -217,7 +217,7 @@ def check_bench(text: str, name: str = "bench") -> None:
 
 
 def expected_wells(table: dict) -> list[tuple[str, str, str, float, float]]:
-    """(model, anode, cathode, area, perimeter) that the pockets of a sizing table call for."""
+    """(model, anode, cathode, area, perimeter) that the pockets of a sizing table, or of the measured wells, call for."""
     found = []
     for item in table["pockets"].values():
         for well in item["wells"]:
@@ -229,7 +229,7 @@ def expected_wells(table: dict) -> list[tuple[str, str, str, float, float]]:
 
 
 def check_wells(text: str, table: dict) -> None:
-    """The well junction include holds exactly the diodes of the table, with its areas and perimeters."""
+    """The well junction include holds exactly the diodes of the pockets given, with their areas and perimeters."""
     inside, diodes = False, []
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()

@@ -1,0 +1,283 @@
+Reference layout
+================
+
+The layout of ``mallard_vref`` is written by ``mallard_cells.vref.layout`` from the sizing table
+``cells/vref/sizing.json`` and the primitives alone, so a new sizing gives a new layout without
+hand edits. ``make vref`` builds it into ``build/vref/mag/mallard_vref.mag`` beside the schematic
+and the benches. The cell is 122.80 x 61.12 um (7505.5 um2 against the 8000 um2 of the area row):
+the outline is the capacitors' metal 3 sheet, and every device lies under it.
+
+.. image:: vref_layout.png
+   :alt: mallard_vref as built, devices under the outlines of the capacitor sheet and metal 5 plate
+
+The picture is made from the built cell by
+``python benches/review/layout_picture.py build/vref/mag/mallard_vref.mag doc/vref_layout.png``.
+Metal 3 to 5 and the MIM units are drawn as outlines.
+
+Floorplan
+---------
+
+Stage two runs along the bottom and stage one along the top. M3 sits at the lower left in its
+two rows, the stage-two pocket (on VO) to its right with M2's p-well (on VP) and M4's p-well
+(on VREF), and M1 and M14 above the pocket in the substrate. The M15 pocket is turned a quarter
+so that its 60 um fingers run along the top edge, followed by the M12 pocket, M11 and M13. The
+generator refuses a table that lists a device in another pocket than the floorplan draws, or a
+device in a p-well whose body in the table is VSS (design review V7), so M1 and M11 stay in the
+substrate beside M2 and M12. Boxes are the outsides of the guard rings with the metal 2 stubs
+that leave them, in um from the lower left corner of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - x
+     - y
+     - size
+   * - M3, two rows of 11 fingers
+     - 0.500 to 61.145
+     - 0.460 to 42.250
+     - 60.645 x 41.790
+   * - stage-two pocket, M2 and M4
+     - 61.945 to 107.700
+     - 0.460 to 25.110
+     - 45.755 x 24.650
+   * - M1 stack
+     - 61.945 to 95.615
+     - 25.710 to 28.860
+     - 33.670 x 3.150
+   * - M14 stack
+     - 61.945 to 95.795
+     - 29.660 to 34.190
+     - 33.850 x 4.530
+   * - M15 pocket, turned
+     - 0.500 to 67.880
+     - 42.850 to 56.100
+     - 67.380 x 13.250
+   * - M12 pocket
+     - 72.220 to 80.440
+     - 42.850 to 54.530
+     - 8.220 x 11.680
+   * - M11
+     - 81.240 to 85.500
+     - 46.950 to 50.470
+     - 4.260 x 3.520
+   * - M13
+     - 86.300 to 92.560
+     - 42.850 to 53.370
+     - 6.260 x 10.520
+
+Devices are wired on local interconnect, metal 1 and metal 2. Each part joins its own terminals
+inside its rings (sources to the ring, a diode's gate to its drain, every drain in a pocket to
+the pocket's n+ ring) and leaves on metal 2 stubs. The trunks are VREF along the bottom edge,
+VO up the right side with branches under stage one and above it, VP between the stage-two
+pocket and M1, VX above M11 and M13, and VDD along the top of stage one only. The guard rings on
+VSS are joined by metal 1 bridges and reach the metal 3 sheet through via stacks where a ring
+crosses a gap between capacitor units (10 stacks). The supply pins lie on metal 2 at the cell
+edge (VSS on the left, VDD on the top, VREF on the bottom), and the probe pins vo, vp and vx are
+labelled on their trunks.
+
+Capacitors and shield
+---------------------
+
+CO (four units) and CR (three units) are sky130_fd_pr__cap_mim_m3_1 units of 30 x 30 um, drawn
+by ``mallard_cells.vref.capacitors`` on one VSS metal 3 sheet in a grid of 4 x 2 slots at the
+capm.2a spacing of 0.84 um. CR fills the bottom row from the left over stage two, the fourth
+slot of that row is left free, and CO fills the top row over stage one. The metal 4 plates of
+each capacitor are joined across the gaps and drop in the free slot by via 3 onto a metal 3 pad,
+1.34 um from every unit (capm.11), and by via 2 onto metal 2. The VO landing joins the VO trunk,
+and the VREF landing runs to M4's source column. A metal 5 plate on VSS covers the whole sheet,
+tied to a metal 4 island in the free slot. The extraction holds the plate's capacitance to
+every VO and VREF wire. No VDD metal lies under CR, whose row ends below stage one, or runs
+beside a VREF or VO trunk. The LEF, with metal 5 blocked over the plate, is not written yet
+(``unbuilt:vref:metal5_shield``).
+
+Wells and junctions
+-------------------
+
+The generator measures every deep n-well and p-well of the drawn cell from its dnwell and nwell
+paint (``mallard_cells.vref.junction_check.measure_wells``), writes them to
+``build/vref/wells.json`` and writes the benches' well-junction file
+``cells/vref/well_junctions.spice`` from those measurements. All seven wells measure exactly
+their sizing-table figures (ratio 1.0000 on every area and perimeter), the turned M15 pocket
+included.
+
+The extracted junction check (``make vref-extracted``) sums, per node, the drain and source
+junctions that leak into VP and VREF and holds them and the measured wells to 0.8 to 1.2 of the
+table. On the netlist with the shorted dummies' drawn junctions (next section) it gives 0.995 of
+the table's area into VP and 1.000 into VREF, with every well at 1.000. On signoff's netlist as it
+stands the same sums are 1.99 and 1.60 times the table, which is the extraction fault described
+next.
+
+Shorted dummies in the extraction
+---------------------------------
+
+Each stacked array ends in two dummies whose drain and source are one node (design review R17).
+Magic's extractor records such a device with its diffusion on one terminal and none on the
+other, and ext2spice, which writes signoff's netlist, then puts the whole node's junction area
+in place of that none. In signoff's netlist the dummy on VO at the end of M4 carries
+52.7 um2 of VO diffusion inside VREF's p-well (4.64 um2 drawn), the dummy on VP at the end of
+M1 carries 21.7 um2 of VP diffusion in the substrate (0.12 um2 drawn), and the dummy on VO at
+the end of M14 carries 55.7 um2 (0.29 um2 drawn). The junction from VO into VREF leaks far more
+than the layout does, and the tc row reads 302.0, 373.2 and 265.6 ppm/C at tt, ss and ff.
+Magic's own record of M4's dummy also holds less than drawn, 4.64 um2 where the outer diffusion
+and half of the inner one give 6.96 um2 (``test_the_drawn_vo_diffusion_of_m4_matches_the_table``
+measures the drawn strip). With the extractor's figures in place of ext2spice's, the tc row
+reads 153.9, 160.6 and 137.0 ppm/C.
+
+The tc row therefore stays open with a reason starting with ``tool:`` in ``signoff/pending``.
+The own check that stands in (``python -m mallard_cells.vref.extraction``) takes signoff's
+extracted netlist, gives each of the six shorted devices the junctions that the generator
+draws for it (the table's dummy entries), holds every other transistor to a flat Magic
+extraction of the same cell, and runs the project's tc bench on it at tt, ss and ff with
+signoff's MIM corners. It fails above 150 ppm/C. The stacked array is not changed for this,
+because a dummy with its outer diffusion on the body conducts (R17).
+
+Rows on the schematic and after extraction
+------------------------------------------
+
+Schematic: ``signoff sim signoff/vref.toml BENCH --corner C --schematic`` (signoff 1.6c) on the
+netlist of this change. Extracted: ``signoff run signoff/vref.toml`` (signoff 1.6c) of this
+change. Drawn dummies: ``python -m mallard_cells.vref.extraction tc --all`` on the repaired
+netlist of that extraction. Mismatch is 30 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - corner
+     - schematic
+     - extracted
+     - drawn dummies
+   * - tc (150 ppm/C)
+     - tt, ss, ff
+     - 143.9, 148.3, 140.5
+     - 302.0, 373.2, 265.6
+     - 137.1, 137.3, 141.0
+   * - ls (1000 ppm/V)
+     - tt, ss, ff
+     - 459.6, 484.1, 497.5
+     - 457.2, 468.8, 497.0
+     - 468.9, 481.8, 504.0
+   * - psrr (-40 dB)
+     - tt, ss, ff
+     - -55.2, -54.7, -56.2
+     - -50.5, -50.3, -50.8
+     - -51.3, -51.2, -51.7
+   * - supply_current (1 nA)
+     - tt, ss, ff
+     - 0.129, 0.059, 0.283
+     - 0.129, 0.059, 0.283
+     - 0.129, 0.059, 0.283
+   * - mc_vref (10 %)
+     - tt
+     - 0.41 %
+     - 0.42 %
+     - not run
+   * - area (8000 um2)
+     - cell
+     - none
+     - 7505.5
+     - not run
+   * - tc_wide, stretch (150 ppm/C)
+     - tt, ss, ff
+     - 209.1, 215.8, 194.5
+     - 244.4, 302.2, 214.8
+     - 174.2, 146.4, 164.9
+   * - supply_current_hot, stretch (1 nA)
+     - tt, ss, ff
+     - 3.90, 2.11, 7.43
+     - 3.89, 2.10, 7.44
+     - not run
+   * - startup, stretch (10 ms)
+     - tt, ss, ff
+     - 95.7, 169.5, 56.0
+     - 103.1, 178.5, 60.3
+     - 101.6, 176.8, 59.5
+   * - noise, stretch (100 uVrms)
+     - tt, ss, ff
+     - not run
+     - 13.8, 11.1, 15.6
+     - not run
+
+After extraction ls, psrr, supply_current, mc_vref and area are met and their pending rows are
+dropped. The extraction costs about 4.5 dB of PSRR, through 1874 fF of wiring capacitance, and
+the repaired netlist keeps 3.5 dB of that loss, so the wiring and not the dummies carries most of
+it. The start-up at ss and 0 C after extraction, the design target of design review V6, was not
+run.
+
+Stack form
+----------
+
+M1, M4 and M14 are drawn as stacked arrays on one diffusion strip, with uncontacted inner
+diffusions at the poly spacing of 0.21 um. The other form, one kit generator device (nf = 1) per
+series device joined drain to source on metal 1 with kit devices as dummies, was drawn once for
+each of the three and compared by ``python benches/review/stack_forms.py WORKDIR``, whose output
+is ``benches/review/stack_forms.txt``. Both forms were clean in Magic's full rules and matched
+their decks in netgen. The leakage is the body current of the diode-connected stack with its
+drawn junctions, at ss and 85 C, biased at VO = 1 V, VP = 0.26 V and VREF = 0.13 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - form
+     - inner nodes (um2)
+     - drain end (um2)
+     - leakage (pA)
+     - ringed area (um2)
+   * - M1
+     - stacked array
+     - 0.504
+     - 0.464
+     - 1.031
+     - 95.96
+   * - M1
+     - kit devices
+     - 1.392
+     - 0.232
+     - 1.608
+     - 102.33
+   * - M4
+     - stacked array
+     - 10.080
+     - 9.280
+     - 14.598
+     - 607.74
+   * - M4
+     - kit devices
+     - 27.840
+     - 4.640
+     - 23.455
+     - 649.98
+   * - M14
+     - stacked array
+     - 1.260
+     - 1.160
+     - 0.839
+     - 143.19
+   * - M14
+     - kit devices
+     - 3.480
+     - 0.580
+     - 1.695
+     - 153.44
+
+The kit form halves the drain end, but each of its inner nodes carries a contacted source and
+drain, 2.8 times the array's diffusion, so it leaks 1.56 to 2.02 times as much in 6.6 to 7.2 %
+more area. At the sizing report's operating point at ss, 85 C and 3.3 V it leaks 1.58 to 1.71
+times as much. The stacked array is kept for all three.
+
+Faults and markers
+------------------
+
+Two faults of ``signoff/vref.toml`` patch the generator. ``vo_short_vdd`` runs the VDD trunk on
+to the VO trunk through a metal 2 resistor of well under an ohm, because signoff cannot extract
+a cell whose ports vdd and vo are one net; it fails the ls row. ``m4_gate_open`` leaves out the
+link from M4's gate to M2's well, and LVS fails with M4's four gates on a net of their own. The
+fault of the sizing table, ``m3_half_width``, cannot fail the tc row while that row is open, so
+it stands as ``vref:faults:m3_half_width`` in ``signoff/pending``.
+
+The marker check (``python -m mallard_cells.vref.layout --check-markers``) holds the built cell
+to the rings and dummies that the table asks for: 12 p+ rings (one around every device, one
+outside every pocket), 3 n+ rings on the deep n-wells and 6 dummies, each closed over its tap or
+over a channel.

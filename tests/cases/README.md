@@ -38,3 +38,11 @@ out the well junction include.
 redrawn_sizing.json is the sizing table of the first study after `python -m
 mallard_cells.vref.sizing --redraw` drew M3 in two rows. It is generated, and the tests of the
 redrawn section of the sizing report read its record of what changed.
+
+extraction/ holds hand-written inputs of mallard_cells.vref.extraction. two_devices.ext is a cut
+of a flat Magic extraction in its own form, with M4's drain-end dummy (its first terminal empty,
+its second holding 185600 squares of 5 nm, 4.64 um2) and M4's first series device, and a MIM
+unit that the reader passes over. two_devices.spice holds the same two devices as ext2spice
+writes them, the dummy with the whole VO node (52.7069 um2) in place of its empty terminal.
+
+junction_check/ holds the inputs of the extracted junction check; its README gives them.
