@@ -86,9 +86,9 @@ slot of that row is left free, and CO fills the top row over stage one. The meta
 each capacitor are joined across the gaps and drop in the free slot by via 3 onto a metal 3 pad,
 1.34 um from every unit (capm.11), and by via 2 onto metal 2. The VO landing joins the VO trunk,
 and the VREF landing runs to M4's source column. A metal 5 plate on VSS covers the whole sheet,
-tied to a metal 4 island in the free slot. The extraction holds the plate's capacitance to
-every VO and VREF wire. No VDD metal lies under CR, whose row ends below stage one, or runs
-beside a VREF or VO trunk. The LEF, with metal 5 blocked over the plate, is not written yet
+tied to a metal 4 island in the free slot. The plate is drawn in the cell, so signoff's
+extraction sees it. No VDD metal lies under CR, whose row ends below stage one, and no VDD wire
+comes within 2.6 um of a VO or VREF wire (``test_no_vdd_metal_under_cr_or_beside_vo_and_vref``). The LEF, with metal 5 blocked over the plate, is not written yet
 (``unbuilt:vref:metal5_shield``).
 
 Wells and junctions
@@ -200,10 +200,10 @@ netlist of that extraction. Mismatch is 30 samples at tt.
      - not run
 
 After extraction ls, psrr, supply_current, mc_vref and area are met and their pending rows are
-dropped. The extraction costs about 4.5 dB of PSRR, through 1874 fF of wiring capacitance, and
-the repaired netlist keeps 3.5 dB of that loss, so the wiring and not the dummies carries most of
-it. The start-up at ss and 0 C after extraction, the design target of design review V6, was not
-run.
+dropped. The extracted netlist loses about 4.4 dB of PSRR against the schematic, and with the
+dummies' drawn junctions it still loses 3.5 dB, so most of the loss does not come from the
+dummies. The extraction carries 1874 fF of wiring capacitance. The start-up at ss and 0 C after
+extraction, the design target of design review V6, was not run.
 
 Stack form
 ----------
