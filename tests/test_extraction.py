@@ -124,3 +124,21 @@ def test_the_own_tc_deck_gives_the_sizing_figure_on_the_schematic(tmp_path):
     found = extraction.run_benches(cell, tmp_path, ("tc",))["tc"]
     for corner, figures in found.items():
         assert figures["tc_ppm_per_c"] == pytest.approx(TABLE["chosen_by"]["tc_ppm_per_c"][corner], abs=0.5)
+
+
+@pytest.mark.parametrize("value, held", [(150.0, True), (150.01, False)])
+def test_the_tc_limit_holds_at_150_and_fails_just_past(value, held):
+    _, verdict = extraction.tc_verdicts({"tt": 140.0, "ss": value, "ff": 141.0})
+    assert verdict is held
+
+
+@pytest.mark.parametrize("values, corner", [({"tt": 137.1, "ss": 152.0, "ff": 141.0}, "ss"),
+                                            ({"tt": 152.0, "ss": 137.1, "ff": 141.0}, "tt")])
+def test_the_worst_corner_is_named_in_either_order(values, corner):
+    lines, held = extraction.tc_verdicts(values)
+    assert not held and lines[-1] == f"worst tc 152.00 ppm/C at {corner}"
+
+
+def test_tc_figures_missing_a_corner_fail():
+    with pytest.raises(ExtractionError, match="not for"):
+        extraction.tc_verdicts({"tt": 140.0, "ss": 141.0})

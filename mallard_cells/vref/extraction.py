@@ -191,9 +191,10 @@ def netlist_transistors(text: str) -> list[tuple[int, Transistor, dict[str, str]
     return found
 
 
-def _figures(transistor: Transistor) -> list[float]:
-    return sorted([transistor.drain.area + transistor.source.area, transistor.drain.perimeter
-                   + transistor.source.perimeter])
+def _figures(transistor: Transistor) -> tuple[float, float]:
+    # drain and source together, since the two extractions may name them the other way round
+    return (transistor.drain.area + transistor.source.area,
+            transistor.drain.perimeter + transistor.source.perimeter)
 
 
 def drawn_dummies(table: dict) -> list[Transistor]:
@@ -291,6 +292,17 @@ def run_benches(cell: str, workdir: Path, benches=("tc",)) -> dict[str, dict[str
                     for corner in CORNERS} for bench in benches}
 
 
+def tc_verdicts(values: dict[str, float]) -> tuple[list[str], bool]:
+    """One line for each corner's box TC, the worst last, and whether every corner holds."""
+    if set(values) != set(CORNERS):
+        raise ExtractionError(f"tc figures for {sorted(values)}, not for {sorted(CORNERS)}")
+    worst = max(values, key=lambda corner: values[corner])
+    lines = [f"tc at {corner}: {value:.2f} ppm/C (at most {TC_LIMIT:g}) {'holds' if value <= TC_LIMIT else 'fails'}"
+             for corner, value in values.items()]
+    lines.append(f"worst tc {values[worst]:.2f} ppm/C at {worst}")
+    return lines, all(value <= TC_LIMIT for value in values.values())
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Shorted devices' junctions as Magic extracts them.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -324,10 +336,9 @@ def main(argv=None) -> int:
     for bench, corners in found.items():
         for corner, figures in corners.items():
             print(f"{bench} at {corner}: " + ", ".join(f"{name} = {value:.6g}" for name, value in figures.items()))
-    worst = {corner: figures["tc_ppm_per_c"] for corner, figures in found["tc"].items()}
-    for corner, value in worst.items():
-        print(f"tc at {corner}: {value:.2f} ppm/C (at most {TC_LIMIT:g}) {'holds' if value <= TC_LIMIT else 'fails'}")
-    return 0 if all(value <= TC_LIMIT for value in worst.values()) else 1
+    lines, held = tc_verdicts({corner: figures["tc_ppm_per_c"] for corner, figures in found["tc"].items()})
+    print("\n".join(lines))
+    return 0 if held else 1
 
 
 if __name__ == "__main__":

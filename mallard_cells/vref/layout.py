@@ -31,6 +31,10 @@ WIRE = rules.VIA1 + 2 * rules.METAL_AROUND_VIA1
 VIA2 = 280
 M2_AROUND_VIA2 = 45
 M3_AROUND_VIA2 = 25
+# room between parts: a metal 2 wire with its spacing on either side
+GAP = WIRE + 2 * rules.M1_SPACE + 2 * 100
+# pockets keep dnwell.3 between their deep n-wells, whose outer rings a 5 V pocket draws 1.12 um out
+POCKET_GAP = 6300 - 2 * 1120 + 2 * rules.M1_SPACE
 # the devices sit this far in from the left edge of the capacitor sheet
 EDGE = 500
 SHEET_COLUMNS = 4
@@ -206,11 +210,10 @@ class Ring:
         return Ring(self.outside.moved(dx, dy), self.width)
 
 
-def _gate_via(drawing: Drawing, gate: Rect, x: int, up: bool = True) -> Rect:
-    """A via 1 on a gate strap with its pad on the outer side, clear of the columns below."""
+def _gate_via(drawing: Drawing, gate: Rect, x: int) -> Rect:
+    """A via 1 on a gate strap with its pad above it, clear of the columns below."""
     pad = rules.VIA1 + 2 * rules.METAL_AROUND_VIA1
-    y = gate.y0 + pad // 2 if up else gate.y1 - pad // 2
-    return via1(drawing, x, y)
+    return via1(drawing, x, gate.y0 + pad // 2)
 
 
 def _fill(drawing: Drawing, layer: str, first: Rect, second: Rect, x0: int, x1: int) -> None:
@@ -392,12 +395,6 @@ def pocket_part(table: dict, name: str, workdir: Path, well_exits: dict[str, str
                     if isinstance(pocket.wells[devices.index(device)].primitive, StackedArray)}
     drawing.pins = {}
     return part
-
-
-# room between parts: a metal 2 wire with its spacing on either side
-GAP = WIRE + 2 * rules.M1_SPACE + 2 * 100
-# deep n-well pockets keep dnwell.3 between their deep n-wells; their outer rings lie this far out
-POCKET_GAP = 6300 - 2 * 1120 + 2 * rules.M1_SPACE
 
 
 @dataclass
