@@ -647,8 +647,8 @@ signoff/vref.toml`` (signoff 1.6c) of this change. These findings came from its 
      - Magic's extractor itself gives a shorted dummy less than its drawn diffusion
      - M4's drain-end dummy holds 4.64 um2 in the flat extraction where its outer diffusion and
        half of the one that it shares with M4 make 6.96 um2, so the VO junction into VREF's well
-       reads 2.32 um2 short; with the extractor's areas the tc row reads 153.9, 160.6 and
-       137.0 ppm/C
+       reads 2.32 um2 short; with the extractor's areas the own check of L1 read 153.9, 160.6
+       and 137.0 ppm/C (an earlier form of it, reference layout page)
      - medium
      - the repair of L1 takes the shorted devices' junctions from the drawing (the table's
        dummy entries), not from the extractor

@@ -122,7 +122,8 @@ than the layout does, and the tc row reads 302.0, 373.2 and 265.6 ppm/C at tt, s
 Magic's own record of M4's dummy also holds less than drawn, 4.64 um2 where the outer diffusion
 and half of the inner one give 6.96 um2 (``test_the_drawn_vo_diffusion_of_m4_matches_the_table``
 measures the drawn strip). With the extractor's figures in place of ext2spice's, the tc row
-reads 153.9, 160.6 and 137.0 ppm/C.
+read 153.9, 160.6 and 137.0 ppm/C in a run of the own check below while it still took the
+shorted devices from the flat extraction; the committed check takes them from the drawing.
 
 The tc row therefore stays open with a reason starting with ``tool:`` in ``signoff/pending``.
 The own check that stands in (``python -m mallard_cells.vref.extraction``) takes signoff's
