@@ -658,8 +658,8 @@ signoff/vref.toml`` (signoff 1.6c) of this change. These findings came from its 
      - a thick device in two rows breaks met1.2 at its join bars
      - the kit cell of a nfet_g5v0d10v5 keeps 30 nm slivers of metal 1 beside each contact
        column; the probe read only the metal over the contact, so M3's right join bar sat 110 nm
-       from the last column, and the ringed M3 of the table had two met1.2 errors in Magic's
-       full rules
+       from the last column, and the ringed M3 of the table had two met1.2 errors in a Magic
+       run of its full rules on that part alone during this change
      - the probe of a kit device takes the slivers into each column's metal, and probes cached
        before are probed again
      - Magic's full rules and the kit's KLayout deck on the reference in ``signoff/vref.toml``;

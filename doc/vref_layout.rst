@@ -24,7 +24,8 @@ so that its 60 um fingers run along the top edge, followed by the M12 pocket, M1
 generator refuses a table that lists a device in another pocket than the floorplan draws, or a
 device in a p-well whose body in the table is VSS (design review V7), so M1 and M11 stay in the
 substrate beside M2 and M12. Boxes are the outsides of the guard rings with the metal 2 stubs
-that leave them, in um from the lower left corner of the cell.
+that leave them, in um from the lower left corner of the cell, as ``layout.floorplan`` placed
+them for ``make vref`` of this change.
 
 .. list-table::
    :header-rows: 1
@@ -103,10 +104,11 @@ included.
 
 The extracted junction check (``make vref-extracted``) sums, per node, the drain and source
 junctions that leak into VP and VREF and holds them and the measured wells to 0.8 to 1.2 of the
-table. On the netlist with the shorted dummies' drawn junctions (next section) it gives 0.995 of
-the table's area into VP and 1.000 into VREF, with every well at 1.000. On signoff's netlist as it
-stands the same sums are 1.99 and 1.60 times the table, which is the extraction fault described
-next.
+table. In ``make vref-extracted`` of this change, on the netlist with the shorted dummies' drawn
+junctions (next section), it gives 1.000 of the table's area into VP and into VREF, with every
+well at 1.000. Run by hand on signoff's netlist as it stands
+(``--netlist build/extracted/mallard_vref.spice``), the same sums are 1.99 and 1.60 times the
+table, which is the extraction fault described next.
 
 Shorted dummies in the extraction
 ---------------------------------

@@ -139,6 +139,13 @@ def test_no_ideal_element_in_the_cell(cell_netlist):
 # well junctions
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the table holds the stage-two deep n-well as 993.847 um2, "
+                                        "rounded, and the layout measures 993.84705 um2, so the file written "
+                                        "from the layout is not the table to 1e-9")
+def test_committed_well_junctions_match_the_sizing_table():
+    benches.check_wells(WELLS.read_text(), TABLE)
+
+
 def test_committed_well_junctions_are_the_wells_measured_on_the_layout():
     measured = ROOT / "build" / "vref" / "wells.json"
     assert measured.exists(), "build the layout first (make vref)"

@@ -115,17 +115,25 @@ def printed(path: Path, expect=()) -> dict[str, float]:
 
 
 def deck(bench: Path, corner: str, temp: float = 27, vdd: float = 3.3, cell: str | None = None,
-         gmin: float = GMIN) -> str:
+         gmin: float = GMIN, core: str | None = None, mim: str | None = None) -> str:
     """A netlisted bench as ngspice runs it: models, gmin, temperature and {vdd} in front.
 
     cell replaces both the reference and its well junctions by a stand-in that defines
-    mallard_vref and mallard_vref_wells.
+    mallard_vref and mallard_vref_wells; core replaces the reference alone and keeps the well
+    junctions. mim moves the capacitors to their high or low corner.
     """
     text = Path(bench).read_text()
     if not INCLUDE.search(text):
         raise FigureError(f"{bench} does not include the well junctions")
+    if cell is not None and core is not None:
+        raise FigureError("a stand-in replaces either the reference with its wells or the reference alone")
     if cell is None:
         text = INCLUDE.sub(f".include {ROOT}/cells/vref/well_junctions.spice", text)
+        if core is not None:
+            text, count = re.subn(rf"^\.subckt {CELL}\b.*?^\.ends\b[^\n]*\n", lambda _: core, text,
+                                  flags=re.M | re.S)
+            if count != 1:
+                raise FigureError(f"{bench} holds {count} copies of {CELL}, not one")
     else:
         text = INCLUDE.sub("", text)
         text, count = re.subn(rf"^\.subckt {CELL}\b.*?^\.ends\b[^\n]*\n", "", text, flags=re.M | re.S)
@@ -133,7 +141,7 @@ def deck(bench: Path, corner: str, temp: float = 27, vdd: float = 3.3, cell: str
             raise FigureError(f"{bench} holds {count} copies of {CELL}, not one")
         text = text.replace("\n.end\n", "\n" + cell.rstrip() + "\n.end\n")
     title, _, body = text.partition("\n")
-    return header(title.lstrip("* "), corner, temp, gmin) + f".param vdd={vdd:g}\n" + body
+    return header(title.lstrip("* "), corner, temp, gmin, mim=mim) + f".param vdd={vdd:g}\n" + body
 
 
 def run_bench(bench: str, rundir: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3,

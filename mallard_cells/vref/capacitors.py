@@ -339,7 +339,7 @@ class CapacitorSheet:
         return drawing
 
     def via2_sites(self) -> list[Rect]:
-        """Where the lead may paint via2 (Magic's via2 area, the cut and its 40 nm border) to
+        """Where a caller may paint via2 (Magic's via2 area, the cut and its 40 nm border) to
         reach the sheet from metal 2: a via2 area anywhere inside one of these rectangles keeps
         capm.8 from every unit, has the sheet around it by met3.4 and stays off the windows and
         the via3 ties. Pieces narrower than a via2 are left out."""

@@ -26,8 +26,8 @@ from pathlib import Path
 
 from ..kit import magicrc
 from ..magic import MAGIC_TIMEOUT_S
-from .benches import BENCHES, CELL, INCLUDE, ROOT
-from .sizing.ngspice import SpiceError, header, run
+from .benches import BENCHES, CELL, ROOT, FigureError, deck
+from .sizing.ngspice import SpiceError, run
 
 CORNERS = {"tt": None, "ss": "high", "ff": "low"}   # the MIM corner that signoff pairs with each
 TC_LIMIT = 150.0
@@ -96,9 +96,6 @@ def extract_flat(mag: Path, workdir: Path) -> Path:
     if result.returncode != 0 or not path.exists():
         raise ExtractionError(f"magic wrote no {path.name} (exit {result.returncode}); see {workdir / 'flat.log'}")
     return path
-
-
-_QUOTED = re.compile(r'"([^"]*)"')
 
 
 def _attribute(text: str, unit_um: float, where: str) -> tuple[float, float]:
@@ -274,16 +271,10 @@ def bench_deck(bench: str, cell: str, corner: str) -> str:
     path = BENCHES / f"{bench}.spice"
     if not path.exists():
         raise ExtractionError(f"{path} was not written; run make vref")
-    text = path.read_text()
-    if not INCLUDE.search(text):
-        raise ExtractionError(f"{path} does not include the well junctions")
-    text = INCLUDE.sub(f".include {ROOT}/cells/vref/well_junctions.spice", text)
-    text, count = re.subn(rf"^\.subckt {CELL}\b.*?^\.ends\b[^\n]*\n", cell, text, flags=re.M | re.S)
-    if count != 1:
-        raise ExtractionError(f"{path} holds {count} copies of {CELL}, not one")
-    title, _, body = text.partition("\n")
-    temp = 27 if bench != "tc" else None
-    return header(title.lstrip("* "), corner, temp, mim=CORNERS[corner]) + ".param vdd=3.3\n" + body
+    try:
+        return deck(path, corner, core=cell, mim=CORNERS[corner])
+    except FigureError as error:
+        raise ExtractionError(str(error)) from None
 
 
 def run_benches(cell: str, workdir: Path, benches=("tc",)) -> dict[str, dict[str, float]]:

@@ -637,7 +637,7 @@ def _overlap(first: Rect, second: Rect) -> bool:
 def write(table: dict, builddir: Path, wells_netlist: Path | None = None) -> Path:
     """The cell under builddir/mag, its measured wells in builddir/wells.json, and the benches'
     well-junction netlist written from those measurements where wells_netlist is given."""
-    from ..vref import generate
+    from . import generate
     from .junction_check import measure_wells, write_wells
 
     builddir = Path(builddir)
@@ -662,12 +662,10 @@ def declared_markers(table: dict):
     """The rings and dummies that the table's devices and pockets ask for, counted from the table."""
     from ..markers import Declared
 
-    rings = {"p": 0, "n": 0}
-    for name, entry in table["devices"].items():
-        rings["p"] += 1     # every primitive in its own p+ ring, in the substrate or in its well
-    for item in table["pockets"].values():
-        rings["n"] += 1
-        rings["p"] += 1
+    # every device in a p+ ring of its own, in the substrate or in its well; every pocket in an
+    # n+ ring on its deep n-well and an outer p+ ring
+    pockets = len(table["pockets"])
+    rings = {"p": len(table["devices"]) + pockets, "n": pockets}
     dummies = sum(junction["dummy"] for entry in table["devices"].values() for junction in entry["junctions"])
     return Declared(rings, dummies)
 
