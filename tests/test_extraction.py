@@ -8,6 +8,7 @@ from conftest import CASES, ROOT, need
 from mallard_cells.stack import StackedArray
 from mallard_cells.vref import extraction
 from mallard_cells.vref.extraction import ExtractionError, Terminal, Transistor
+from mallard_cells.vref.sizing import ngspice
 
 TABLE = json.loads((ROOT / "cells" / "vref" / "sizing.json").read_text())
 EXT = (CASES / "extraction" / "two_devices.ext").read_text()
@@ -142,3 +143,55 @@ def test_the_worst_corner_is_named_in_either_order(values, corner):
 def test_tc_figures_missing_a_corner_fail():
     with pytest.raises(ExtractionError, match="not for"):
         extraction.tc_verdicts({"tt": 140.0, "ss": 141.0})
+
+
+# the tc figures on the repaired extraction at two tolerances
+
+REPAIRED = ROOT / "build" / "vref" / "repaired" / "mallard_vref.spice"
+TOLERANCE_SPREAD = 0.5     # ppm/C, a quarter of the bound that the temperature ops are held to
+
+
+@pytest.fixture(scope="module")
+def tc_at_two_tolerances(tmp_path_factory):
+    need("ngspice")
+    assert REPAIRED.exists(), "run make vref-tc first"
+    cell = extraction.subcircuit(REPAIRED.read_text())
+    folder = tmp_path_factory.mktemp("tc_tolerances")
+    found = {}
+    for corner in extraction.CORNERS:
+        default = ngspice.run(extraction.bench_deck("tc", cell, corner), folder / "default" / corner, "tc")
+        output, code = ngspice.execute(extraction.bench_deck("tc", cell, corner, reltol=1e-4),
+                                       folder / "tight" / corner, "tc")
+        tighter = extraction.bench_deck("tc", cell, corner, reltol=1e-4).replace(
+            ".option gmin=1e-15\n", ".option gmin=1e-15\n.option abstol=1e-16\n", 1)
+        output_abstol, _ = ngspice.execute(tighter, folder / "abstol" / corner, "tc")
+        found[corner] = (default, ngspice.figures(output), code, ngspice.failures(output),
+                         ngspice.figures(output_abstol))
+    return found
+
+
+@pytest.mark.parametrize("corner", list(extraction.CORNERS))
+def test_the_tc_figure_does_not_hang_on_the_tolerance(tc_at_two_tolerances, corner):
+    default, tight, _, _, _ = tc_at_two_tolerances[corner]
+    assert abs(tight["tc_ppm_per_c"] - default["tc_ppm_per_c"]) <= TOLERANCE_SPREAD
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=(
+        "with abstol 1e-16 as well as reltol 1e-4, VREF at 0 C and tt reads about 12 uV lower and tc "
+        "136.9 ppm/C against 138.0 at the defaults; the operating point of the extracted netlist at "
+        "0 C is not settled to that level"))),
+    "ss", "ff"])
+def test_the_tc_figure_does_not_hang_on_the_current_tolerance(tc_at_two_tolerances, corner):
+    default, _, _, _, tighter = tc_at_two_tolerances[corner]
+    assert abs(tighter["tc_ppm_per_c"] - default["tc_ppm_per_c"]) <= TOLERANCE_SPREAD
+
+
+@pytest.mark.xfail(strict=True, reason="at reltol 1e-4 the sweep from 0 to -20 C on the extracted netlist "
+                   "gets no further than -5 C at tt, -12 C at ss and -19 C at ff, where ngspice's gmin and source "
+                   "stepping fail, so tc_wide is not printed there")
+@pytest.mark.parametrize("corner", list(extraction.CORNERS))
+def test_the_wide_tc_figure_at_reltol_1e_4(tc_at_two_tolerances, corner):
+    default, tight, code, failed, _ = tc_at_two_tolerances[corner]
+    assert code == 0 and not failed
+    assert abs(tight["tc_wide_ppm_per_c"] - default["tc_wide_ppm_per_c"]) <= TOLERANCE_SPREAD

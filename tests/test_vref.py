@@ -200,8 +200,11 @@ def test_bench_without_the_well_junctions_fails():
     text = (CASES / "vref_bench_without_wells.spice").read_text()
     with pytest.raises(benches.FigureError, match="does not include"):
         benches.check_bench(text)
-    with pytest.raises(benches.FigureError, match="xwells"):
+    with pytest.raises(benches.FigureError, match="dc_state"):
         benches.check_bench(text + "\n.include $ROOT/cells/vref/well_junctions.spice\n")
+    with pytest.raises(benches.FigureError, match="xwells"):
+        benches.check_bench(text + "\n.include $ROOT/cells/vref/well_junctions.spice\n"
+                            ".include $ROOT/benches/vref/dc_state.spice\n")
 
 
 # figures in Python
@@ -303,7 +306,7 @@ HAND = [
      {"settle_ms": 1e3 * 10e-3 * math.log(100 * 100 * (1 - math.exp(-0.01))), "final_mv": 330, "settled": 1}, 1e-2),
     ("startup", "startup_2s", {"settled": 0}, 0),
     ("op", "op_divider", {"idd_na": 1.0, "vref_mv": 1000.0}, 1e-5),
-    ("noise", "noise_resistor", {"vn_uvrms": 1e6 * math.sqrt(4 * 1.380649e-23 * 300.15 * 1e6 * 99.9)}, 1e-3),
+    ("noise", "noise_resistor", {"vn_uvrms": 1e6 * math.sqrt(4 * 1.380649e-23 * 300.15 * 0.99e6 * 99.9)}, 1e-3),
 ]
 
 
@@ -347,3 +350,62 @@ def test_bench_netlist_without_the_cell_symbols_fails(tmp_path):
     need("xschem")
     with pytest.raises(RuntimeError, match="Symbol not found: mallard_vref.sym"):
         netlist(ROOT / "benches" / "vref" / "op.sch", tmp_path, bench=True)
+
+
+# the false-state check of every bench
+
+FALSE_STATES = CASES / "vref_false_states"
+
+
+def standin(case: str, **parameters) -> str:
+    lines = [f".param {name}={value}" for name, value in parameters.items()]
+    return "\n".join(lines + [(FALSE_STATES / f"{case}.spice").read_text()])
+
+
+@pytest.mark.parametrize("bench", BENCH_NAMES)
+def test_every_bench_fails_where_the_cell_returns_current_into_vdd(tmp_path, bench):
+    need("ngspice")
+    with pytest.raises(SpiceError, match="false state"):
+        benches.run_bench(bench, tmp_path, cell=standin("supply", supply="-1n"))
+
+
+NEAR_LIMITS = [
+    ("supply", {"supply": "1f"}, True),
+    ("supply", {"supply": "-1f"}, False),
+    ("ground_leak", {"leak": "10.0p"}, True),
+    ("ground_leak", {"leak": "10.2p"}, False),
+    ("nodes", {"vo_at": 0.001, "vp_at": 0.1, "vx_at": 0.1, "vref_at": 0.1}, True),
+    ("nodes", {"vo_at": -0.001, "vp_at": 0.1, "vx_at": 0.1, "vref_at": 0.1}, False),
+    ("nodes", {"vo_at": 3.299, "vp_at": 0.1, "vx_at": 0.1, "vref_at": 0.1}, True),
+    ("nodes", {"vo_at": 3.301, "vp_at": 0.1, "vx_at": 0.1, "vref_at": 0.1}, False),
+    ("nodes", {"vo_at": 0.4, "vp_at": 3.301, "vx_at": 0.1, "vref_at": 0.1}, False),
+    ("nodes", {"vo_at": 0.4, "vp_at": 0.1, "vx_at": -0.001, "vref_at": 0.1}, False),
+    ("nodes", {"vo_at": 0.4, "vp_at": 0.1, "vx_at": 0.1, "vref_at": -0.001}, False),
+    ("nodes", {"vo_at": 0.4, "vp_at": 0.1, "vx_at": 0.1, "vref_at": 3.301}, False),
+]
+
+
+@pytest.mark.parametrize("case, parameters, held", NEAR_LIMITS,
+                         ids=[f"{case}-{'-'.join(map(str, values.values()))}" for case, values, _ in NEAR_LIMITS])
+def test_the_state_check_just_inside_and_past_each_limit(tmp_path, case, parameters, held):
+    # VDD must source current, the VDD and VSS currents agree within 1 %, and every probe node
+    # lies strictly between the rails (VDD is 3.3 V in the op bench)
+    need("ngspice")
+    cell = standin(case, **parameters)
+    if held:
+        assert benches.run_bench("op", tmp_path, cell=cell)["idd_na"] > 0
+    else:
+        with pytest.raises(SpiceError, match="false state in the operating point"):
+            benches.run_bench("op", tmp_path, cell=cell)
+
+
+def test_the_tc_bench_fails_on_a_state_that_turns_false_when_hot(tmp_path):
+    need("ngspice")
+    with pytest.raises(SpiceError, match="false state in the sweep from 27 to 85 C"):
+        benches.run_bench("tc", tmp_path, cell=standin("tc_returns_when_hot"))
+
+
+def test_the_tc_bench_fails_on_a_sweep_that_stops_early(tmp_path):
+    need("ngspice")
+    with pytest.raises(SpiceError, match="sweep from 0 to -20 C stopped early"):
+        benches.run_bench("tc", tmp_path, cell=standin("tc_no_solution_when_cold"))

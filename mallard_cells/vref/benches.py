@@ -15,10 +15,12 @@ BENCHES = ROOT / "build" / "vref" / "benches"
 CELL = "mallard_vref"
 WELLS_CELL = "mallard_vref_wells"
 INCLUDE = re.compile(r"^\.include \$ROOT/cells/vref/well_junctions\.spice\s*$", re.M)
+STATE_INCLUDE = re.compile(r"^\.include \$ROOT/benches/vref/dc_state\.spice\s*$", re.M)
 RAMP = 100e-6
 SETTLE_BAND = 0.01
-# sweep data that each bench writes, with its spans
-TC_SPANS = {"tc_sweep.txt": (0.0, 85.0), "tc_wide_sweep.txt": (-20.0, 85.0)}
+# the tc bench sweeps out from 27 C: up to 85 C, down to 0 C, then on down to -20 C
+TC_SPAN = (0.0, 85.0)
+TC_WIDE_SPAN = (-20.0, 85.0)
 LS_SPAN = (1.2, 3.3)
 PSRR_SPAN = (1.0, 10e3)
 
@@ -88,11 +90,12 @@ def recompute(bench: str, rundir: Path) -> dict[str, float]:
     """The figures of one bench from the sweep data that its run left in rundir."""
     rundir = Path(rundir)
     if bench == "tc":
-        found = {}
-        for file, name in (("tc_sweep.txt", "tc_ppm_per_c"), ("tc_wide_sweep.txt", "tc_wide_ppm_per_c")):
-            table = read_table(rundir / file, ["temp-sweep", "v(vref)"])
-            found[name] = float(box_spread(table["temp-sweep"], table["v(vref)"], TC_SPANS[file], name))
-        return found
+        hot, cold, wide = (read_table(rundir / file, ["temp-sweep", "v(vref)"])
+                           for file in ("tc_hot.txt", "tc_cold.txt", "tc_wide.txt"))
+        temps, values = _joined([cold, hot], "tc_ppm_per_c")
+        wide_temps, wide_values = _joined([wide, cold, hot], "tc_wide_ppm_per_c")
+        return {"tc_ppm_per_c": box_spread(temps, values, TC_SPAN, "tc_ppm_per_c"),
+                "tc_wide_ppm_per_c": box_spread(wide_temps, wide_values, TC_WIDE_SPAN, "tc_wide_ppm_per_c")}
     if bench == "ls":
         table = read_table(rundir / "ls_sweep.txt", ["v-sweep", "v(vref)"])
         return {"ls_ppm_per_v": float(box_spread(table["v-sweep"], table["v(vref)"], LS_SPAN, "ls_ppm_per_v"))}
@@ -107,6 +110,23 @@ def recompute(bench: str, rundir: Path) -> dict[str, float]:
     raise FigureError(f"no second computation for bench {bench!r}")
 
 
+def _joined(sweeps: list[dict], name: str) -> tuple[list[float], list[float]]:
+    """Sweeps that each start where the one before them ends, in rising order and with the shared
+    points once."""
+    temps, values = [], []
+    for sweep in sweeps:
+        scale, data = sweep["temp-sweep"], sweep["v(vref)"]
+        if scale[0] > scale[-1]:
+            scale, data = scale[::-1], data[::-1]
+        if temps:
+            if abs(scale[0] - temps[-1]) > 1e-9:
+                raise FigureError(f"{name}: a sweep starts at {scale[0]:g} C, not where the last ended ({temps[-1]:g} C)")
+            scale, data = scale[1:], data[1:]
+        temps += list(scale)
+        values += list(data)
+    return temps, values
+
+
 def printed(path: Path, expect=()) -> dict[str, float]:
     path = Path(path)
     if not path.exists():
@@ -115,16 +135,20 @@ def printed(path: Path, expect=()) -> dict[str, float]:
 
 
 def deck(bench: Path, corner: str, temp: float = 27, vdd: float = 3.3, cell: str | None = None,
-         gmin: float = GMIN, core: str | None = None, mim: str | None = None) -> str:
+         gmin: float = GMIN, core: str | None = None, mim: str | None = None, reltol: float | None = None) -> str:
     """A netlisted bench as ngspice runs it: models, gmin, temperature and {vdd} in front.
 
     cell replaces both the reference and its well junctions by a stand-in that defines
     mallard_vref and mallard_vref_wells; core replaces the reference alone and keeps the well
-    junctions. mim moves the capacitors to their high or low corner.
+    junctions. mim moves the capacitors to their high or low corner, and reltol replaces ngspice's
+    default of 1e-3.
     """
     text = Path(bench).read_text()
     if not INCLUDE.search(text):
         raise FigureError(f"{bench} does not include the well junctions")
+    if not STATE_INCLUDE.search(text):
+        raise FigureError(f"{bench} does not include the false-state check")
+    text = STATE_INCLUDE.sub(f".include {ROOT}/benches/vref/dc_state.spice", text)
     if cell is not None and core is not None:
         raise FigureError("a stand-in replaces either the reference with its wells or the reference alone")
     if cell is None:
@@ -141,7 +165,8 @@ def deck(bench: Path, corner: str, temp: float = 27, vdd: float = 3.3, cell: str
             raise FigureError(f"{bench} holds {count} copies of {CELL}, not one")
         text = text.replace("\n.end\n", "\n" + cell.rstrip() + "\n.end\n")
     title, _, body = text.partition("\n")
-    return header(title.lstrip("* "), corner, temp, gmin, mim=mim) + f".param vdd={vdd:g}\n" + body
+    options = "" if reltol is None else f".option reltol={reltol:g}\n"
+    return header(title.lstrip("* "), corner, temp, gmin, mim=mim) + options + f".param vdd={vdd:g}\n" + body
 
 
 def run_bench(bench: str, rundir: Path, corner: str = "tt", temp: float = 27, vdd: float = 3.3,
@@ -217,9 +242,12 @@ _BENCH_WELLS = re.compile(rf"^xwells\s+(\S+\s+){{6}}{WELLS_CELL}\s*$", re.M)
 
 
 def check_bench(text: str, name: str = "bench") -> None:
-    """A bench deck must include the well junctions and hang them on the cell as xwells."""
+    """A bench deck must include the well junctions and the false-state check, and hang the
+    junctions on the cell as xwells."""
     if not INCLUDE.search(text):
         raise FigureError(f"{name} does not include $ROOT/cells/vref/well_junctions.spice")
+    if not STATE_INCLUDE.search(text):
+        raise FigureError(f"{name} does not include $ROOT/benches/vref/dc_state.spice")
     if len(_BENCH_WELLS.findall(text)) != 1:
         raise FigureError(f"{name} has no single instance xwells of {WELLS_CELL}")
 

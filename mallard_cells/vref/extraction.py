@@ -267,12 +267,12 @@ def subcircuit(text: str) -> str:
 BENCHES_RUN = ("tc", "ls", "psrr", "op", "startup")
 
 
-def bench_deck(bench: str, cell: str, corner: str) -> str:
+def bench_deck(bench: str, cell: str, corner: str, reltol: float | None = None) -> str:
     path = BENCHES / f"{bench}.spice"
     if not path.exists():
         raise ExtractionError(f"{path} was not written; run make vref")
     try:
-        return deck(path, corner, core=cell, mim=CORNERS[corner])
+        return deck(path, corner, core=cell, mim=CORNERS[corner], reltol=reltol)
     except FigureError as error:
         raise ExtractionError(str(error)) from None
 

@@ -152,6 +152,21 @@ def read_table(path: Path, columns=()) -> dict[str, list[float]]:
 
 def run(deck: str, rundir: Path, name: str = "run", expect=()) -> dict[str, float]:
     """Run one deck in batch in its own folder and return what it printed."""
+    output, code = execute(deck, rundir, name)
+    found = failures(output)
+    if code != 0 or found:
+        detail = "\n".join(found[:10]) or output[-2000:]
+        raise SpiceError(f"ngspice failed on {Path(rundir) / name}.sp (exit {code}):\n{detail}")
+    return figures(output, expect)
+
+
+def failures(output: str) -> list[str]:
+    """The lines of an ngspice output that mean a run, or part of it, has no answer."""
+    return [line for line in output.splitlines() if _FAILURE.search(line)]
+
+
+def execute(deck: str, rundir: Path, name: str = "run") -> tuple[str, int]:
+    """Run one deck in batch in its own folder; its output and exit code, judged by the caller."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(SPICEINIT)
@@ -167,8 +182,4 @@ def run(deck: str, rundir: Path, name: str = "run", expect=()) -> dict[str, floa
         raise SpiceError(f"ngspice did not finish {path} in {TIMEOUT_S} s") from None
     output = result.stdout + result.stderr
     (rundir / f"{name}.out").write_text(output)
-    failures = [line for line in output.splitlines() if _FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        detail = "\n".join(failures[:10]) or output[-2000:]
-        raise SpiceError(f"ngspice failed on {path} (exit {result.returncode}):\n{detail}")
-    return figures(output, expect)
+    return output, result.returncode

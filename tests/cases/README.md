@@ -32,8 +32,9 @@ names into its own temporary folder.
 vref_standins/ holds hand-written stand-ins for the reference cell and its well junctions, for
 the hand calculations of the reference's benches. Each defines mallard_vref with an ideal source,
 resistors or capacitors whose figure is known by hand (its first lines give the value), and an
-empty mallard_vref_wells. vref_bench_without_wells.spice is a hand-written op bench that leaves
-out the well junction include.
+empty mallard_vref_wells. Each also draws current from VDD and holds VO, VP and VX at VREF, so
+that the benches' state check passes. vref_bench_without_wells.spice is a hand-written op bench
+that leaves out the well junction include.
 
 redrawn_sizing.json is the sizing table of the first study after `python -m
 mallard_cells.vref.sizing --redraw` drew M3 in two rows. It is generated, and the tests of the
@@ -46,3 +47,13 @@ unit that the reader passes over. two_devices.spice holds the same two devices a
 writes them, the dummy with the whole VO node (52.7069 um2) in place of its empty terminal.
 
 junction_check/ holds the inputs of the extracted junction check; its README gives them.
+
+second_extraction/ holds the drawing of the small layout on which KLayout's split of shared
+diffusion is compared with Magic's; its README gives it.
+
+vref_false_states/ holds hand-written stand-ins for the reference core in false states, for the
+tests of the benches' state check: VDD sourcing or returning a set current (supply.spice), a
+set current that bypasses VSS (ground_leak.spice), VO, VP, VX and VREF held at set voltages
+(nodes.spice), a current that turns back into VDD above 60 C (tc_returns_when_hot.spice) and a
+VREF with no value below -10.5 C (tc_no_solution_when_cold.spice). The tests give each its
+parameters with .param lines.
