@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 HOME_XSCHEM := $(HOME)/.xschem
 CONFIGS := signoff/primitives.toml signoff/vref.toml
 
-.PHONY: all layouts vref vref-extracted check-markers signoff test sizing clean
+.PHONY: all layouts vref vref-tc vref-extracted check-markers signoff test sizing clean
 
 all: signoff
 
@@ -27,15 +27,18 @@ vref: $(BIN)/mallard | $(HOME_XSCHEM)
 	$(BIN)/python -m mallard_cells.cli netlist benches/vref/*.sch --bench --out build/vref/benches --library cells/vref
 
 # signoff's netlist gives each shorted dummy its whole node's junction area (vref:spec:tc), so
-# the own checks run on that netlist with the dummies' drawn junctions put back
-vref-extracted: vref
+# the own checks run on that netlist with the dummies' drawn junctions put back; vref-tc is also
+# the command of the m3_half_width fault
+vref-tc: vref
 	signoff extract signoff/vref.toml
 	$(BIN)/python -m mallard_cells.vref.extraction repair --netlist build/extracted/mallard_vref.spice \
 		--mag build/vref/mag/mallard_vref.mag --out build/vref/repaired
-	$(BIN)/python -m mallard_cells.vref.junction_check --netlist build/vref/repaired/mallard_vref.spice \
-		--wells build/vref/wells.json --table cells/vref/sizing.json
 	$(BIN)/python -m mallard_cells.vref.extraction tc --netlist build/vref/repaired/mallard_vref.spice \
 		--out build/vref/repaired
+
+vref-extracted: vref-tc
+	$(BIN)/python -m mallard_cells.vref.junction_check --netlist build/vref/repaired/mallard_vref.spice \
+		--wells build/vref/wells.json --table cells/vref/sizing.json
 
 check-markers: layouts vref
 	$(BIN)/python -m mallard_cells.cli check-markers --all
@@ -44,11 +47,11 @@ check-markers: layouts vref
 signoff: layouts vref
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: layouts vref
+# the tests of the second extraction and of the temperature ops read the extracted netlist
+test: layouts vref-extracted
 	$(BIN)/python -m pytest -q -rx
 	$(BIN)/python -m mallard_cells.cli check-markers --all
 	$(BIN)/python -m mallard_cells.vref.layout --check-markers --out build/vref
-	$(MAKE) vref-extracted
 	signoff lock
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
