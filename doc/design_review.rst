@@ -640,8 +640,9 @@ signoff/vref.toml`` (signoff 1.6c) of this change. These findings came from its 
        the tc row stays open with a 'tool:' reason, and an own check stands in: signoff's
        netlist with each shorted device's drawn junctions, every other transistor held to a
        flat Magic extraction, and the tc bench at tt, ss and ff
-     - ``make vref-extracted`` (``mallard_cells.vref.extraction``, ``tests/test_extraction.py``):
-       137.1, 137.3 and 141.0 ppm/C
+     - ``make vref-tc`` (``mallard_cells.vref.extraction``, ``tests/test_extraction.py``):
+       138.0, 134.9 and 141.0 ppm/C with the benches of the state check (W3), 137.1, 137.3 and
+       141.0 before them
      - open, tool
    * - L2
      - Magic's extractor itself gives a shorted dummy less than its drawn diffusion
@@ -660,6 +661,7 @@ signoff/vref.toml`` (signoff 1.6c) of this change. These findings came from its 
        column; the probe read only the metal over the contact, so M3's right join bar sat 110 nm
        from the last column, and the ringed M3 of the table had two met1.2 errors in a Magic
        run of its full rules on that part alone during this change
+     - medium
      - the probe of a kit device takes the slivers into each column's metal, and probes cached
        before are probed again
      - Magic's full rules and the kit's KLayout deck on the reference in ``signoff/vref.toml``;
@@ -685,3 +687,60 @@ signoff/vref.toml`` (signoff 1.6c) of this change. These findings came from its 
        two port nets apart
      - the fault ``vo_short_vdd`` of ``signoff/vref.toml``, caught by the ls row
      - fixed
+
+Review of the extracted reference
+---------------------------------
+
+The extracted reference was reviewed once more with a second extraction of the same GDS and with
+the tc bench rerun at tighter solver tolerances. Of its findings, W1 and W3 are recorded here.
+W3's figures were rerun here with the tc bench of the layout change on the repaired netlist at
+tt: 9051.4 ppm/C for tc_wide at reltol 1e-4 and 7838.9 ppm/C for tc at 1e-5, as the review
+gave, each after one transient operating point in ngspice's log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 6 22 20 8
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - W1
+     - signoff's extraction counts a shorted dummy's node twice (L1 seen from a second extractor)
+     - Magic's .ext gives each of the six stack dummies the strip on one side only, and ext2spice
+       writes the node's whole junction area on the empty terminal: 59.7 um2 of VO diffusion on
+       bodies at VREF where 9.28 um2 is drawn
+     - high
+     - the tc row stands as a 'tool:' row; the own check gives the six dummies their drawn
+       junctions and is the command of the ``m3_half_width`` fault; KLayout's MOS4 extraction of
+       the same GDS is held to the repaired netlist device by device
+     - ``make vref-tc``, which fails on M3 at half width (371.7, 362.4 and 401.3 ppm/C at tt, ss
+       and ff in the fault run of ``signoff run signoff/vref.toml``, signoff 1.6c, of this
+       change); ``tests/test_second_extraction.py`` (all 56 transistors within 0.001 um2 and um;
+       Magic's own figures differ on the six shorted dummies alone)
+     - open, tool: the tc row; the fault catches
+   * - W3
+     - DC solutions on the extracted netlist can be false
+     - with reltol 1e-5 the tc sweep starts on a state in which the cell returns up to 16 uA
+       into VDD and VREF reads 56 mV at 0 C (7839 ppm/C at tt); at 1e-4 the -20 to 85 C sweep
+       does so (9051 ppm/C) where the default gives 174.2. Each is the end of ngspice's
+       transient fallback (10 us), which runs after gmin and source stepping fail and is no
+       DC solution here. Another such state, drawn with a source on VSS, took 25.7 uA from VDD
+       with the VDD and VSS currents equal and every node inside the rails
+     - medium
+     - every bench includes ``benches/vref/dc_state.spice``, which turns the transient fallback
+       off, so a failed point stops the run, and fails a state in which VDD does not source the
+       current, the VDD and VSS currents differ by more than 1 % or VO, VP, VX or VREF leaves
+       the rails; the tc bench sweeps out from 27 C and fails a sweep that stops early; the tc
+       figure by a second method, operating points stepped out from 27 C
+     - ``test_every_bench_fails_where_the_cell_returns_current_into_vdd``,
+       ``test_the_state_check_just_inside_and_past_each_limit``,
+       ``test_the_tc_bench_fails_on_a_state_that_turns_false_when_hot``,
+       ``test_the_tc_bench_fails_on_a_sweep_that_stops_early``,
+       ``test_the_tc_figure_does_not_hang_on_the_tolerance`` and the temperature ops of the
+       reference layout page
+     - fixed for tc (within 0.13 ppm/C at reltol 1e-4 and the default); tc_wide at 1e-4 open:
+       the sweep below 0 C gets no further than -5 C at tt (listed miss)

@@ -76,7 +76,8 @@ from ``{vdd}`` and prints its figures under the names of the specification.
      - analysis
      - figures
    * - tc
-     - .dc of temperature from 0 to 85 C and from -20 to 85 C in 1 C steps; box method
+     - .dc of temperature in 1 C steps out from 27 C, up to 85 C, down to 0 C and on to -20 C;
+       box method
      - tc_ppm_per_c, tc_wide_ppm_per_c
    * - ls
      - .dc of VDD from 1.2 to 3.3 V in 10 mV steps; box method
@@ -98,6 +99,14 @@ from ``{vdd}`` and prints its figures under the names of the specification.
 
 A start-up that has not settled by 5 s prints ``settled = 0`` and no settle_ms, so the row is not
 measured and fails.
+
+Every bench feeds VSS from a 0 V source and includes ``benches/vref/dc_state.spice`` after the
+well junctions. It turns off ngspice's transient fallback for an operating point that fails,
+and each bench checks every point of its DC analyses, and the operating point ahead of its .ac,
+.noise or transient, for a false state: VDD must source the current, the VDD and VSS currents
+must agree within 1 % of it, and VO, VP, VX and VREF must lie strictly between the rails. A
+bench that finds a false state, or a sweep that stops early, prints an error and no further
+figure and exits 1 (reference layout page, section False states and solver tolerance).
 
 Results on the schematic
 ------------------------
