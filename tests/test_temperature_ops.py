@@ -54,7 +54,7 @@ def test_a_missing_solution_fails(tmp_path):
 @pytest.mark.parametrize("garbled, message", [
     (RAW.rsplit("\t", 1)[0], "5 values for 6 variables"),
     (RAW.replace("1.292130050135716e-01", "1.29213005013.5716e-01"), "is not a number"),
-    (RAW.replace("1.292130050135716e-01", "nan"), "is not finite"),
+    (RAW.replace("1.292130050135716e-01", "nan"), "is not a finite number"),
     (RAW.replace("No. Variables: 6", "No. Variables: 7"), "variable 6 is unread"),
     (RAW.replace("\t4\tv(vref)", "\t4\tv(vrf)"), "no v\\(vref\\)"),
     (RAW.replace("Operating Point", "DC transfer characteristic"), "not a real operating point"),

@@ -27,7 +27,7 @@ from pathlib import Path
 
 from .benches import BENCHES, TC_SPAN, FigureError, box_spread, deck
 from .extraction import CORNERS, ExtractionError, bench_deck, subcircuit
-from .sizing.ngspice import SpiceError, run
+from .sizing.ngspice import SpiceError, parse_number, run
 
 OP_BENCH = BENCHES / "op.spice"
 START = 27
@@ -102,11 +102,9 @@ def read_solution(path: Path) -> dict[str, float]:
     nodes = {}
     for (name, kind), text in zip(variables, values[1:]):
         try:
-            value = float(text)
-        except ValueError:
-            raise SolutionError(f"{path}: {name} = {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise SolutionError(f"{path}: {name} = {text} is not finite")
+            value = parse_number(text)
+        except SpiceError as error:
+            raise SolutionError(f"{path}: {name}: {error}") from None
         match = re.fullmatch(r"v\((.+)\)", name)
         if kind == "voltage" and match and "#" not in name:
             nodes[match[1]] = value
