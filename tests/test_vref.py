@@ -286,6 +286,20 @@ def test_bench_figures_against_python(runs, name):
         assert printed[key] == pytest.approx(value, rel=2e-5, abs=1e-9), key
 
 
+def _sweep_file(path, temps):
+    path.write_text("temp-sweep v(vref)\n" + "".join(f"{temp:g} 0.1\n" for temp in temps))
+
+
+def test_recompute_joins_the_three_tc_sweeps_and_refuses_a_gap(tmp_path):
+    _sweep_file(tmp_path / "tc_hot.txt", range(27, 86))
+    _sweep_file(tmp_path / "tc_cold.txt", range(27, -1, -1))
+    _sweep_file(tmp_path / "tc_wide.txt", range(0, -21, -1))
+    assert benches.recompute("tc", tmp_path) == {"tc_ppm_per_c": 0.0, "tc_wide_ppm_per_c": 0.0}
+    _sweep_file(tmp_path / "tc_wide.txt", range(-1, -21, -1))
+    with pytest.raises(benches.FigureError, match="not where the last ended"):
+        benches.recompute("tc", tmp_path)
+
+
 def test_recompute_without_sweep_data_fails(tmp_path):
     with pytest.raises(SpiceError, match="was not written"):
         benches.recompute("tc", tmp_path)
