@@ -30,7 +30,7 @@ THIN = "sky130_fd_pr__nfet_01v8"
 THICK = "sky130_fd_pr__nfet_g5v0d10v5"
 METALS = ("li1", "met1", "met2", "met3", "met4", "met5")
 CUTS = ("mcon", "via", "via2", "via3", "via4")    # each joins a metal to the next one up
-FRONT = ("diff", "tap", "nsdm", "psdm", "poly", "licon1", "nwell", "dnwell", "hvi")
+FRONT = ("diff", "tap", "nsdm", "psdm", "poly", "licon1", "nwell", "hvi")
 TOLERANCE = MATCH
 FIGURES = ("ad", "as", "pd", "ps")
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -123,7 +123,7 @@ def extract(gds: Path, lyp: Path | None = None) -> list[Transistor]:
             l2n.register(region, name)
             return region
 
-        diff, tap, nsdm, psdm, poly, licon, nwell, dnwell, hvi = (drawn(f"{name}.drawing") for name in FRONT)
+        diff, tap, nsdm, psdm, poly, licon, nwell, hvi = (drawn(f"{name}.drawing") for name in FRONT)
         chip = l2n.make_polygon_layer(extent, "extent")
 
         # front end
@@ -133,7 +133,8 @@ def extract(gds: Path, lyp: Path | None = None) -> list[Transistor]:
         thick = derived(gate & hvi, "thick_gate")
         thin = derived(gate - hvi, "thin_gate")
         ptap = derived(tap & psdm, "ptap")
-        body = derived((chip - nwell - dnwell) + (dnwell - nwell), "body")
+        # the n-well ring of each pocket keeps its p-well apart from the substrate
+        body = derived(chip - nwell, "body")
 
         stray = (poly & diff) - nsdm
         if not stray.is_empty():
