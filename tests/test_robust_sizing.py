@@ -128,10 +128,47 @@ def test_only_the_junctions_into_vp_and_vref_are_scaled(tmp_path):
     assert diodes == {"dpw_m2", "dpw_m4"}
 
 
-@pytest.mark.parametrize("scale", [0.0, -0.8])
+@pytest.mark.parametrize("scale", [0.0, -0.8, {"vp": 0.0}, {"vref": -1.0}])
 def test_a_junction_scale_of_zero_or_less_is_refused(tmp_path, scale):
     with pytest.raises(ValueError, match="leakage scale"):
         reference_netlist(sizing("C", "vdd"), tmp_path, leakage=scale)
+
+
+def test_an_unknown_junction_set_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="no junction set"):
+        reference_netlist(sizing("C", "vdd"), tmp_path, leakage={"vo": 1.2})
+
+
+def _areas(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        numbers = dict(re.findall(r"(\w+)=(\S+)", line))
+        if "sky130_fd_pr__nfet" in line:
+            found[words[0].lower()] = {key: float(numbers[key]) for key in ("ad", "as")}
+        elif words and words[0].startswith("xd"):
+            found[words[0].lower()] = {"area": float(numbers["area"])}
+    return found
+
+
+def test_each_set_of_variant_d_scales_on_its_own(tmp_path):
+    need("magic")
+    table = sizing("D", "vdd")
+    drawn = _areas(reference_netlist(table, tmp_path))
+    for name, factors in (("vp", (1.2, 1.0, 1.0)), ("vref", (1.0, 1.2, 1.0)), ("m4_inner", (1.0, 1.0, 1.2))):
+        grown = _areas(reference_netlist(table, tmp_path, leakage=study.leakage_of(factors)))
+        changed = {instance for instance in drawn if grown[instance] != drawn[instance]}
+        if name == "vp":
+            # M2's drain on VO in the VP p-well and that p-well's diode
+            assert {"xm2_m1", "xdpw_m2"} <= changed and not any(item.startswith("xm4") for item in changed)
+        elif name == "vref":
+            assert any(item.startswith("xm3") for item in changed)
+            assert "xm4_m1_4" in changed and "xm4_m1_2" not in changed
+        else:
+            assert changed == {"xm4_m1_1", "xm4_m1_2", "xm4_m1_3", "xm4_m1_4"}
+            assert grown["xm4_m1_2"]["ad"] == pytest.approx(1.2 * drawn["xm4_m1_2"]["ad"], rel=1e-5)
+    # in D there is no p-well on VREF
+    assert "xdpw_m4" not in drawn
 
 
 def _result(values_by_temp):
@@ -144,9 +181,47 @@ def _result(values_by_temp):
 def test_robust_tc_takes_the_worst_scale_in_either_order():
     flat = _result({0.0: 0.1, 85.0: 0.1001})
     steep = _result({0.0: 0.1, 85.0: 0.102})
+    low, high = (0.8, 1.0, 1.0), (1.2, 0.8, 1.0)
     for order in ((flat, steep), (steep, flat)):
-        scaled = {("tt", 0.8): order[0], ("tt", 1.2): order[1]}
+        scaled = {("tt", low): order[0], ("tt", high): order[1]}
         assert study.robust_tc(scaled)["tt"] == pytest.approx(0.002 / (0.101 * 85) * 1e6)
+        worst = high if order[1] is steep else low
+        assert study.worst_points(scaled) == {"tt": study.point_name(worst)}
+
+
+def test_the_worst_point_leaves_out_the_leakage_off():
+    flat = _result({0.0: 0.1, 85.0: 0.1001})
+    steep = _result({0.0: 0.1, 85.0: 0.102})
+    scaled = {("ss", study.NOMINAL): flat, ("ss", study.LEAKAGE_OFF): steep}
+    assert study.worst_points(scaled) == {"ss": "vp 1, vref 1, m4_inner 1"}
+
+
+def test_grid_points_of_c_and_d():
+    c_points, d_points = study.grid_points("C"), study.grid_points("D")
+    assert len(c_points) == 9 and len(set(c_points)) == 9
+    assert len(d_points) == 27 and len(set(d_points)) == 27
+    assert all(point[2] == 1.0 for point in c_points)
+    assert study.NOMINAL in c_points and study.NOMINAL in d_points
+    assert (0.8, 1.2, 1.0) in c_points and (1.2, 0.8, 0.8) in d_points
+    assert study.leakage_of((0.8, 1.2, 1.0)) == {"vp": 0.8, "vref": 1.2, "m4_inner": 1.0}
+    with pytest.raises(ValueError, match="grid point"):
+        study.leakage_of((0.8, 1.2))
+
+
+def _shares_result(leakage_vp, branch_vp, leakage_vref, branch_vref):
+    temps = np.array([27.0, 85.0])
+    supplies = np.array([1.2, 3.3])
+    grid = lambda hot: np.array([[1.0, 1.0], hot])
+    return Result("x", "ss", temps, supplies, {}, np.zeros((2, 2)),
+                  {"M1": grid(branch_vp), "M3": grid(branch_vref)},
+                  {"vp": grid(leakage_vp), "vref": grid(leakage_vref)})
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.05), (0.05, 0.02)])
+def test_leakage_share_is_the_larger_of_the_two_supplies(first, second):
+    found = study.leakage_shares(_shares_result([first, second], [1.0, 1.0], [1.0, 3.0], [100.0, 100.0]))
+    assert found["vp"] == pytest.approx(0.05)
+    assert found["vref"] == pytest.approx(0.03)
 
 
 def test_shares_add_up_to_the_worst_figure():
@@ -277,7 +352,7 @@ def test_search_ranks_the_same_at_one_and_three_workers(tmp_path):
     ranked = {}
     for workers in (1, 3):
         found = study.search([study.START], "C", "vdd", 0.74, tmp_path / f"w{workers}", workers, seed=5,
-                             population=3, generations=1, log=lambda text: None, scales=(study.NOMINAL,))
+                             population=3, generations=1, log=lambda text: None, points=(study.NOMINAL,))
         ranked[workers] = [(item.name, item.genes, item.score, item.failed) for item in found]
     assert len(ranked[1]) == 6
     assert any(math.isfinite(score) for _, _, score, _ in ranked[1])
@@ -307,17 +382,23 @@ def test_three_attempts_each_change_a_different_part():
     assert len(attempts) == 3
     changed = []
     for name, change, trials in attempts:
-        assert len(trials) == 5 and change
+        assert len(trials) in (5, 6) and change
         keys = set().union(*({key for key in trial if trial[key] != kept[key]} for trial in trials))
         changed.append(keys - {"m3_w"})
-    assert changed == [{"m3_l"}, {"m1_w", "m2_w"}, {"m4_w"}]
-    # the shorter M3 is one grid step shorter, and its trial at 1.0 holds W3 / L3
-    shorter = attempts[0][2][1]
-    assert shorter["m3_l"] == 4 and shorter["m3_w"] / shorter["m3_l"] == pytest.approx(576 / 5, rel=1e-3)
-    # narrower M1 and M2 at 0.7 keep K with W3 at 0.49 of its width
-    narrower = attempts[1][2][2]
-    assert (narrower["m1_w"], narrower["m2_w"]) == (0.42, 89.6)
-    assert narrower["m3_w"] == pytest.approx(576 * 0.7 * 0.7, rel=1e-3)
+    assert changed == [{"m3_l"}, {"m2_l", "m2_w"}, {"m4_w"}]
+    # the shortest M3 is the grid's least length, and its trial at 1.0 holds W3 / L3
+    shortest = attempts[0][2][-1]
+    assert shortest["m3_l"] == 1 and shortest["m3_w"] / shortest["m3_l"] == pytest.approx(576 / 5, rel=1e-3)
+    # the shorter M2 is one grid step shorter, and its trial at 1.0 holds W2 / L2 and W3
+    shorter = attempts[1][2][3]
+    assert shorter["m2_l"] == 0.4 and shorter["m2_w"] / shorter["m2_l"] == pytest.approx(128 / 0.5, rel=1e-3)
+    assert shorter["m3_w"] == 576
+    assert attempts[2][2][0]["m4_w"] == 32
+
+
+@pytest.mark.parametrize("co, cr, holds", [(4, 3, True), (0, 1, True), (5, 2, False), (4, 4, False), (2, 0, True)])
+def test_capacitor_pairs_that_the_sheet_can_draw(co, cr, holds):
+    assert study.sheet_holds(co, cr) is holds
 
 
 def test_attempt_at_the_shortest_m3_stays_on_the_grid():
@@ -402,7 +483,7 @@ def test_floorplan_box_of_a_thin_stack_is_its_drawing(tmp_path):
 
 # the K check on the committed sizing table (design review V1)
 
-K_MISSES = {"tt": 1.33, "ff": 1.45}
+K_MISSES = {"tt": 1.48, "ss": 1.37, "ff": 1.58}
 
 
 @pytest.mark.parametrize("corner", [

@@ -7,7 +7,7 @@ import pytest
 from conftest import CASES, ROOT, need
 from mallard_cells.vref.sizing import bounds, figures
 from mallard_cells.vref.sizing.benches import operating_point
-from mallard_cells.vref.sizing.circuit import Capacitor, DeviceSize, Sizing
+from mallard_cells.vref.sizing.circuit import Capacitor, DeviceSize, Sizing, body, pockets
 from mallard_cells.vref.sizing.evaluate import CURRENTS, NODES, Result, probes
 from mallard_cells.vref.sizing.netlist import (DEEP_WELL_DIODE, DIODE_CARDS, WELL_DIODE, NetlistError, check_pockets,
                                           reference_netlist, well_diodes_of)
@@ -229,6 +229,22 @@ def test_well_diodes_of_variant_c_on_named_nets(tmp_path):
     # every transistor with its drawn junctions
     assert all(re.search(r" ad=\S+ as=\S+ pd=\S+ ps=\S+$", line) for line in text.splitlines()
                if "sky130_fd_pr__nfet" in line)
+
+
+def test_variant_d_keeps_m4_in_the_substrate(tmp_path):
+    need("magic")
+    table = sizing("D", "vdd")
+    assert body("D", "M4") == "vss" and body("D", "M2") == "vp"
+    stage_two = [item for item in pockets("D", "vdd") if item.name == "dnw_stage2"]
+    assert [item.devices for item in stage_two] == [("M2",)] and stage_two[0].net == "vo"
+    text = reference_netlist(table, tmp_path)
+    diodes = {(model, anode, cathode) for _, model, anode, cathode in well_diodes_of(text)}
+    assert (WELL_DIODE, "vp", "vo") in diodes and (WELL_DIODE, "vref", "vo") not in diodes
+    assert all(line.split()[4] == "vss" for line in text.splitlines() if line.lower().startswith("xm4_"))
+    # an M4 p-well that D does not draw is refused
+    stray = text.replace(".ends", "xdpw_m4 vref vo sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40\n.ends")
+    with pytest.raises(NetlistError, match="in no pocket of variant D"):
+        check_pockets(stray, table)
 
 
 def test_pockets_on_their_own_sources(tmp_path):

@@ -24,6 +24,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--variant-population", type=int, default=24)
     parser.add_argument("--variant-generations", type=int, default=6)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--resume", action="store_true",
+                        help="take the stage-one variants from the last run's checkpoint and run stage two again")
     parser.add_argument("--render", action="store_true",
                         help="rewrite the table and the report from the last run's results, running nothing")
     parser.add_argument("--redraw", action="store_true",
@@ -55,7 +57,8 @@ def main(argv: list[str] | None = None) -> int:
         report = pickle.loads(RESULTS.read_bytes())
     else:
         report = run_study(args.workers, args.population, args.generations, args.variant_population,
-                           args.variant_generations, args.seed, log=lambda text: print(text, flush=True))
+                           args.variant_generations, args.seed, log=lambda text: print(text, flush=True),
+                           resume=args.resume)
         RESULTS.write_bytes(pickle.dumps(report))
     write_sizing(report, SIZING)
     REPORT.write_text(render(report))

@@ -33,11 +33,12 @@ ROLES = {role.name: role for role in (
 )}
 
 # devices moved into isolated p-wells, each body tied to its own source
-ISOLATED = {"A": (), "B": ("M15", "M12"), "C": ("M15", "M12", "M2", "M4")}
+ISOLATED = {"A": (), "B": ("M15", "M12"), "C": ("M15", "M12", "M2", "M4"), "D": ("M15", "M12", "M2")}
 # the stage-one pockets sit on VDD or on the source of their device; stage two's on VO
 POCKET_NETS = ("vdd", "source")
-STAGE_TWO_POCKET = ("M2", "M4")
 STAGE_TWO_POCKET_NET = "vo"
+# the devices of stage two that a variant isolates; in D, M4 stays in the substrate with its body at VSS
+STAGE_TWO_ISOLATED = ("M2", "M4")
 
 
 @dataclass(frozen=True)
@@ -66,9 +67,17 @@ def pockets(variant: str, pocket_net: str) -> list[Pocket]:
         raise ValueError(f"pocket net {pocket_net!r} is not one of {', '.join(POCKET_NETS)}")
     found = [Pocket(f"dnw_{device.lower()}", "vdd" if pocket_net == "vdd" else ROLES[device].source, (device,))
              for device in ("M15", "M12")]
-    if variant == "C":
-        found.append(Pocket("dnw_stage2", STAGE_TWO_POCKET_NET, STAGE_TWO_POCKET))
+    stage_two = stage_two_pocket(variant)
+    if stage_two:
+        found.append(Pocket("dnw_stage2", STAGE_TWO_POCKET_NET, stage_two))
     return found
+
+
+def stage_two_pocket(variant: str) -> tuple[str, ...]:
+    """The devices in the stage-two pocket on VO: M2 and M4 in C, M2 alone in D, none in A and B."""
+    if variant not in ISOLATED:
+        raise ValueError(f"variant {variant!r} is not one of {', '.join(ISOLATED)}")
+    return tuple(device for device in STAGE_TWO_ISOLATED if device in ISOLATED[variant])
 
 
 @dataclass(frozen=True)

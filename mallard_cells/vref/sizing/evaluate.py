@@ -77,9 +77,9 @@ class Result:
         return float(grid[row, column])
 
 
-def sweep_deck(cores: list[tuple[str, str]], corner: str) -> tuple[str, list[str], dict]:
+def sweep_deck(cores: list[tuple[str, str]], corner: str, supply: float = SUPPLIES[-1]) -> tuple[str, list[str], dict]:
     lines = [header("sizing sweep of temperature and supply", corner).rstrip()]
-    lines.append(f"vsupply vdd 0 {SUPPLIES[-1]}")
+    lines.append(f"vsupply vdd 0 {supply}")
     saves, layout, repairs = [], {}, []
     for index, (name, text) in enumerate(cores):
         cell = f"core{index}"
@@ -98,21 +98,31 @@ def sweep_deck(cores: list[tuple[str, str]], corner: str) -> tuple[str, list[str
     return "\n".join(lines), saves, layout, repairs
 
 
-def simulate(cores: list[tuple[str, str]], corner: str, rundir: Path) -> list[Result]:
-    """Sweep supply and temperature together for several cores in one ngspice run."""
-    deck, saves, layout, repairs = sweep_deck(cores, corner)
-    low, high = SUPPLIES[0], SUPPLIES[-1]
-    step = round(SUPPLIES[1] - SUPPLIES[0], 6)
+def simulate(cores: list[tuple[str, str]], corner: str, rundir: Path,
+             supplies: tuple[float, ...] = SUPPLIES) -> list[Result]:
+    """Sweep supply and temperature together for several cores in one ngspice run.
+
+    supplies is the whole grid of SUPPLIES, or one supply alone for a sweep of temperature only,
+    which is all that a box TC needs."""
+    if tuple(supplies) == tuple(SUPPLIES):
+        low, high = SUPPLIES[0], SUPPLIES[-1]
+        step = round(SUPPLIES[1] - SUPPLIES[0], 6)
+        sweep = f"dc vsupply {low} {high} {step} temp"
+    elif len(supplies) == 1 and supplies[0] > 0:
+        sweep = "dc temp"
+    else:
+        raise ValueError(f"supplies {supplies!r} are neither the sizing grid nor one supply")
+    deck, saves, layout, repairs = sweep_deck(cores, corner, supplies[-1])
     # the grid of 5 C misses 27 C, where the limits sit, so that row is swept on its own
     control = [".control", "set wr_vecnames", "set wr_singlescale", *repairs,
-               f"dc vsupply {low} {high} {step} temp {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
+               f"{sweep} {TEMPS[0]} {TEMPS[-1]} {TEMPS[1] - TEMPS[0]}",
                "wrdata sweep.txt " + " ".join(saves),
-               f"dc vsupply {low} {high} {step} temp {ROOM} {ROOM} 1",
+               f"{sweep} {ROOM} {ROOM} 1",
                "wrdata room.txt " + " ".join(saves), ".endc", ".end"]
     run(deck + "\n" + "\n".join(control), rundir, "sweep")
     grid_table = read_table(rundir / "sweep.txt", saves)
     room_table = read_table(rundir / "room.txt", saves)
-    columns = len(SUPPLIES)
+    columns = len(supplies)
     for table, rows in ((grid_table, len(TEMPS)), (room_table, 1)):
         if len(table[saves[0]]) != rows * columns:
             raise ValueError(f"sweep wrote {len(table[saves[0]])} points, expected {rows * columns}")
@@ -132,7 +142,7 @@ def simulate(cores: list[tuple[str, str]], corner: str, rundir: Path) -> list[Re
             for net in junction.nets:
                 if net in leakage:
                     leakage[net] += abs(grid(junction.vector))
-        results.append(Result(name, corner, temps, np.array(SUPPLIES, float), volts,
+        results.append(Result(name, corner, temps, np.array(supplies, float), volts,
                               grid(f"i(vm{index})"), currents, leakage))
     return results
 
@@ -145,9 +155,9 @@ class Failed:
 
 
 def _simulate_job(job):
-    cores, corner, rundir, tolerate = job
+    cores, corner, rundir, tolerate, supplies = job
     try:
-        return simulate(cores, corner, rundir)
+        return simulate(cores, corner, rundir, supplies)
     except SpiceError as error:
         if not tolerate:
             raise
@@ -157,7 +167,7 @@ def _simulate_job(job):
     for index, core in enumerate(cores):
         alone = Path(rundir) / f"alone_{index}"
         try:
-            found += simulate([core], corner, alone)
+            found += simulate([core], corner, alone, supplies)
         except SpiceError as error:
             (alone / "failed.txt").write_text(str(error))
             found.append(Failed(core[0], corner, str(error)))
@@ -165,7 +175,8 @@ def _simulate_job(job):
 
 
 def simulate_many(cores: list[tuple[str, str]], corners, rundir: Path, workers: int,
-                  batch: int = BATCH, tolerate: bool = False) -> dict[str, dict[str, Result]]:
+                  batch: int = BATCH, tolerate: bool = False,
+                  supplies: tuple[float, ...] = SUPPLIES) -> dict[str, dict[str, Result]]:
     """Every core at every corner, in decks of batch cores, one run folder a deck.
 
     The decks depend on the cores and the batch alone, never on the worker count, so that the
@@ -176,7 +187,8 @@ def simulate_many(cores: list[tuple[str, str]], corners, rundir: Path, workers: 
     jobs = []
     for corner in corners:
         for start in range(0, len(cores), batch):
-            jobs.append((cores[start:start + batch], corner, Path(rundir) / f"{corner}_{start // batch}", tolerate))
+            jobs.append((cores[start:start + batch], corner, Path(rundir) / f"{corner}_{start // batch}", tolerate,
+                         tuple(supplies)))
     found: dict[str, dict[str, Result]] = {name: {} for name, _ in cores}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for results in pool.map(_simulate_job, jobs):

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .circuit import ROLES, STAGE_TWO_POCKET, STAGE_TWO_POCKET_NET, Sizing, body, pockets
+from .circuit import ROLES, STAGE_TWO_ISOLATED, STAGE_TWO_POCKET_NET, Sizing, body, pockets
 
 SUBCKT = "vref_core"
 PORTS = ("vdd", "vss", "vo", "vp", "vx", "vref")
@@ -13,6 +13,10 @@ DEEP_WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_ps2dn"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 # the nets whose junction leakage the temperature compensation does not cancel
 LEAKING_INTO = frozenset({"vp", "vref"})
+# the sets of junctions that the robust objective scales each on its own
+LEAK_SETS = ("vp", "vref", "m4_inner")
+# the local nets of M4's stack, as Layout names them
+M4_INNER_PREFIX = "m4_"
 # the diode card inside each kit subcircuit, and the series resistance put in its place
 DIODE_CARDS = {WELL_DIODE: "diodeint", DEEP_WELL_DIODE: "sky130_fd_pr__model__parasitic__diode_ps2dn_diode"}
 DIODE_SERIES_RESISTANCE = 1e6
@@ -92,41 +96,84 @@ def capacitor_lines(sizing: Sizing) -> list[str]:
     return lines
 
 
+def leak_set(first: str, second: str) -> str | None:
+    """The set of the robust objective that a junction between two nets belongs to: the output
+    net that it leaks into, or M4's inner stack nets where they leak to the substrate (variant D).
+    None for a junction that the objective does not scale."""
+    if first == second:
+        return None
+    nets = {first, second}
+    if "vp" in nets:
+        return "vp"
+    if "vref" in nets:
+        return "vref"
+    if "vss" in nets and any(net.startswith(M4_INNER_PREFIX) for net in nets):
+        return "m4_inner"
+    return None
+
+
 def leaks_into_output(first: str, second: str) -> bool:
     """A junction between two nets that carries leakage into VP or VREF."""
-    return first != second and bool({first, second} & LEAKING_INTO)
+    return leak_set(first, second) in LEAKING_INTO
 
 
-def scaled(transistor, factor: float):
-    """A drawn transistor with the junctions that leak into VP or VREF scaled by factor."""
-    if factor == 1.0:
+def junction_scales(leakage) -> dict[str, float]:
+    """The scale of each set: one number for every set, or a mapping of some sets (the rest at 1)."""
+    if isinstance(leakage, dict):
+        unknown = set(leakage) - set(LEAK_SETS)
+        if unknown:
+            raise ValueError(f"no junction set {', '.join(sorted(unknown))}; the sets are {', '.join(LEAK_SETS)}")
+        found = {name: leakage.get(name, 1.0) for name in LEAK_SETS}
+    else:
+        found = {name: leakage for name in LEAK_SETS}
+    for name, value in found.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ValueError(f"leakage scale {value!r} of {name} must be above zero; the kit leaks more at zero area")
+    return found
+
+
+def scaled(transistor, leakage):
+    """A drawn transistor with each junction scaled by the factor of its set."""
+    scales = junction_scales(leakage)
+    drain = scales.get(leak_set(transistor.drain, transistor.body), 1.0)
+    source = scales.get(leak_set(transistor.source, transistor.body), 1.0)
+    if drain == 1.0 and source == 1.0:
         return transistor
-    drain = factor if leaks_into_output(transistor.drain, transistor.body) else 1.0
-    source = factor if leaks_into_output(transistor.source, transistor.body) else 1.0
     return replace(transistor, ad=transistor.ad * drain, pd=transistor.pd * drain,
                    as_=transistor.as_ * source, ps=transistor.ps * source)
 
 
+def describe_scales(leakage) -> str:
+    """'vp 0.8, vref 1.2, m4_inner 1' for a netlist header; '' where every set is drawn."""
+    scales = junction_scales(leakage)
+    if all(value == 1.0 for value in scales.values()):
+        return ""
+    return ", ".join(f"{name} {value:g}" for name, value in scales.items())
+
+
 def reference_netlist(sizing: Sizing, workdir: Path, layout: Layout | None = None,
-                      leakage: float = 1.0) -> str:
+                      leakage=1.0) -> str:
     """The whole reference as one subcircuit, with drawn junctions, pocket diodes and MIM capacitors.
 
-    leakage scales the area and perimeter of every junction that leaks into VP or VREF: the
-    diffusions on those nets, the drains and dummies inside their p-wells and the p-well diodes.
+    leakage scales the area and perimeter of the junctions of each set of leak_set(): one number
+    for every set, or a mapping such as {"vp": 0.8, "vref": 1.2}. The set of VP and of VREF holds
+    the diffusions on that net, the drains and dummies inside its p-well and its p-well diode; the
+    set m4_inner holds M4's inner stack diffusions where M4 sits in the substrate.
     """
-    if not leakage > 0:
-        raise ValueError(f"leakage scale {leakage!r} must be above zero; the kit leaks more at zero area")
+    described = describe_scales(leakage)
     layout = layout or Layout(sizing, workdir)
     lines = [f"* reference core, variant {sizing.variant}, stage-one pockets on {sizing.pocket_net}, "
              f"generated by mallard_cells.vref.sizing"
-             + (f", junctions into vp and vref scaled by {leakage:g}" if leakage != 1.0 else ""),
+             + (f", junctions scaled by set: {described}" if described else ""),
              f".subckt {SUBCKT} {' '.join(PORTS)}"]
+    scales = junction_scales(leakage)
     for name in ROLES:
         for transistor in layout.transistors[name]:
             lines.append(scaled(transistor, leakage).spice(name.lower()))
     for diode in layout.diodes():
-        if leaks_into_output(diode.anode, diode.cathode):
-            diode = replace(diode, area=diode.area * leakage, perimeter=diode.perimeter * leakage)
+        factor = scales.get(leak_set(diode.anode, diode.cathode), 1.0)
+        if factor != 1.0:
+            diode = replace(diode, area=diode.area * factor, perimeter=diode.perimeter * factor)
         lines.append(diode.spice())
     lines += capacitor_lines(sizing)
     lines.append(f".ends {SUBCKT}")
@@ -158,13 +205,13 @@ def check_pockets(text: str, sizing: Sizing) -> None:
             raise NetlistError(f"variant {sizing.variant} has no deep n-well, but the netlist has "
                                f"{', '.join(name for name, *_ in diodes)}")
         return
-    stage_two_wells = {ROLES[device].source for device in STAGE_TWO_POCKET}
+    stage_two_wells = {ROLES[device].source for device in STAGE_TWO_ISOLATED}
     for name, model, anode, cathode in diodes:
         if cathode not in PORTS or anode not in PORTS:
             raise NetlistError(f"well diode {name} is on an unnamed net ({anode}, {cathode})")
         if model == WELL_DIODE and anode in stage_two_wells and cathode != STAGE_TWO_POCKET_NET:
             raise NetlistError(f"well diode {name} puts the p-well on {anode} over a deep n-well on "
-                               f"{cathode}; the M2 and M4 pocket must sit on {STAGE_TWO_POCKET_NET}")
+                               f"{cathode}; the stage-two pocket must sit on {STAGE_TWO_POCKET_NET}")
         if model == DEEP_WELL_DIODE and anode != "vss":
             raise NetlistError(f"deep n-well diode {name} has its anode on {anode}, not the substrate")
     cathodes = {cathode for _, model, _, cathode in diodes if model == DEEP_WELL_DIODE}
@@ -178,6 +225,11 @@ def check_pockets(text: str, sizing: Sizing) -> None:
             if not any(model == WELL_DIODE and anode == well_net and cathode == item.net
                        for _, model, anode, cathode in diodes):
                 raise NetlistError(f"no p-well diode from {well_net} ({device}) to {item.net}")
+    listed = {(well_net, item.net) for item in expected for well_net in item.wells().values()}
+    for name, model, anode, cathode in diodes:
+        if model == WELL_DIODE and (anode, cathode) not in listed:
+            raise NetlistError(f"well diode {name} from {anode} to {cathode} is in no pocket of variant "
+                               f"{sizing.variant}")
 
 
 def diode_repairs(text: str, instance: str) -> list[str]:

@@ -38,6 +38,10 @@ def _range(value: float, low: float, high: float) -> str:
     return "met" if low <= value <= high else "not met"
 
 
+def _minutes(seconds) -> str:
+    return f"{seconds / 60:.1f} minutes" if seconds else "unrecorded length"
+
+
 def _verdict(value: float, limit: float, sense: str = "max") -> str:
     holds = value <= limit if sense == "max" else value >= limit
     return "met" if holds else "not met"
@@ -159,6 +163,8 @@ def sizing_table(report: dict) -> dict:
             "area_estimate_um2": report["final"]["area"]["total"], "vo_path_db": capacitors["vo_path_db"],
             "ls_ppm_per_v": final["ls_ppm_per_v"],
             "supply_current_pa_27c": final["supply_current_pa_27c"], "vref_mv_27c": final["vref_mv_27c"],
+            "tc_worst_point": report["final"]["worst_point"],
+            "leakage_share_ss_85c": report["final"]["leakage_shares"],
         },
     }
 
@@ -179,20 +185,28 @@ def render(report: dict) -> str:
         "every transistor carries the junction areas that the layout generator draws, every deep n-well "
         "pocket has its p-well and substrate diodes on its named net, and stage two is the load of stage "
         "one. The junction areas come from the geometry of the device and stacked-array primitives, and "
-        "the pocket areas from ``mallard_cells.pocket``, whose drawing is still to be built and checked in "
-        "DRC. The kept sizes are written to ``cells/vref/sizing.json``.",
+        "the pocket areas from ``mallard_cells.pocket``, which also draws the pockets of the layout. The "
+        "kept sizes are written to ``cells/vref/sizing.json``.",
         "",
         "The temperature coefficient must hold against the layout, whose junctions will not be exactly "
-        "those of the table. The search therefore judges each candidate with every junction that leaks "
-        f"into VP or VREF scaled by {', '.join(f'{scale:g}' for scale in report['scales'])}, and keeps the "
-        f"worst box TC over those scales and tt, ss and ff. The design target on that figure is "
-        f"{report['target']:g} ppm/C. A junction leaks into the net on its p side when that net is a p-well, "
-        "so the scaled set holds the diffusions on VP and VREF, the drains and dummies of M2 and M4 inside "
-        "the p-wells on VP and VREF, and the p-well diodes of the stage-two pocket.",
+        "those of the table, and the junctions into VP and into VREF are different junctions in silicon. "
+        "The study therefore judges a design on a grid: the junctions that leak into VP and those that "
+        f"leak into VREF are each scaled by {', '.join(f'{scale:g}' for scale in report['scales'])} on their "
+        "own (nine points), and in variant D M4's inner stack diffusions, which leak to the substrate, form "
+        "a third set (27 points). The figure is the worst box TC over the grid and tt, ss and ff, and its "
+        f"design target is {report['target']:g} ppm/C. A junction leaks into the net on its p side when "
+        "that net is a p-well, so the set of VP holds the diffusions on VP, M2's drain and dummies inside "
+        "the p-well on VP and that p-well's diode, and the set of VREF holds the diffusions on VREF, and "
+        "in variant C M4's drain and dummies in its p-well on VREF and that p-well's diode.",
         "",
         f"This page is written by ``{COMMAND}`` (``python -m mallard_cells.vref.sizing``), and every figure on it "
-        f"was made by that command in one "
-        f"run of {report['seconds'] / 60:.1f} minutes with {report['workers']} workers, seed {report['seed']}. "
+        + (f"was made by that command in one run of {report['seconds'] / 60:.1f} minutes "
+           if not report.get("resumed") else
+           f"was made by that command: the extraction, stage one and the variants in a run of "
+           f"{_minutes(report['resumed']['variant_seconds'])}, and stage two in a run with ``--resume`` "
+           f"of {report['seconds'] / 60:.1f} minutes that took the variants from that run's checkpoint "
+           f"and repeated the extraction, ")
+        + f"with {report['workers']} workers, seed {report['seed']}. "
         "Its ngspice runs use gmin = 1e-15, one thread each, in a run folder for each job under "
         "``build/sizing``.",
         "",
@@ -208,7 +222,7 @@ def render(report: dict) -> str:
         rows.append([f"tc at {corner}", f"{TC_LIMIT:g} ppm/C", _f(final["tc_ppm_per_c"][corner]),
                      _verdict(final["tc_ppm_per_c"][corner], TC_LIMIT)])
     for corner in CORNERS:
-        rows.append([f"tc at {corner}, junctions into VP and VREF at 0.8 to 1.2", f"{TC_LIMIT:g} ppm/C",
+        rows.append([f"tc at {corner}, worst over the junction grid", f"{TC_LIMIT:g} ppm/C",
                      _f(robust[corner]), _verdict(robust[corner], TC_LIMIT)])
     for corner in CORNERS:
         rows.append([f"ls at {corner}", f"{LS_LIMIT:g} ppm/V", _f(final["ls_ppm_per_v"][corner]),
@@ -323,14 +337,17 @@ def render(report: dict) -> str:
                      "box TC tt/ss/ff (ppm/C)", "LS tt/ss/ff (ppm/V)", "current tt/ss/ff (pA)",
                      "area (um2)", "pocket coupling from VDD", "candidates"], rows)
     lines += [f"Kept: {report['kept']}. " + kept_reason(report), ""]
+    lines += comparison_section(report)
 
     lines += ["Temperature compensation and K", "------------------------------", ""]
     k = report["k"]
     predicted = k["predicted"]
     lines += [f"Equation 8, rewritten with an n for each device and the source term of M2 (body at "
-              f"{'VP' if sizing.variant == 'C' else 'VSS'}), takes alpha and n of M1 to M4 as the table draws "
+              f"{'VP' if sizing.variant in ('C', 'D') else 'VSS'}), takes alpha and n of M1 to M4 as the table draws "
               "them: each device with its total width, fingers, rows and series count, swept at its own "
-              "source-to-body voltage, with its junctions shrunk to 0.1 % so that the sweep reads the channel. "
+              "source-to-body voltage"
+              + (" (M4's at VSB = VREF, which carries its body effect into equation 8)" if sizing.variant == "D"
+                 else "") + ", with its junctions shrunk to 0.1 % so that the sweep reads the channel. "
               "Both are read at the device's own current at 27 C and 3.3 V on the generated netlist: n is the "
               "log slope there, and alpha the slope over -20 to 85 C of VGS at that current. The thick "
               "device's n is far from constant (at tt and 27 C it runs from about 1.15 below 1 pA per square "
@@ -384,10 +401,10 @@ def render(report: dict) -> str:
     else:
         lines += ["The check holds at every corner.", ""]
     lines += [f"The kept K is {_f(k['chosen'])}, the point of the sweep (or the mismatch run's own width) with "
-              f"the lowest score. The lowest worst TC over the junction scales falls at K = "
+              f"the lowest score. The lowest worst TC over the junction grid falls at K = "
               f"{_f(k['optimum_robust'])}.", ""]
     lines += _table(["W3 (um)", "sweep", "K", "TC tt (ppm/C)", "TC ss", "TC ff", "TC off tt", "TC off ss",
-                     "TC off ff", "worst at 0.8 to 1.2", "area (um2)", "score"],
+                     "TC off ff", "worst over the grid", "area (um2)", "score"],
                     [[_f(row["w3"], 5), row["kind"], _f(row["k"], 4), _f(row["tc"]["tt"], 4), _f(row["tc"]["ss"], 4),
                       _f(row["tc"]["ff"], 4), _f(row["tc_off"]["tt"], 4), _f(row["tc_off"]["ss"], 4),
                       _f(row["tc_off"]["ff"], 4), _f(max(row["robust"].values()), 4), _f(row["area"], 4),
@@ -411,7 +428,7 @@ def render(report: dict) -> str:
                      for b in final["bounds"]])
 
     lines += ["The leakage of each node is the sum of the junction currents of every diffusion and well "
-              "diode on it, at ss and 3.3 V. The leakage at VO, the pocket of M2 and M4 included, is recorded "
+              "diode on it, at ss and 3.3 V. The leakage at VO, the stage-two pocket included, is recorded "
               "and held only by the VO floor.", ""]
     lines += _table(["node", "temp (C)", "branch", "branch current (pA)", "leakage (pA)", "branch / leakage"],
                     [[row["node"], row["temp"], row["branch_device"], _f(row["branch"] * 1e12),
@@ -506,20 +523,26 @@ def render(report: dict) -> str:
               f"fixed grid of widths and lengths, {report['variant_generations']} generations of "
               f"{report['variant_population']} candidates. The kept configuration was then searched on from "
               f"the leaders of its variant search for {report['generations']} generations of "
-              f"{report['population']}: {search['evaluated']} candidates in all, of which {search['failed']} did "
-              "not converge and were dropped. The score is the worst box TC over tt, ss and ff and the three "
-              "junction scales (the variants were compared on the drawn junctions alone), plus for each "
-              "bound a penalty for every doubling of its relative miss: 3000 ppm/C for the VO floor and ceiling, "
-              "the current bounds, the box TC over 150 ppm/C on the drawn junctions and the floorplan over "
-              "7200 um2, 1000 for LS over 1000 ppm/V, 800 for VREF outside 80 to 200 mV or VP "
-              "outside 120 to 250 mV at 27 C, and 400 for each of the two leakage bounds. The leakage bounds "
-              "weigh least because in an earlier run of ``make sizing`` that weighted every bound at 2000, the "
-              "best point of every configuration missed the hot leakage share by nine times or more, and the "
-              "weight drove VREF of the kept point to 26 mV and its box TC to 661 to 1180 ppm/C. The bounds are "
-              "judged on the drawn junctions. The TC bound came in after a run whose search, with the area "
+              f"{report['population']}, once as variant C and once as variant D, each from the same leaders. "
+              f"The kept variant's search made {search['evaluated']} candidates, of which {search['failed']} did "
+              "not converge and were dropped. Each search ranks its candidates on the drawn junctions, and "
+              f"its best {search['grid_best']} are then run over the whole junction grid and ranked again. "
+              "The score is the worst box TC over tt, ss and ff and the grid points that were run, plus for "
+              "each bound a penalty for every doubling of its relative miss: 3000 ppm/C for the VO floor and "
+              "ceiling, the current bounds, the leakage share at VP, VREF and VX at ss and 85 C, the box TC over "
+              "150 ppm/C on the drawn junctions and the floorplan over 7200 um2, 1000 for LS over 1000 ppm/V, "
+              "800 for VREF outside 80 to 200 mV or VP outside 120 to 250 mV at 27 C, and 400 for the cold "
+              "floor of 20 times the leakage. The leakage share weighs as a bound since the study of the first "
+              "layout: at 400 the search kept 16.2 % at VREF, and that share made the box TC follow the "
+              "junctions. The grid of M3's length reaches down to 1 um, since a shorter M3 puts less drain "
+              "on VREF for the same current, and that of M2 down to 0.3 um (below 0.26 um the kit generator "
+              "staggers the gate contacts of a device with fingers). A shorter M2 at the same W/L carries "
+              "less current, not more, so its drain on VO leaks a larger share into VP (attempt shorter M2). "
+              "The bounds are judged on the drawn junctions. The TC bound came in after "
+              "a run whose search, with the area "
               "bound and without the TC bound, kept a floorplan of 4813 um2 with a box TC of 298 to 324 ppm/C "
               "on the drawn junctions: it traded the specification's row for the area share and the leakage "
-              "share. Each deck holds four cores, a candidate at one scale each, in "
+              "share. Each deck holds four cores, a candidate at one grid point each, in "
               "the order in which the candidates were made, and a deck that does not converge is run again one "
               "core a deck, so the ranking does not depend on the number of workers; two cores in one deck can "
               "differ from the same core alone by about 0.1 ppm/C, because ngspice steps every circuit of a "
@@ -545,52 +568,116 @@ def robust_section(report: dict) -> list[str]:
     target = report["target"]
     worst = max(final["robust"].values())
     lines = ["Temperature coefficient against the layout", "------------------------------------------", ""]
-    lines += [f"The kept sizing was run with every junction that leaks into VP or VREF at "
-              f"{', '.join(f'{scale:g}' for scale in report['scales'])} of its drawn size, and once with those "
-              f"junctions shrunk to 0.1 % (leakage off). The worst box TC over the scales is {_f(worst, 4)} "
-              f"ppm/C, against the design target of {target:g} ppm/C and the row's {TC_LIMIT:g} ppm/C: the "
-              + ("target is met." if final["met_target"] else "target is missed."), ""]
+    shares_hot = final["leakage_shares"]
+    lines += [f"The kept sizing was run at every point of its junction grid, and once with every set shrunk "
+              f"to 0.1 % (leakage off). The worst box TC over the grid is {_f(worst, 4)} ppm/C, against the "
+              f"design target of {target:g} ppm/C and the row's {TC_LIMIT:g} ppm/C: the "
+              + ("target is met." if final["met_target"] else "target is missed.")
+              + f" The leakage at ss and 85 C is {_f(shares_hot['vp'] * 100)} % of the branch at VP and "
+              f"{_f(shares_hot['vref'] * 100)} % at VREF, against 3 %: the bound is "
+              + ("met." if final["met_share"] else "missed."), ""]
     rows = []
     for corner in CORNERS:
-        by_scale = [summary["tc_by_scale"][f"{corner} {scale:g}"] for scale in report["scales"]]
-        rows.append([corner, *(_f(value, 4) for value in by_scale), _f(final["without_leakage"][corner], 4),
-                     _f(final["robust"][corner], 4)])
-    lines += _table(["corner", *(f"TC at {scale:g} (ppm/C)" for scale in report["scales"]), "leakage off",
-                     "worst"], rows)
-    if final["met_target"]:
+        drawn = summary["tc_ppm_per_c"][corner]
+        rows.append([corner, _f(drawn, 4), _f(final["without_leakage"][corner], 4), _f(final["robust"][corner], 4),
+                     final["worst_point"][corner]])
+    lines += _table(["corner", "TC, drawn (ppm/C)", "leakage off", "worst over the grid", "at scales"], rows)
+    lines += ["Box TC in ppm/C at every point of the grid:", ""]
+    points = sorted({key.split(" ", 1)[1] for key in summary["tc_by_scale"]} - {"off"})
+    lines += _table(["scales", *CORNERS],
+                    [[point, *(_f(summary["tc_by_scale"][f"{corner} {point}"], 4) for corner in CORNERS)]
+                     for point in points])
+    if final["met_target"] and final["met_share"]:
         return lines
     parts = final["shares"]
     lines += [f"The worst figure of {_f(parts['worst'], 4)} ppm/C is taken apart as follows. With the leakage "
               f"off, the best corner keeps {_f(parts['curvature'], 4)} ppm/C, the curvature of VREF over "
               f"temperature. The other corners add {_f(parts['spread'], 4)} ppm/C to it with the leakage off "
-              f"(corner spread), and the leakage at 0.8 to 1.2 of the drawn junctions "
+              f"(corner spread), and the leakage over the junction grid "
               + (f"adds {_f(parts['leakage'], 4)} ppm/C." if parts["leakage"] >= 0 else
                  f"takes {_f(-parts['leakage'], 4)} ppm/C off, since M3's width was chosen with the "
                  "junctions in place."), ""]
     curves = final["curves"]
     temps = list(next(iter(curves.values())))
-    keys = [f"{corner} {scale:g}" for corner in CORNERS for scale in (1e-3, 1.0)]
-    lines += ["VREF against temperature at 3.3 V, with the leakage on (drawn junctions) and off:", ""]
-    lines += _table(["temp (C)", *(f"{key.split()[0]} {'off' if key.endswith('0.001') else 'on'} (mV)"
-                                   for key in keys)],
-                    [[temp, *(_f(curves[key][temp], 5) for key in keys)] for temp in temps])
+    drawn_point = next(key.split(" ", 1)[1] for key in curves if key.split(" ", 1)[1] not in ("off",)
+                       and all(part.endswith(" 1") for part in key.split(" ", 1)[1].split(", ")))
+    columns = []
+    for corner in CORNERS:
+        columns += [(f"{corner} {drawn_point}", f"{corner} drawn"), (f"{corner} off", f"{corner} off"),
+                    (f"{corner} {final['worst_point'][corner]}", f"{corner} worst")]
+    lines += ["VREF against temperature at 3.3 V on the drawn junctions, with the leakage off, and at each "
+              "corner's worst grid point:", ""]
+    lines += _table(["temp (C)", *(f"{label} (mV)" for _, label in columns)],
+                    [[temp, *(_f(curves[key][temp], 5) for key, _ in columns)] for temp in temps])
     attempts = report.get("attempts")
     if attempts:
         found = [(worst, "the kept sizing")] + [(row["worst"], f"attempt {row['name']}") for row in attempts
                                                  if row["worst"] == row["worst"]]
         best, where = min(found)
         lines += ["Attempts", "~~~~~~~~", ""]
-        lines += ["The study then ran three attempts on the kept sizing, each changing stage two in a different "
-                  "way, every trial at tt, ss and ff and at each junction scale. The table gives the best trial of "
-                  "each by its worst figure, with the bounds of the search that it misses (on the drawn "
-                  f"junctions) and its floorplan. The best robust figure found is {_f(best, 4)} ppm/C, by "
-                  f"{where}, against the target of {target:g} ppm/C.", ""]
-        lines += _table(["attempt", "change", "run", "worst TC at 0.8 to 1.2 (ppm/C)", "box TC, drawn (ppm/C)",
-                         "floorplan (um2)", "bounds missed"],
+        lines += ["The study then ran three attempts on the kept sizing, each with a different means against "
+                  "the leakage share, every trial at tt, ss and ff and at each point of the junction grid. The "
+                  "table gives the best trial of each by its worst figure, with its leakage share at ss and "
+                  "85 C, the bounds of the search that it misses (on the drawn junctions) and its floorplan. "
+                  f"The best robust figure found is {_f(best, 4)} ppm/C, by {where}, against the target of "
+                  f"{target:g} ppm/C.", ""]
+        lines += _table(["attempt", "change", "run", "worst TC over the grid (ppm/C)", "box TC, drawn (ppm/C)",
+                         "leakage share VP / VREF (%)", "floorplan (um2)", "bounds missed"],
                         [[row["name"], row["change"], row["run"], _f(row["worst"], 4),
                           ", ".join(f"{corner} {_f(value, 4)}" for corner, value in row.get("tc", {}).items()),
+                          " / ".join(_f(row["shares"][node] * 100) for node in ("vp", "vref"))
+                          if row.get("shares") else "",
                           _f(row.get("area", math.nan), 4), row["rows"]]
                          for row in attempts])
+    return lines
+
+
+def comparison_section(report: dict) -> list[str]:
+    """Variants C and D side by side, each after its own search, K sweep, CO and CR and start-up."""
+    found = report.get("stage_two")
+    if not found:
+        return []
+    names = sorted(found)
+    lines = ["Variants C and D", "----------------", ""]
+    lines += ["Stage two was sized twice on the kept stage-one configuration: as variant C, with M2 and M4 "
+              "each in a p-well on its source inside the pocket on VO, and as variant D, with M2 alone in "
+              "that pocket and M4 in the substrate with its body on VSS. Each went through the same search, "
+              "grid, M4 width, K sweep, choice of CO and CR and start-up runs, and every figure below is from "
+              "that variant's own final run in this run of ``make sizing``. The leakage share is the junction "
+              "leakage of the node over its branch at ss and 85 C, the larger of 1.2 and 3.3 V. PSRR is the "
+              "worst of tt, ss and ff with both paths, and start-up is the settle time at ss and 0 C with the "
+              "MIM capacitance high.", ""]
+
+    def by_corner(values, digits=4):
+        return " / ".join(_f(values[corner], digits) for corner in CORNERS)
+
+    rows = [
+        ["box TC tt / ss / ff, drawn (ppm/C)", *(by_corner(found[name]["tc"]) for name in names)],
+        ["worst box TC over the grid (ppm/C)", *(_f(found[name]["worst"], 4) for name in names)],
+        *[[f"worst at {corner}, at scales", *(f"{_f(found[name]['robust'][corner], 4)} at "
+                                             f"{found[name]['worst_point'][corner]}" for name in names)]
+          for corner in CORNERS],
+        ["leakage share at VP, ss, 85 C (%)", *(_f(found[name]["shares"]["vp"] * 100) for name in names)],
+        ["leakage share at VREF, ss, 85 C (%)", *(_f(found[name]["shares"]["vref"] * 100) for name in names)],
+        ["LS at 27 C, tt / ss / ff (ppm/V)", *(by_corner(found[name]["ls"]) for name in names)],
+        ["LS at 85 C, tt / ss / ff (ppm/V)", *(by_corner(found[name]["ls_hot"]) for name in names)],
+        ["PSRR, MIM high (dB)", *(_f(found[name]["psrr"]["high"], 4) for name in names)],
+        ["PSRR, MIM low (dB)", *(_f(found[name]["psrr"]["low"], 4) for name in names)],
+        ["current at 27 C, tt / ss / ff (pA)", *(by_corner(found[name]["current"]) for name in names)],
+        ["current at 85 C, tt / ss / ff (pA)", *(by_corner(found[name]["current_hot"]) for name in names)],
+        ["start-up at ss, 0 C (ms)", *(_f(next(value["settle_ms"] for key, value in found[name]["startup"].items()
+                                                if key.startswith("ss 0 C")), 4) for name in names)],
+        ["CO / CR units", *(f"{found[name]['capacitors']['co']} / {found[name]['capacitors']['cr']}"
+                            for name in names)],
+        ["floorplan (um2)", *(_f(found[name]["area"], 4) for name in names)],
+        ["M2, M3 (W/L in um)", *(f"{found[name]['genes']['m2_w']:g}/{found[name]['genes']['m2_l']:g}, "
+                                 f"{found[name]['genes']['m3_w']:g}/{found[name]['genes']['m3_l']:g}"
+                                 for name in names)],
+    ]
+    lines += _table(["figure", *(f"variant {name}" for name in names)], rows)
+    kept = report["stage_two_kept"]
+    lines += [f"Variant {kept} has the lower worst figure over the grid and is kept."
+              + ("" if len(names) > 1 else " Only one stage-two variant was sized."), ""]
     return lines
 
 

@@ -1,7 +1,9 @@
 from __future__ import annotations
 
+import itertools
 import json
 import math
+import pickle
 import random
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -14,7 +16,7 @@ from . import bounds, equations, figures
 from .circuit import ROLES, THICK, THIN, Capacitor, DeviceSize, Sizing
 from .evaluate import Result, simulate_many
 from .floorplan import AREA_BUDGET, Floorplan, estimate, plates_fit
-from .netlist import Layout, probe_folder, reference_netlist
+from .netlist import LEAK_SETS, Layout, probe_folder, reference_netlist
 
 BUILD = Path("build/sizing")
 PROBES = BUILD / "probes"
@@ -32,7 +34,7 @@ GRID = {
     "m13_l": (0.5, 1, 2, 4),
     "m1_w": (0.42, 0.6, 0.8, 1, 1.5, 2, 3, 4),
     "m2_w": (4, 8, 16, 24, 32, 48, 64, 96, 128, 192),
-    "m2_l": (0.5, 0.75, 1, 2, 5),
+    "m2_l": (0.3, 0.4, 0.5, 0.75, 1, 2, 5),
     "m4_w": (1, 2, 4, 6, 8, 12, 16, 24, 32),
     "m3_w": (8, 16, 32, 48, 64, 96, 128, 192, 256, 384, 576, 768),
     "m3_l": (1, 1.5, 2, 3, 4, 5, 6, 8),
@@ -48,7 +50,7 @@ L12 = 0.5
 # specification's TC limit on the drawn junctions weighs as the voltage and current bounds: in
 # the first run with the area bound and without it, the search kept 4813 um2 and a worst box
 # TC of 324 ppm/C, trading the binding row for the area share and the leakage bound.
-PENALTY = {"branch_over_leakage": 400.0, "hot_leakage_share": 400.0, "vo_floor": 3000.0, "vo_ceiling": 3000.0,
+PENALTY = {"branch_over_leakage": 400.0, "hot_leakage_share": 3000.0, "vo_floor": 3000.0, "vo_ceiling": 3000.0,
            "current_typical_low": 3000.0, "current_typical_high": 3000.0, "current_fast": 3000.0,
            "tc_limit": 3000.0}
 AREA_PENALTY = 3000.0
@@ -57,12 +59,42 @@ LS_PENALTY = 1000.0
 TARGET_PENALTY = 800.0
 VREF_RANGE = (0.080, 0.200)
 VP_RANGE = (0.120, 0.250)
-# every junction that leaks into VP or VREF at these shares of its drawn size
+# each set of junctions at these shares of its drawn size, on its own: a point of the grid is one
+# scale for each set of LEAK_SETS (vp, vref, m4_inner)
 SCALES = (0.8, 1.0, 1.2)
-NOMINAL = 1.0
+NOMINAL = (1.0, 1.0, 1.0)
 # stage two's leakage switched off for the out-of-reach analysis; zero area would leak more
-LEAKAGE_OFF = 1e-3
+JUNCTIONS_OFF = 1e-3
+LEAKAGE_OFF = (JUNCTIONS_OFF,) * 3
+# the sets that a variant scales; M4's inner diffusions leak to the substrate only in D
+GRID_SETS = {"C": ("vp", "vref"), "D": ("vp", "vref", "m4_inner")}
+# candidates of a search, ranked on the drawn junctions, that are run over the whole grid
+GRID_BEST = 6
 TC_TARGET = 135.0
+# the grid points other than the drawn one need the box TC alone, so they sweep temperature at 3.3 V
+TC_SUPPLY = (3.3,)
+
+
+def grid_points(variant: str) -> list[tuple[float, ...]]:
+    """Every point of the 3 x 3 grid over VP and VREF (3 x 3 x 3 with M4's inner diffusions in D)."""
+    sets = GRID_SETS.get(variant, GRID_SETS["C"])
+    points = []
+    for values in itertools.product(SCALES, repeat=len(sets)):
+        chosen = dict(zip(sets, values))
+        points.append(tuple(chosen.get(name, 1.0) for name in LEAK_SETS))
+    return points
+
+
+def point_name(point: tuple[float, ...]) -> str:
+    if point == LEAKAGE_OFF:
+        return "off"
+    return ", ".join(f"{name} {value:g}" for name, value in zip(LEAK_SETS, point))
+
+
+def leakage_of(point: tuple[float, ...]) -> dict[str, float]:
+    if len(point) != len(LEAK_SETS):
+        raise ValueError(f"a grid point has a scale for each of {', '.join(LEAK_SETS)}, not {point!r}")
+    return dict(zip(LEAK_SETS, point))
 
 
 def snap(value: float, grid_nm: int = 5) -> float:
@@ -124,7 +156,7 @@ class Candidate:
     name: str
     genes: dict
     sizing: Sizing
-    # the drawn junctions by corner; scaled holds every (corner, scale) that was run
+    # the drawn junctions by corner; scaled holds every (corner, grid point) that was run
     results: dict[str, Result] = field(default_factory=dict)
     scaled: dict[tuple[str, float], Result] = field(default_factory=dict)
     score: float = math.inf
@@ -139,8 +171,9 @@ class Candidate:
         return {
             "tc_ppm_per_c": self.tc,
             "tc_robust_ppm_per_c": self.robust,
-            "tc_by_scale": {f"{corner} {scale:g}": figures.tc(result)
-                            for (corner, scale), result in sorted(self.scaled.items())},
+            "tc_by_scale": {f"{corner} {point_name(point)}": figures.tc(result)
+                            for (corner, point), result in sorted(self.scaled.items())},
+            "worst_point": worst_points(self.scaled),
             "area_um2": self.plan.area_um2 if self.plan else None,
             "tc_wide_ppm_per_c": {corner: figures.tc(result, -20, 85) for corner, result in self.results.items()},
             "ls_ppm_per_v": {corner: figures.ls(result) for corner, result in self.results.items()},
@@ -169,12 +202,24 @@ def bound_penalty(candidate: Candidate) -> float:
             + area_penalty(candidate.plan.area_um2))
 
 
-def robust_tc(scaled: dict[tuple[str, float], Result]) -> dict[str, float]:
-    """The worst box TC of each corner over the junction scales that were run."""
+def robust_tc(scaled: dict[tuple[str, tuple], Result]) -> dict[str, float]:
+    """The worst box TC of each corner over the grid points that were run."""
     found: dict[str, float] = {}
     for (corner, _), result in scaled.items():
         found[corner] = max(found.get(corner, -math.inf), figures.tc(result))
     return found
+
+
+def worst_points(scaled: dict[tuple[str, tuple], Result]) -> dict[str, str]:
+    """The grid point that gives each corner its worst box TC, leakage off left out."""
+    found: dict[str, tuple[float, str]] = {}
+    for (corner, point), result in scaled.items():
+        if point == LEAKAGE_OFF:
+            continue
+        value = figures.tc(result)
+        if corner not in found or value > found[corner][0]:
+            found[corner] = (value, point_name(point))
+    return {corner: name for corner, (_, name) in found.items()}
 
 
 def score(candidate: Candidate) -> float:
@@ -204,28 +249,42 @@ def drawn_boxes(layout: Layout) -> dict:
     return boxes
 
 
-def core_name(candidate: str, scale: float) -> str:
-    return f"{candidate}@{scale:g}"
+def core_name(candidate: str, point: tuple[float, ...]) -> str:
+    return f"{candidate}@{'_'.join(f'{value:g}' for value in point)}"
 
 
-def evaluate(candidates: list[Candidate], rundir: Path, workers: int, scales=SCALES, corners=CORNERS) -> None:
-    """Every candidate at every corner and junction scale; the decks do not depend on workers."""
-    if NOMINAL not in scales:
-        raise ValueError(f"the scales {scales} leave out the drawn junctions")
+def evaluate(candidates: list[Candidate], rundir: Path, workers: int, points=(NOMINAL,), corners=CORNERS) -> None:
+    """Every candidate at every corner and grid point not yet run; the decks do not depend on workers.
+
+    The drawn junctions are swept over supply and temperature for the bounds, every other point
+    over temperature at 3.3 V for its box TC."""
+    points = tuple(points)
+    if NOMINAL not in points:
+        raise ValueError(f"the points {points} leave out the drawn junctions")
     prefetch([candidate.sizing for candidate in candidates], workers)
-    cores = []
+    full, short = [], []
     for candidate in candidates:
         layout = Layout(candidate.sizing, PROBES)
         candidate.plan = estimate(drawn_boxes(layout))
-        cores += [(core_name(candidate.name, scale), reference_netlist(candidate.sizing, PROBES, layout, scale))
-                  for scale in scales]
+        for point in points:
+            if all((corner, point) in candidate.scaled for corner in corners):
+                continue
+            core = (core_name(candidate.name, point),
+                    reference_netlist(candidate.sizing, PROBES, layout, leakage_of(point)))
+            (full if point == NOMINAL else short).append(core)
     # a core that does not converge fails its candidate; the search counts them
-    results = simulate_many(cores, corners, rundir, workers, tolerate=True)
+    results = simulate_many(full, corners, Path(rundir) / "full", workers, tolerate=True) if full else {}
+    if short:
+        results.update(simulate_many(short, corners, Path(rundir) / "tc", workers, tolerate=True,
+                                     supplies=TC_SUPPLY))
     for candidate in candidates:
-        candidate.scaled = {(corner, scale): results[core_name(candidate.name, scale)].get(corner)
-                            for corner in corners for scale in scales}
+        for corner in corners:
+            for point in points:
+                if (corner, point) not in candidate.scaled:
+                    candidate.scaled[(corner, point)] = results[core_name(candidate.name, point)].get(corner)
         if any(not isinstance(result, Result) for result in candidate.scaled.values()):
             candidate.failed = True
+            candidate.score = math.inf
             continue
         candidate.results = {corner: candidate.scaled[(corner, NOMINAL)] for corner in corners}
         if set(corners) != set(CORNERS):
@@ -248,7 +307,7 @@ def mutate(genes: dict, rng: random.Random, count: int) -> dict:
 
 
 def search(starts: list[dict], variant: str, pocket_net: str, l15: float, rundir: Path, workers: int,
-           seed: int, population: int, generations: int, log=print, scales=SCALES) -> list[Candidate]:
+           seed: int, population: int, generations: int, log=print, points=(NOMINAL,)) -> list[Candidate]:
     """(mu + lambda) search over the grid from start points; fixed seed, fixed counts.
 
     Ties in score keep the order in which the candidates were made, so the ranking depends on
@@ -272,7 +331,7 @@ def search(starts: list[dict], variant: str, pocket_net: str, l15: float, rundir
         child = make(mutate(starts[tries % len(starts)], rng, rng.randint(2, 5)), "g0")
         if child:
             batch.append(child)
-    evaluate(batch, rundir / "g0", workers, scales)
+    evaluate(batch, rundir / "g0", workers, points)
     for generation in range(1, generations + 1):
         ranked = sorted(seen.values(), key=lambda item: item.score)
         parents = ranked[:keep]
@@ -286,7 +345,7 @@ def search(starts: list[dict], variant: str, pocket_net: str, l15: float, rundir
             child = make(mutate(parent.genes, rng, rng.randint(1, 3)), f"g{generation}")
             if child:
                 batch.append(child)
-        evaluate(batch, rundir / f"g{generation}", workers, scales)
+        evaluate(batch, rundir / f"g{generation}", workers, points)
     return sorted(seen.values(), key=lambda item: item.score)
 
 
@@ -401,7 +460,7 @@ def drawn_geometries(sizing: Sizing, result: Result):
         found.append(Geometry(f"{name}_drawn", size.model, sum(items[0].w for items in rows.values()), size.l,
                               size.series, round(max(0.0, source), 4),
                               result.at(result.currents[name], 27, 3.3), fingers=fingers.pop(),
-                              row_widths=tuple(items[0].w for items in rows.values()), junction_scale=LEAKAGE_OFF,
+                              row_widths=tuple(items[0].w for items in rows.values()), junction_scale=JUNCTIONS_OFF,
                               at_current=True))
     return found
 
@@ -419,7 +478,8 @@ def predicted_k(extracted: dict, sizing: Sizing, corner: str) -> dict:
         if reference["n"] is None:
             raise ValueError(f"{name} at {corner}: junction leakage carries the operating current, so n is unread")
         alpha[name], n[name], vt[name] = reference["alpha"], reference["n"], reference["vt"]
-    isolated = sizing.variant == "C"
+    # M2's body is on VP in C and D; M4's body effect in D is in its alpha and n, read at VSB = VREF
+    isolated = sizing.variant in ("C", "D")
     m = equations.ptat_exponent(n, isolated)
     exponent = (alpha["M4"] / n["M4"] - alpha["M3"] / n["M3"]
                 - m * (alpha["M1"] / n["M1"] - alpha["M2"] / n["M2"])) * equations.CHARGE / equations.BOLTZMANN
@@ -568,13 +628,23 @@ def smallest_holding(rows: list[dict], budget_db: float) -> dict | None:
     return min(holding, key=lambda row: (row["co"] + row["cr"], row["cr"])) if holding else None
 
 
+def sheet_holds(co: int, cr: int) -> bool:
+    """Whether the layout's capacitor sheet can draw CO and CR units in its rows."""
+    from ..layout import LayoutError, capacitor_order
+    try:
+        capacitor_order({"capacitors": {"CO": {"count": co}, "CR": {"count": cr}}})
+    except LayoutError:
+        return False
+    return True
+
+
 def choose_capacitors(sizing: Sizing, plan: Floorplan, rundir: Path, workers: int) -> dict:
     """The smallest CO and CR whose path through VO holds its half of the PSRR budget at tt, ss
     and ff with the MIM capacitance high and low, and whose plates fit over the floorplan."""
     from .benches import C2_SHARE, PATH_BUDGET_DB, PSRR_BUDGET_DB
 
     pairs = [(co, cr) for co in CAP_COUNTS for cr in CAP_COUNTS
-             if cr > 0 and plates_fit(co + cr, CAP_UNIT, plan)]
+             if cr > 0 and sheet_holds(co, cr) and plates_fit(co + cr, CAP_UNIT, plan)]
     if not pairs:
         raise ValueError(f"no capacitor unit fits over the {plan.area_um2:.0f} um2 outline")
     cores = [(f"co{co}_cr{cr}", reference_netlist(with_capacitors(sizing, co, cr), PROBES)) for co, cr in pairs]
@@ -612,35 +682,50 @@ def _step(name: str, value: float, steps: int) -> float:
     return values[min(max(values.index(value) + steps, 0), len(values) - 1)]
 
 
+SHORTEST_M3_FACTORS = (0.1, 0.16, 0.25, 0.4, 0.63, 1.0)
+
+
 def attempt_designs(genes: dict) -> list[tuple[str, str, list[dict]]]:
-    """Three changes of the kept design, each in a different part of stage two, with M3's width
-    around the value that holds K: (name, change, the genes of each trial)."""
-    shorter = _step("m3_l", genes["m3_l"], -1)
-    narrower = {"m1_w": max(GRID["m1_w"][0], round(0.7 * genes["m1_w"], 3)), "m2_w": round(0.7 * genes["m2_w"], 2)}
-    kept_k = genes["m3_w"] * (narrower["m1_w"] / genes["m1_w"]) * (narrower["m2_w"] / genes["m2_w"])
+    """Three changes of the kept design, each with a different means against the leakage share,
+    with M3's width around the value that holds K: (name, change, the genes of each trial)."""
+    shortest = GRID["m3_l"][0]
+    shorter_m2 = _step("m2_l", genes["m2_l"], -1)
     return [
-        ("shorter M3", f"L3 at {shorter:g} um instead of {genes['m3_l']:g} um, W3 at 0.9 to 1.4 times the width "
-                       "that holds K: less drain area on VREF and less area",
-         [{**genes, "m3_l": shorter, "m3_w": round(genes["m3_w"] * shorter / genes["m3_l"] * factor, 2)}
-          for factor in (0.9, 1.0, 1.1, 1.25, 1.4)]),
-        ("narrower M1 and M2", f"M1 at {narrower['m1_w']:g} um and M2 at {narrower['m2_w']:g} um, 0.7 of their "
-                               "widths or M1's least, W3 at 0.85 to 1.15 times the width that holds K: less of "
-                               "M2's drain in the p-well on VP",
-         [{**genes, **narrower, "m3_w": round(kept_k * factor, 2)} for factor in (0.85, 0.95, 1.0, 1.05, 1.15)]),
+        ("shortest M3", f"L3 at {shortest:g} um instead of {genes['m3_l']:g} um, W3 at 0.1 to 1 times the width "
+                        "that keeps W3/L3: M3's drain area on VREF falls with L3 at a fixed current, and the "
+                        "short device carries more current per square, so K is found again at a smaller W3",
+         [{**genes, "m3_l": shortest, "m3_w": round(genes["m3_w"] * shortest / genes["m3_l"] * factor, 2)}
+          for factor in SHORTEST_M3_FACTORS]),
+        ("shorter M2", f"L2 at {shorter_m2:g} um instead of {genes['m2_l']:g} um, W2 at 0.5 to 1 times the width "
+                       "that holds (W/L)2, W3 at 0.9 to 1.1 times: less of M2's drain on VO, which leaks into "
+                       "VP, for the branch current",
+         [{**genes, "m2_l": shorter_m2, "m2_w": round(genes["m2_w"] * shorter_m2 / genes["m2_l"] * width, 2),
+           "m3_w": round(genes["m3_w"] * factor, 2)}
+          for width, factor in ((0.5, 1.0), (0.7, 1.0), (1.0, 0.9), (1.0, 1.0), (1.0, 1.1))]),
         ("wider M4 and M3", "M4 at twice its width and W3 at 1.7 to 2.3 times: more current in the VREF "
-                            "branch against the fixed part of its junctions, the well diode of M4's p-well",
+                            "branch against its junctions, within what the 1 nA limit leaves at ff",
          [{**genes, "m4_w": 2 * genes["m4_w"], "m3_w": round(genes["m3_w"] * factor, 2)}
           for factor in (1.7, 1.85, 2.0, 2.15, 2.3)]),
     ]
 
 
-def run_attempts(genes: dict, variant: str, pocket_net: str, l15: float, workers: int) -> list[dict]:
-    """Each attempt at every corner and junction scale; its best trial by the worst robust figure."""
+def leakage_shares(result: Result) -> dict[str, float]:
+    """Junction leakage over the branch at VP and VREF, ss and 85 C, the larger of 1.2 and 3.3 V."""
+    found = {}
+    for node, device in (("vp", "M1"), ("vref", "M3")):
+        found[node] = max(result.at(result.leakage[node], 85, vdd) / result.at(result.currents[device], 85, vdd)
+                          for vdd in (1.2, 3.3))
+    return found
+
+
+def run_attempts(genes: dict, variant: str, pocket_net: str, l15: float, workers: int, rundir: Path) -> list[dict]:
+    """Each attempt at every corner and grid point; its best trial by the worst robust figure."""
     rows = []
+    points = (NOMINAL,) + tuple(grid_points(variant))
     for index, (name, change, trials_genes) in enumerate(attempt_designs(genes), start=1):
         trials = [Candidate(f"a{index}_{number}", trial, sizing_of(trial, variant, pocket_net, l15))
                   for number, trial in enumerate(trials_genes)]
-        evaluate(trials, BUILD / f"attempt_{index}", workers)
+        evaluate(trials, rundir / f"attempt_{index}", workers, points)
         scored = [item for item in trials if not item.failed and item.robust]
         if not scored:
             rows.append({"name": name, "change": change, "run": f"attempt {index}: {len(trials)} trials",
@@ -654,16 +739,21 @@ def run_attempts(genes: dict, variant: str, pocket_net: str, l15: float, workers
         rows.append({"name": name, "change": change,
                      "run": f"attempt {index}: {len(trials)} trials, {len(trials) - len(scored)} not converged",
                      "worst": max(best.robust.values()), "rows": ", ".join(missed) or "all held",
-                     "genes": best.genes, "area": area, "tc": dict(best.tc)})
+                     "genes": best.genes, "area": area, "tc": dict(best.tc),
+                     "shares": leakage_shares(best.results["ss"])})
     return rows
 
 
 def temperature_curves(candidate: Candidate) -> dict:
-    """VREF against temperature at 3.3 V for each corner and junction scale that was run, mV."""
+    """VREF against temperature at 3.3 V for each corner, on the drawn junctions, with the leakage
+    off and at the corner's worst grid point, mV."""
     curves = {}
-    for (corner, scale), result in sorted(candidate.scaled.items()):
+    worst = worst_points(candidate.scaled)
+    for (corner, point), result in sorted(candidate.scaled.items()):
+        if point not in (NOMINAL, LEAKAGE_OFF) and point_name(point) != worst.get(corner):
+            continue
         column = int(np.argmin(abs(result.supplies - 3.3)))
-        curves[f"{corner} {scale:g}"] = {f"{temp:g}": 1e3 * float(result.volts["vref"][row, column])
+        curves[f"{corner} {point_name(point)}"] = {f"{temp:g}": 1e3 * float(result.volts["vref"][row, column])
                                          for row, temp in enumerate(result.temps) if 0 <= temp <= 85}
     return curves
 
@@ -690,100 +780,40 @@ def representative(ranked: list[Candidate]) -> Candidate:
     return holding[0] if holding else ordered[0]
 
 
-def run_study(workers: int, population: int, generations: int, variant_population: int,
-              variant_generations: int, seed: int = 1, log=print) -> dict:
-    from .devices import extract, write_devices
+def grid_best(ranked: list[Candidate], variant: str, rundir: Path, workers: int,
+              count: int = GRID_BEST) -> list[Candidate]:
+    """The best candidates on the drawn junctions run over the whole grid and ranked again."""
+    chosen = [item for item in ranked if not item.failed and math.isfinite(item.score)][:count]
+    if not chosen:
+        raise RuntimeError("no candidate of the search has a score")
+    evaluate(chosen, rundir, workers, (NOMINAL,) + tuple(grid_points(variant)))
+    return sorted(chosen, key=lambda item: item.score)
 
-    started = time.time()
-    BUILD.mkdir(parents=True, exist_ok=True)
-    report: dict = {"workers": workers, "seed": seed, "population": population, "generations": generations,
-                    "variant_population": variant_population, "variant_generations": variant_generations,
-                    "scales": list(SCALES), "target": TC_TARGET}
 
-    log("extraction")
-    devices = extract(builddir=BUILD / "extraction", workers=workers)
-    write_devices(devices, BUILD / "devices.json")
-    report["devices"] = devices
-
-    # equation 18 first: L15 from the DIBL of M12 at 0.5 um
-    table = dibl_table(devices)
-    lambda12 = dict(table)[L12]
-    n14 = device_entry(devices, THICK, STACK_L, STACK_SERIES)["corners"]["tt"]["reference"]["n"]
-    n15 = device_entry(devices, THICK, 0.75)["corners"]["tt"]["reference"]["n"]
-    stage_one = {"dibl_table": table, "lambda12": lambda12, "n14": n14, "n15": n15}
-    try:
-        l15, target = equations.size_l15(equations.DOCUMENT_C1, n14, n15, lambda12, table)
-        stage_one["document_fit"] = {"l15": l15, "lambda15": target}
-    except equations.Infeasible as error:
-        l15 = 0.75
-        stage_one["document_fit"] = {"infeasible": str(error)}
-    l15 = snap(l15)
-
-    stage_one["l15_document"] = l15
-    report["stage_one"] = stage_one
-    # variants, on the drawn junctions only: they are compared on the VO floor
-    variants = {}
-    for index, (variant, pocket_net) in enumerate(CONFIGURATIONS):
-        log(f"variant {variant}, stage-one pockets on {pocket_net}")
-        ranked = search([START], variant, pocket_net, l15, BUILD / f"variant_{variant}_{pocket_net}", workers,
-                        seed + index, variant_population, variant_generations, log, scales=(NOMINAL,))
-        best = representative(ranked)
-        coupling = {}
-        if variant != "A":
-            from .benches import pocket_coupling
-            typical = best.results["tt"]
-            volts = {node: typical.at(typical.volts[node], 27, 3.3) for node in ("vo", "vp", "vx", "vref")}
-            coupling = pocket_coupling(reference_netlist(best.sizing, PROBES), volts, "tt",
-                                       BUILD / f"coupling_{variant}_{pocket_net}")
-        variants[f"{variant}/{pocket_net}"] = {"candidate": best, "area": area_um2(best.sizing),
-                                               "leaders": [item.genes for item in ranked[:max(2, variant_population // 4)]],
-                                               "coupling_f": coupling,
-                                               "failed": sum(1 for item in ranked if item.failed),
-                                               "evaluated": len(ranked)}
-
-    def floor_margin(entry):
-        return next(v.value for v in entry["candidate"].verdicts if v.name == "vo_floor")
-
-    holding = {key: entry for key, entry in variants.items() if floor_margin(entry) > 0}
-    pool = holding or variants
-    kept = min(pool, key=lambda key: pool[key]["candidate"].score)
-    report["variants"] = {key: {"summary": entry["candidate"].summary(), "score": entry["candidate"].score,
-                                "genes": entry["candidate"].genes, "area": entry["area"],
-                                "coupling_f": entry["coupling_f"], "failed": entry["failed"],
-                                "evaluated": entry["evaluated"]}
-                          for key, entry in variants.items()}
-    report["kept"] = kept
-    variant, pocket_net = kept.split("/")
-
-    # equation 18 again, with C1 refitted to the X of the kept design
-    try:
-        x, c1, c2, r2 = x_fit(variants[kept]["candidate"].results["tt"])
-        stage_one["fit"] = {"x": list(map(float, x)), "c1": c1, "c2": c2, "r2": r2}
-        refit, target = equations.size_l15(c1, n14, n15, lambda12, table)
-        stage_one["refit"] = {"l15": refit, "lambda15": target, "ratio": equations.dibl_ratio_needed(c1, n14, n15)}
-        l15 = snap(refit)
-    except ValueError as error:
-        # Infeasible is a ValueError, and so is an X range that cannot be fitted
-        stage_one["refit"] = {"infeasible": str(error)}
-    stage_one["l15"] = l15
-    report["stage_one"] = stage_one
-
-    log(f"search of {kept}")
-    starts = variants[kept]["leaders"] + ([KEPT_BEFORE] if kept == KEPT_BEFORE_CONFIGURATION else [])
-    ranked = search(starts, variant, pocket_net, l15, BUILD / "search", workers,
-                    seed + 100, population, generations, log)
-    best = ranked[0]
+def stage_two(variant: str, pocket_net: str, starts: list[dict], l15: float, workers: int, seed: int,
+              population: int, generations: int, rundir: Path, log=print) -> dict:
+    """Search, M4's mismatch, equation 8, the K sweep, CO and CR and start-up of one stage-two variant."""
+    log(f"search of variant {variant}, stage-one pockets on {pocket_net}")
+    report: dict = {"variant": variant}
+    ranked = search(starts, variant, pocket_net, l15, rundir / "search", workers, seed, population, generations, log)
+    points = (NOMINAL,) + tuple(grid_points(variant))
+    log(f"grid of the best {GRID_BEST}")
+    gridded = grid_best(ranked, variant, rundir / "grid", workers)
+    best = gridded[0]
     report["search"] = {"evaluated": len(ranked), "failed": sum(1 for item in ranked if item.failed),
-                        "best_score": best.score, "starts": len(starts),
-                        "ranked": [{"genes": item.genes, "score": item.score} for item in ranked[:8]]}
+                        "best_score": best.score, "starts": len(starts), "grid_best": GRID_BEST,
+                        "points": [point_name(point) for point in points],
+                        "ranked": [{"genes": item.genes, "score": item.score} for item in ranked[:8]],
+                        "gridded": [{"genes": item.genes, "score": item.score, "robust": dict(item.robust),
+                                     "tc": dict(item.tc)} for item in gridded]}
 
     # M4: the smallest that holds sigma/mean with margin and the bounds as well as the search did
     log("mismatch of M4")
     trials = [Candidate(f"w4_{w4:g}", {**best.genes, "m4_w": w4},
                         sizing_of({**best.genes, "m4_w": w4}, variant, pocket_net, l15)) for w4 in GRID["m4_w"]]
-    evaluate(trials, BUILD / "m4", workers)
+    evaluate(trials, rundir / "m4", workers)
     texts = [reference_netlist(trial.sizing, PROBES) for trial in trials]
-    outcomes = _pool_map(_mismatch_job, [(text, BUILD / f"mismatch_w{trial.genes['m4_w']:g}")
+    outcomes = _pool_map(_mismatch_job, [(text, rundir / f"mismatch_w{trial.genes['m4_w']:g}")
                                          for trial, text in zip(trials, texts)], workers)
     best_penalty = bound_penalty(best)
     mc_rows = [{"w4": trial.genes["m4_w"], "sigma_over_mean": sigma, "mean_mv": 1e3 * mean,
@@ -799,6 +829,7 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
                           "search_w4": best.genes["m4_w"]}
     genes = {**best.genes, "m4_w": w4}
     m4_trial = trials[[trial.genes["m4_w"] for trial in trials].index(w4)]
+    evaluate([m4_trial], rundir / "m4_grid", workers, points)
     if m4_trial.failed:
         raise RuntimeError(f"the sizing with W4 = {w4:g} um did not converge at some corner")
 
@@ -806,7 +837,7 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
     log("equation 8 on the drawn devices")
     sizing = sizing_of(genes, variant, pocket_net, l15)
     extracted = dict(_pool_map(_extract_job, [(drawn_geometries(sizing, m4_trial.results[corner]), corner,
-                                               BUILD / "drawn" / corner) for corner in CORNERS], workers))
+                                               rundir / "drawn" / corner) for corner in CORNERS], workers))
     predicted = {corner: predicted_k(extracted[corner], sizing, corner) for corner in CORNERS}
     report["drawn_devices"] = extracted
 
@@ -821,7 +852,7 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
         for index, w3 in enumerate(widths):
             trial_genes = {**genes, "m3_w": w3}
             trials.append(Candidate(f"{tag}{index}", trial_genes, sizing_of(trial_genes, variant, pocket_net, l15)))
-        evaluate(trials, BUILD / f"k_{tag}", workers, scales=(LEAKAGE_OFF,) + SCALES)
+        evaluate(trials, rundir / f"k_{tag}", workers, (LEAKAGE_OFF,) + points)
         return [item for item in trials if not item.failed]
 
     coarse = sweep_of(coarse_widths(w3_predicted["tt"], genes["m3_w"]), "coarse")
@@ -871,7 +902,7 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
     log("CO and CR")
     bare = sizing_of(final_genes, variant, pocket_net, l15)
     prefetch([bare], workers)
-    capacitors = choose_capacitors(bare, final.plan, BUILD / "capacitors", workers)
+    capacitors = choose_capacitors(bare, final.plan, rundir / "capacitors", workers)
     chosen = capacitors["chosen"]
     report["capacitors"] = capacitors
     without_co = [row for row in capacitors["table"] if row["co"] == 0 and row["cr"] == chosen["cr"]]
@@ -879,37 +910,170 @@ def run_study(workers: int, population: int, generations: int, variant_populatio
 
     final_sizing = with_capacitors(bare, chosen["co"], chosen["cr"])
     kept_candidate = Candidate("final", final_genes, final_sizing)
-    evaluate([kept_candidate], BUILD / "final", workers, scales=(LEAKAGE_OFF,) + SCALES)
+    evaluate([kept_candidate], rundir / "final", workers, (LEAKAGE_OFF,) + points)
     if kept_candidate.failed:
         raise RuntimeError("the final sizing did not converge at some corner")
-    robust = robust_tc({key: value for key, value in kept_candidate.scaled.items() if key[1] in SCALES})
+    robust = robust_tc({key: value for key, value in kept_candidate.scaled.items() if key[1] != LEAKAGE_OFF})
     without = {corner: figures.tc(kept_candidate.scaled[(corner, LEAKAGE_OFF)]) for corner in CORNERS}
     kept_candidate.robust = robust
     report["final"] = {"summary": kept_candidate.summary(), "genes": final_genes, "area": area_um2(final_sizing),
                        "table": operating_table(kept_candidate), "leakage": leakage_table(kept_candidate),
                        "robust": robust, "without_leakage": without, "shares": shares(robust, without),
                        "curves": temperature_curves(kept_candidate),
+                       "worst_point": worst_points(kept_candidate.scaled),
+                       "leakage_shares": leakage_shares(kept_candidate.results["ss"]),
+                       "ls_hot": {corner: figures.ls(result, 85) for corner, result in kept_candidate.results.items()},
+                       "supply_current_pa_85c": {corner: 1e12 * result.at(result.supply_current, 85, 3.3)
+                                                 for corner, result in kept_candidate.results.items()},
                        "met_target": max(robust.values()) <= TC_TARGET}
-    if not report["final"]["met_target"]:
-        log("attempts")
-        report["attempts"] = run_attempts(final_genes, variant, pocket_net, l15, workers)
+    report["final"]["met_share"] = max(report["final"]["leakage_shares"].values()) <= bounds.HOT_SHARE
     text = reference_netlist(final_sizing, PROBES)
-    (BUILD / "vref_core.spice").write_text(text)
+    (rundir / "vref_core.spice").write_text(text)
+    report["text"] = text
 
     log("start-up")
-    runs = _pool_map(_startup_job, [(text, corner, temp, mim, BUILD / f"startup_{corner}_{temp}_{mim or 'typical'}")
+    runs = _pool_map(_startup_job, [(text, corner, temp, mim, rundir / f"startup_{corner}_{temp}_{mim or 'typical'}")
                                     for corner, temp, mim in STARTUP_RUNS], workers)
     report["startup"] = {f"{corner} {temp} C" + (f", MIM {mim}" if mim else ""): value
                          for (corner, temp, mim), value in runs}
     high = next(row for key, row in capacitors["chosen"]["by_case"].items() if key == "ss high")
     report["startup_estimate"] = startup_estimate(kept_candidate, high["capacitance"])
+    report["sizing"] = final_sizing
+    report["l15"] = l15
+    report["pocket_net"] = pocket_net
+    return report
+
+
+def comparison(study: dict) -> dict:
+    """One column of the C against D table."""
+    final = study["final"]
+    summary = final["summary"]
+    by_case = study["capacitors"]["chosen"]["by_case"]
+    psrr = {mim: max(value["both_db"] for key, value in by_case.items() if key.endswith(f" {mim}"))
+            for mim in MIM_CORNERS}
+    return {"tc": summary["tc_ppm_per_c"], "robust": final["robust"], "worst_point": final["worst_point"],
+            "worst": max(final["robust"].values()), "shares": final["leakage_shares"],
+            "ls": summary["ls_ppm_per_v"], "ls_hot": final["ls_hot"], "psrr": psrr,
+            "current": summary["supply_current_pa_27c"], "current_hot": final["supply_current_pa_85c"],
+            "startup": study["startup"], "area": final["area"]["total"], "genes": final["genes"],
+            "capacitors": {"co": study["capacitors"]["chosen"]["co"], "cr": study["capacitors"]["chosen"]["cr"]},
+            "met_target": final["met_target"], "met_share": final["met_share"],
+            "search": {key: study["search"][key] for key in ("evaluated", "failed", "best_score")}}
+
+
+def run_study(workers: int, population: int, generations: int, variant_population: int,
+              variant_generations: int, seed: int = 1, log=print, resume: bool = False) -> dict:
+    from .devices import extract, write_devices
+
+    started = time.time()
+    BUILD.mkdir(parents=True, exist_ok=True)
+    report: dict = {"workers": workers, "seed": seed, "population": population, "generations": generations,
+                    "variant_population": variant_population, "variant_generations": variant_generations,
+                    "scales": list(SCALES), "target": TC_TARGET}
+
+    log("extraction")
+    devices = extract(builddir=BUILD / "extraction", workers=workers)
+    write_devices(devices, BUILD / "devices.json")
+    report["devices"] = devices
+
+    # equation 18 first: L15 from the DIBL of M12 at 0.5 um
+    table = dibl_table(devices)
+    lambda12 = dict(table)[L12]
+    n14 = device_entry(devices, THICK, STACK_L, STACK_SERIES)["corners"]["tt"]["reference"]["n"]
+    n15 = device_entry(devices, THICK, 0.75)["corners"]["tt"]["reference"]["n"]
+    stage_one = {"dibl_table": table, "lambda12": lambda12, "n14": n14, "n15": n15}
+    try:
+        l15, target = equations.size_l15(equations.DOCUMENT_C1, n14, n15, lambda12, table)
+        stage_one["document_fit"] = {"l15": l15, "lambda15": target}
+    except equations.Infeasible as error:
+        l15 = 0.75
+        stage_one["document_fit"] = {"infeasible": str(error)}
+    l15 = snap(l15)
+
+    checkpoint = BUILD / "variants.pickle"
+    if resume and checkpoint.exists():
+        log(f"variants from {checkpoint}")
+        saved = pickle.loads(checkpoint.read_bytes())
+        report.update(saved["report"])
+        report["resumed"] = {"variant_seconds": saved.get("seconds")}
+        variants, kept, l15, variant, pocket_net = (saved[key] for key in
+                                                    ("variants", "kept", "l15", "variant", "pocket_net"))
+    else:
+        stage_one["l15_document"] = l15
+        report["stage_one"] = stage_one
+        # variants, on the drawn junctions only: they are compared on the VO floor
+        variants = {}
+        for index, (variant, pocket_net) in enumerate(CONFIGURATIONS):
+            log(f"variant {variant}, stage-one pockets on {pocket_net}")
+            ranked = search([START], variant, pocket_net, l15, BUILD / f"variant_{variant}_{pocket_net}", workers,
+                            seed + index, variant_population, variant_generations, log)
+            best = representative(ranked)
+            coupling = {}
+            if variant != "A":
+                from .benches import pocket_coupling
+                typical = best.results["tt"]
+                volts = {node: typical.at(typical.volts[node], 27, 3.3) for node in ("vo", "vp", "vx", "vref")}
+                coupling = pocket_coupling(reference_netlist(best.sizing, PROBES), volts, "tt",
+                                           BUILD / f"coupling_{variant}_{pocket_net}")
+            variants[f"{variant}/{pocket_net}"] = {"candidate": best, "area": area_um2(best.sizing),
+                                                   "leaders": [item.genes for item in ranked[:max(2, variant_population // 4)]],
+                                                   "coupling_f": coupling,
+                                                   "failed": sum(1 for item in ranked if item.failed),
+                                                   "evaluated": len(ranked)}
+
+        def floor_margin(entry):
+            return next(v.value for v in entry["candidate"].verdicts if v.name == "vo_floor")
+
+        holding = {key: entry for key, entry in variants.items() if floor_margin(entry) > 0}
+        pool = holding or variants
+        kept = min(pool, key=lambda key: pool[key]["candidate"].score)
+        report["variants"] = {key: {"summary": entry["candidate"].summary(), "score": entry["candidate"].score,
+                                    "genes": entry["candidate"].genes, "area": entry["area"],
+                                    "coupling_f": entry["coupling_f"], "failed": entry["failed"],
+                                    "evaluated": entry["evaluated"]}
+                              for key, entry in variants.items()}
+        report["kept"] = kept
+        variant, pocket_net = kept.split("/")
+
+        # equation 18 again, with C1 refitted to the X of the kept design
+        try:
+            x, c1, c2, r2 = x_fit(variants[kept]["candidate"].results["tt"])
+            stage_one["fit"] = {"x": list(map(float, x)), "c1": c1, "c2": c2, "r2": r2}
+            refit, target = equations.size_l15(c1, n14, n15, lambda12, table)
+            stage_one["refit"] = {"l15": refit, "lambda15": target, "ratio": equations.dibl_ratio_needed(c1, n14, n15)}
+            l15 = snap(refit)
+        except ValueError as error:
+            # Infeasible is a ValueError, and so is an X range that cannot be fitted
+            stage_one["refit"] = {"infeasible": str(error)}
+        stage_one["l15"] = l15
+        report["stage_one"] = stage_one
+
+        checkpoint.write_bytes(pickle.dumps({"report": {key: report[key] for key in ("stage_one", "variants", "kept")},
+                                             "variants": variants, "kept": kept, "l15": l15, "variant": variant,
+                                             "pocket_net": pocket_net, "seconds": time.time() - started}))
+    stage_twos = ("C", "D") if variant in ("C", "D") else (variant,)
+    studies = {}
+    for index, name in enumerate(stage_twos):
+        starts = variants[kept]["leaders"] + ([KEPT_BEFORE] if f"{name}/{pocket_net}" == KEPT_BEFORE_CONFIGURATION
+                                              else [])
+        studies[name] = stage_two(name, pocket_net, starts, l15, workers, seed + 100 * (index + 1), population,
+                                  generations, BUILD / f"stage_two_{name}", log)
+    kept_two = min(studies, key=lambda name: max(studies[name]["final"]["robust"].values()))
+    report["stage_two"] = {name: comparison(study) for name, study in studies.items()}
+    report["stage_two_kept"] = kept_two
+    report.update({key: value for key, value in studies[kept_two].items() if key not in ("variant", "text")})
+    text = studies[kept_two]["text"]
+    (BUILD / "vref_core.spice").write_text(text)
+    final = report["final"]
+    if not (final["met_target"] and final["met_share"]):
+        log("attempts")
+        report["attempts"] = run_attempts(final["genes"], kept_two, pocket_net, l15, workers, BUILD / "attempts")
 
     log("gmin rerun")
     from .benches import operating_point
     from .ngspice import GMIN
     report["gmin"] = {f"{gmin:g}": operating_point(text, gmin, BUILD / "gmin") for gmin in (GMIN, GMIN / 10)}
 
-    report["sizing"] = final_sizing
     report["seconds"] = time.time() - started
     return report
 
