@@ -11,6 +11,7 @@ from mallard_cells.vref.extraction import ExtractionError, Terminal, Transistor
 from mallard_cells.vref.sizing import ngspice
 
 TABLE = json.loads((ROOT / "cells" / "vref" / "sizing.json").read_text())
+TABLE_D = json.loads((CASES / "vref_sizing_variant_d.json").read_text())
 EXT = (CASES / "extraction" / "two_devices.ext").read_text()
 NETLIST = (CASES / "extraction" / "two_devices.spice").read_text()
 
@@ -81,11 +82,34 @@ def test_a_transistor_line_without_its_areas_fails():
 
 def test_the_drawn_dummies_are_the_tables_shorted_devices():
     found = extraction.drawn_dummies(TABLE)
-    # a drain-end and a source-end dummy for each of M1, M4 and M14
-    assert len(found) == 6
+    # a drain-end and a source-end dummy for each stack (M1, M4 and M14)
+    stacks = [entry for entry in TABLE["devices"].values() if entry["form"] == "stack"]
+    assert len(stacks) == 3 and len(found) == 2 * len(stacks)
+    # variant C: M4's drain-end dummy sits in VREF's well with the 0.29 um end strip on VO and
+    # half of the 0.29 um strip that it shares with M4's first device
     vo_in_vref = [item for item in found if item.drain.node == "vo" and item.body == "vref"]
-    assert len(vo_in_vref) == 1
-    assert (vo_in_vref[0].drain.area, vo_in_vref[0].source.area) == (4.64, 2.32)
+    assert len(vo_in_vref) == (TABLE["variant"] == "C")
+    width = TABLE["devices"]["M4"]["w"]
+    for item in vo_in_vref:
+        assert (item.drain.area, item.source.area) == pytest.approx((width * 0.29, width * 0.29 / 2))
+
+
+def test_m4s_dummies_in_the_substrate_are_found_and_repaired():
+    # variant D: the same two devices with M4's body, and its dummy's gate, on vss
+    found = extraction.drawn_dummies(TABLE_D)
+    assert len(found) == 6
+    m4 = [item for item in found if item.w == 16]
+    assert sorted((item.drain.node, item.gate, item.body) for item in m4) == [("vo", "vss", "vss"),
+                                                                              ("vref", "vss", "vss")]
+    ext = EXT.replace('"vref" "vref" 2000', '"vss" "vss" 2000').replace('"vref" "vp"', '"vss" "vp"')
+    netlist = NETLIST.replace("X0 vo vref vo vref ", "X0 vo vss vo vss ").replace(" m4_n1_1 vref ", " m4_n1_1 vss ")
+    text, notes = extraction.repair(netlist, extraction.ext_transistors(ext), found)
+    assert len(notes) == 1 and notes[0].startswith("X0 (vo vss vo vss)")
+    line = next(line for line in text.splitlines() if line.startswith("X0 "))
+    assert "ad=4.64 " in line and "as=2.32 " in line
+    # the dummies of variant C sit in VREF's well and fit no device of this extraction
+    with pytest.raises(ExtractionError, match="no device of the extraction"):
+        extraction.repair(netlist, extraction.ext_transistors(ext), extraction.drawn_dummies(TABLE))
 
 
 def test_a_shorted_device_that_is_no_dummy_is_refused():
@@ -176,19 +200,14 @@ def test_the_tc_figure_does_not_hang_on_the_tolerance(tc_at_two_tolerances, corn
     assert abs(tight["tc_ppm_per_c"] - default["tc_ppm_per_c"]) <= TOLERANCE_SPREAD
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=(
-        "with abstol 1e-16 as well as reltol 1e-4, VREF at 0 C and tt reads about 12 uV lower and tc "
-        "136.9 ppm/C against 138.0 at the defaults; the operating point of the extracted netlist at "
-        "0 C is not settled to that level"))),
-    "ss", "ff"])
+@pytest.mark.parametrize("corner", list(extraction.CORNERS))
 def test_the_tc_figure_does_not_hang_on_the_current_tolerance(tc_at_two_tolerances, corner):
     default, _, _, _, tighter = tc_at_two_tolerances[corner]
     assert abs(tighter["tc_ppm_per_c"] - default["tc_ppm_per_c"]) <= TOLERANCE_SPREAD
 
 
 @pytest.mark.xfail(strict=True, reason="at reltol 1e-4 the sweep from 0 to -20 C on the extracted netlist "
-                   "gets no further than -5 C at tt, -12 C at ss and -19 C at ff, where ngspice's gmin and source "
+                   "gets no further than -12 C at tt and -16 C at ss and ff, where ngspice's gmin and source "
                    "stepping fail, so tc_wide is not printed there")
 @pytest.mark.parametrize("corner", list(extraction.CORNERS))
 def test_the_wide_tc_figure_at_reltol_1e_4(tc_at_two_tolerances, corner):

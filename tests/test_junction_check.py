@@ -11,10 +11,10 @@ from mallard_cells.magic import MagCell, MagicScript, run_magic
 from mallard_cells.pocket import DNWELL_SPACE
 from mallard_cells.schematic import netlist
 from mallard_cells.testcells import load
-from mallard_cells.vref.junction_check import (HIGH, LOW, NODES, CheckError, Sums, check, counts_for,
+from mallard_cells.vref.junction_check import (HIGH, LOW, NODES, CheckError, Sums, check, counts_for, sets_of,
                                                extracted_sums, main, measure_wells, read_netlist, read_wells,
                                                table_sums, write_wells)
-from mallard_cells.vref.sizing.netlist import leaks_into_output
+from mallard_cells.vref.sizing.netlist import leak_set, leaks_into_output
 
 HERE = CASES / "junction_check"
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -44,8 +44,9 @@ def test_rule_on_a_hand_written_netlist():
     #       0.25 + 0.5, 1.5 + 2; X4 drain on m4_n1 and source on vp in the vref well 0.125 + 0.75, 1 + 3
     #       = 3.125 um2 and 11.5 um
     # X1 (all on vref), X5 (vref only at its gate), the capacitors and X6's source add nothing.
+    # M4's inner node is in the vref well, so m4_inner holds nothing.
     found = extracted_sums(RULE)
-    assert sums(found) == {"vp": pytest.approx((12, 32)), "vref": pytest.approx((3.125, 11.5))}
+    assert sums(found) == {"vp": pytest.approx((12, 32)), "vref": pytest.approx((3.125, 11.5)), "m4_inner": (0, 0)}
     assert sums(table_sums(RULE_TABLE)) == sums(found)
 
 
@@ -66,10 +67,14 @@ def test_m2_drain_on_vo_counts_for_vp():
 
 def test_the_rule_is_the_sizing_set():
     # a junction counts for some node exactly when the sizing scaled it
-    nets = ["vp", "vref", "vo", "vss", "m4_n1"]
+    nets = ["vp", "vref", "vo", "vss", "m4_n1", "m1_n1"]
     for net in nets:
         for body in nets:
             assert any(counts_for(net, body, node) for node in NODES) == leaks_into_output(net, body)
+            # and for some sum of the check exactly when the sizing scaled it in any set
+            found = sets_of(net, body)
+            assert bool(found) == (leak_set(net, body) is not None)
+            assert leak_set(net, body) in found + [None]
 
 
 def test_names_and_keys_in_either_case():
@@ -84,7 +89,8 @@ def test_a_stated_scale_is_applied():
         key, value = match.group(1), float(match.group(2))
         return f"{key}={value * (40000 if key in ('ad', 'as') else 200):g}"
     text = re.sub(r"\b(ad|as|pd|ps)=([\d.]+)", scaled, RULE).replace(".subckt", ".option scale=5n\n.subckt")
-    assert sums(extracted_sums(text)) == {"vp": pytest.approx((12, 32)), "vref": pytest.approx((3.125, 11.5))}
+    assert sums(extracted_sums(text)) == {"vp": pytest.approx((12, 32)), "vref": pytest.approx((3.125, 11.5)),
+                                          "m4_inner": (0, 0)}
 
 
 def test_m_multiplies():
@@ -96,19 +102,27 @@ def test_m_multiplies():
 
 def test_committed_table_by_hand():
     # cells/vref/sizing.json, variant C; a junction counts when its net or body is the node and
-    # the other is not.
-    # vp:   M2 drain on vo in the vp well, ad 21.2164, pd 148.64 (its source is on its body);
-    #       M1 stack in vss: M1_1 drain on vp 0.116, 1.09; MD1_d drain and source on vp
-    #       0.232 + 0.116, 2.18 + 1.09
-    #       = 21.6804 um2 and 153.0 um
-    # vref: M4 stack in the vref well: M1_1 on vo and m4_n1_1 2.32 + 1.68, 16.29 + 16.21;
-    #       M1_2 and M1_3 on inner nets 2 x (1.68 + 1.68), 2 x (16.21 + 16.21); M1_4 drain on
-    #       m4_n1_3 1.68, 16.21 (its source on vref); MD1_d on vo 4.64 + 2.32, 32.58 + 16.29;
-    #       MD1_s all on vref, nothing: 19.36 um2, 162.42 um
-    #       M3 in two rows, drains on vref in vss: 2 x 32.4858, 2 x 227.52 = 64.9716 um2, 455.04 um
-    #       = 84.3316 um2 and 617.46 um
+    # the other is not, so the terms are picked from the table's entries device by device
+    assert TABLE["variant"] == "C"
+    entry = {name: {junction["name"]: junction for junction in item["junctions"]}
+             for name, item in TABLE["devices"].items()}
+    m2, m1, m4, m3 = entry["M2"]["M1"], entry["M1"], entry["M4"], entry["M3"]
+
+    # vp: M2's drain on vo in the vp well (its source is on its body); in M1's stack in vss, the
+    # first device's drain and both sides of the drain-end dummy
+    vp = (m2["ad"] + m1["M1_1"]["ad"] + m1["MD1_d"]["ad"] + m1["MD1_d"]["as"],
+          m2["pd"] + m1["M1_1"]["pd"] + m1["MD1_d"]["pd"] + m1["MD1_d"]["ps"])
+
+    # vref: M4's stack in the vref well, every diffusion that is not on vref (the last device's
+    # source and the source-end dummy are); M3's drains on vref in vss, one entry a row
+    inside = [(junction, side) for junction in m4.values() for side in ("d", "s")
+              if junction["drain" if side == "d" else "source"] != "vref"]
+    vref = (sum(junction[f"a{side}"] for junction, side in inside) + sum(row["ad"] for row in m3.values()),
+            sum(junction[f"p{side}"] for junction, side in inside) + sum(row["pd"] for row in m3.values()))
+    assert len(inside) == 2 * TABLE["devices"]["M4"]["series"] + 1
+
     found = table_sums(TABLE)
-    assert sums(found) == {"vp": pytest.approx((21.6804, 153.0)), "vref": pytest.approx((84.3316, 617.46))}
+    assert sums(found) == {"vp": pytest.approx(vp), "vref": pytest.approx(vref), "m4_inner": (0, 0)}
 
 
 def test_committed_table_again_from_its_schematic(tmp_path):
@@ -154,7 +168,8 @@ def test_magic_extraction_of_the_stage_two_pocket():
     extracted = dict(whole, vref=Sums(whole["vref"].area_um2 + 6.96, whole["vref"].perimeter_um + 48.87))
     verdicts = check(extracted, TABLE, TABLE["pockets"])
     assert all(verdict.holds for verdict in verdicts)
-    assert by_name(verdicts)["junctions into vref, area um2"].ratio == pytest.approx(1.0825, abs=1e-4)
+    ratio = by_name(verdicts)["junctions into vref, area um2"].ratio
+    assert ratio == pytest.approx(1 + 6.96 / whole["vref"].area_um2, abs=1e-4) and ratio <= HIGH
 
 
 # the band
@@ -178,13 +193,13 @@ def test_band_of_a_junction_sum(ratio, holds):
     (LOW - 1e-4, False), (LOW, True), (LOW + 1e-4, True), (HIGH - 1e-4, True), (HIGH, True), (HIGH + 1e-4, False)])
 def test_band_of_a_well(ratio, holds):
     measured = json.loads(json.dumps(TABLE["pockets"]))
-    well = measured["dnw_stage2"]["wells"][1]
-    assert (well["device"], well["net"]) == ("M4", "vref")
+    pocket = measured["dnw_stage2"]
+    well = pocket["wells"][-1]
     well["area"] = well["area"] * ratio
     verdicts = by_name(check(TABLE_SUMS, TABLE, measured))
-    item = verdicts.pop("p-well dnw_stage2 M4 (vref on vo), area um2")
+    item = verdicts.pop(f"p-well dnw_stage2 {well['device']} ({well['net']} on {pocket['net']}), area um2")
     assert item.holds is holds
-    assert item.note == "leaks into vref"
+    assert item.note == f"leaks into {well['net']}"
     assert all(verdict.holds for verdict in verdicts.values())
 
 
@@ -206,6 +221,69 @@ def test_one_node_fails_while_the_other_holds(failing, holding):
     for kind in ("area um2", "perimeter um"):
         assert not verdicts[f"junctions into {failing}, {kind}"].holds
         assert verdicts[f"junctions into {holding}, {kind}"].holds
+
+
+# M4 in the substrate (variant D)
+
+TABLE_D = json.loads((CASES / "vref_sizing_variant_d.json").read_text())
+TABLE_D_SUMS = table_sums(TABLE_D)
+M4_INNER = "junctions of m4_inner into vss"
+
+
+def test_variant_d_table_by_hand():
+    # tests/cases/vref_sizing_variant_d.json, M4's stack in vss:
+    # m4_inner: M1_1 source, M1_2 and M1_3 drain and source, M1_4 drain on m4_n1_1 to m4_n1_3,
+    #           6 x 1.68 um2 and 6 x 16.21 um = 10.08 um2 and 97.26 um
+    # vref:     M3's drains 64.9716, 455.04; M1_4's source 2.32, 16.29; MD1_s with both terminals
+    #           on vref in vss 2.32 + 4.64, 16.29 + 32.58 = 74.2516 um2 and 520.2 um
+    # vp:       as in variant C, since M2 and M1 stay where they were
+    assert sums(TABLE_D_SUMS) == {"vp": pytest.approx((21.6804, 153.0)), "vref": pytest.approx((74.2516, 520.2)),
+                                  "m4_inner": pytest.approx((10.08, 97.26))}
+
+
+def test_m4s_inner_stack_from_a_netlist():
+    # M4 in vss: the drain of its first device on vo, the node between the two, the source on vref
+    m4 = ["X3 vo vp m4_n1_1 vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.29 as=1.68 ps=16.21 w=16 l=5",
+          "X4 m4_n1_1 vp vref vss sky130_fd_pr__nfet_01v8 ad=1.68 pd=16.21 as=2.32 ps=16.29 w=16 l=5",
+          "X6 vp vp m1_n1 vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=9 ps=9 w=1 l=1"]
+    found = sums(extracted_sums(deck(GOOD, VREF, *m4)))
+    assert found["m4_inner"] == pytest.approx((3.36, 32.42))
+    assert found["vref"] == pytest.approx((1.5 + 2.32, 4 + 16.29))
+
+
+@pytest.mark.parametrize("kind", ["area um2", "perimeter um"])
+@pytest.mark.parametrize("ratio, holds", [(LOW - 1e-4, False), (LOW + 1e-4, True), (HIGH - 1e-4, True),
+                                          (HIGH + 1e-4, False)])
+def test_band_of_m4s_inner_stack(kind, ratio, holds):
+    inner = TABLE_D_SUMS["m4_inner"]
+    scaled = (Sums(inner.area_um2 * ratio, inner.perimeter_um) if kind == "area um2"
+              else Sums(inner.area_um2, inner.perimeter_um * ratio))
+    verdicts = by_name(check(dict(TABLE_D_SUMS, m4_inner=scaled), TABLE_D, TABLE_D["pockets"]))
+    item = verdicts.pop(f"{M4_INNER}, {kind}")
+    assert item.holds is holds
+    assert item.ratio == pytest.approx(ratio)
+    assert all(verdict.holds for verdict in verdicts.values())
+
+
+def test_variant_c_has_no_m4_inner_items():
+    names = [verdict.name for verdict in check(TABLE_SUMS, TABLE, TABLE["pockets"])]
+    assert len(names) == 18 and not any("m4_inner" in name for name in names)
+
+
+def test_m4_inner_junctions_that_the_table_lacks_fail():
+    # a layout with M4 in the substrate held to the variant C table
+    extracted = dict(TABLE_SUMS, m4_inner=TABLE_D_SUMS["m4_inner"])
+    failed = [verdict for verdict in check(extracted, TABLE, TABLE["pockets"]) if not verdict.holds]
+    assert [verdict.name for verdict in failed] == [f"{M4_INNER}, area um2", f"{M4_INNER}, perimeter um"]
+    assert all(verdict.note == "the table gives 0, so no ratio" for verdict in failed)
+
+
+def test_an_extraction_without_m4s_inner_stack_fails_against_d():
+    nothing = dict(TABLE_D_SUMS, m4_inner=Sums(0.0, 0.0))
+    failed = {verdict.name for verdict in check(nothing, TABLE_D, TABLE_D["pockets"]) if not verdict.holds}
+    assert failed == {f"{M4_INNER}, area um2", f"{M4_INNER}, perimeter um"}
+    with pytest.raises(CheckError, match="no m4_inner, which the table holds"):
+        check({node: TABLE_D_SUMS[node] for node in NODES}, TABLE_D, TABLE_D["pockets"])
 
 
 # the command

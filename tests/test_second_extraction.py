@@ -1,3 +1,4 @@
+import json
 import random
 import re
 import runpy
@@ -19,6 +20,11 @@ DRAWING = CASES / "second_extraction" / "make_shared_diffusion.py"
 MAGIC = ROOT / "tests" / "fixtures" / "shared_diffusion.spice"
 
 STACKED = Transistor(THIN, 16, 5, "vp", "vref", Terminal("vo", 2.32, 16.29), Terminal("$7", 1.68, 16.21))
+TABLE = json.loads((ROOT / "cells" / "vref" / "sizing.json").read_text())
+# every finger of every row of a kit device, one junction entry a row, and every device of a
+# stack, its dummies included
+DRAWN = sum(len(entry["junctions"]) * (entry["fingers"] if entry["form"] == "device" else 1)
+            for entry in TABLE["devices"].values())
 
 
 def _built(path):
@@ -60,7 +66,7 @@ def _failed(pairs):
 # the built reference
 
 def test_the_repaired_netlist_agrees_with_klayout(klayout, repaired):
-    assert len(klayout) == len(repaired) == 56
+    assert len(klayout) == len(repaired) == DRAWN
     assert [pair.line() for pair in _failed(compare(klayout, repaired))] == []
 
 
@@ -246,7 +252,7 @@ def _arguments(repaired=None, raw=None):
 def test_the_command_holds_and_prints_the_table(capsys):
     assert main(_arguments()) == 0
     out = capsys.readouterr().out
-    assert "second extraction holds: 56 devices" in out
+    assert f"second extraction holds: {DRAWN} devices" in out
     row = next(line.split() for line in out.splitlines() if line.split()[:2] == ["vo", "vref"])
     assert row[2] == row[3] and float(row[4]) > float(row[3])
 

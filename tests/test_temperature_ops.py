@@ -174,8 +174,8 @@ def test_no_chained_point_needs_gmin_stepping(methods):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "listed miss: at reltol 1e-4 the tc bench stops in its sweep from 0 to -20 C at tt, ss and ff "
     "(gmin and source stepping fail), so the run fails and gives no figure to hold the op method to; "
-    "the tc_ppm_per_c it prints before stopping is 137.92, 134.81 and 140.98 against 137.18, 136.12 "
-    "and 141.08 from the op method"))
+    "the tc_ppm_per_c it prints before stopping is 138.29, 140.57 and 148.93 against 138.39, 140.58 "
+    "and 148.99 from the op method"))
 def test_the_op_figures_agree_with_the_bench_at_reltol_1e_4(methods):
     assert methods.bench_failures["reltol_1e-4"] == {}
     lines, held = compare(methods.op, methods.bench["reltol_1e-4"])

@@ -8,10 +8,12 @@ bench run on it.
 
 Magic's extractor gives a device whose drain and source are one node (a stack's end dummy)
 part of its diffusion on one terminal and none on the other, and ext2spice then writes the
-whole node's junction area in place of that none. The dummy on VO at the end of M4 so carries
-every VO diffusion of the cell into VREF. The repair gives each such device the junctions that
-the layout generator draws for it (the sizing table's dummy entries), and holds every other
-transistor to a flat extraction of the same layout.
+whole node's junction area in place of that none. In variant C the dummy on VO at the end of M4
+so carries every VO diffusion of the cell into VREF's p-well; in variant D, where M4 sits in the
+substrate, its dummies carry their nodes' diffusion into VSS. The repair gives each such device
+the junctions that the layout generator draws for it (the sizing table's dummy entries, paired by
+model, size, gate and body), and holds every other transistor to a flat extraction of the same
+layout.
 """
 from __future__ import annotations
 

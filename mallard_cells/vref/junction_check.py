@@ -6,6 +6,10 @@
 The sizing scaled the junctions that leak into VP and VREF (sizing/netlist.py, LEAKING_INTO).
 Per node N of those two, a drain or source junction counts when its net is N and its body is
 not, or its body is N and its net is not: a junction from VP to a VREF body counts for both.
+Where M4 sits in the substrate (variant D), the sizing also scaled its inner stack diffusions
+to the substrate on their own (leak_set, set m4_inner), and that set is summed the same way.
+It is checked wherever the table or the extraction holds any of it, so a table with none
+fails against a layout that draws some.
 The extracted sums are compared per node, not per device, because Magic splits a diffusion
 between the terminals on it in its own way; a shorted dummy is not split as drawn at all (the
 extraction of signoff gives its second terminal the whole node again, which puts the stage-two
@@ -42,9 +46,11 @@ from pathlib import Path
 
 from ..geometry import Rect
 from ..magic import MagCell, read_mag
-from .sizing.netlist import LEAKING_INTO
+from .sizing.netlist import LEAK_SETS, LEAKING_INTO, leak_set
 
 NODES = tuple(sorted(LEAKING_INTO))      # ("vp", "vref")
+INNER_SETS = tuple(name for name in LEAK_SETS if name not in LEAKING_INTO)     # ("m4_inner",)
+SETS = NODES + INNER_SETS
 LOW, HIGH = 0.8, 1.2
 # the kit's ngspice library sets .option scale=1.0u: plain numbers are um and um2
 KIT_SCALE_M = 1e-6
@@ -92,11 +98,19 @@ def counts_for(net: str, body: str, node: str) -> bool:
     return (net == node) != (body == node)
 
 
+def sets_of(net: str, body: str) -> list[str]:
+    """The sums that a drain or source junction on net, in body, adds to."""
+    found = [node for node in NODES if counts_for(net, body, node)]
+    inner = leak_set(net, body)
+    if inner in INNER_SETS:
+        found.append(inner)
+    return found
+
+
 def _add(found: dict[str, list[float]], net: str, body: str, area: float, perimeter: float) -> None:
-    for node in NODES:
-        if counts_for(net, body, node):
-            found[node][0] += area
-            found[node][1] += perimeter
+    for name in sets_of(net, body):
+        found[name][0] += area
+        found[name][1] += perimeter
 
 
 def _sums(found: dict[str, list[float]]) -> dict[str, Sums]:
@@ -168,14 +182,15 @@ def _element(line: str, where: str) -> tuple[str, list[str], str, dict[str, str]
 
 
 def extracted_sums(netlist_text: str) -> dict[str, Sums]:
-    """Drain and source junctions into VP and VREF of a flat extracted netlist, in um2 and um.
+    """Drain and source junctions into VP and VREF, and of M4's inner stack to the substrate,
+    of a flat extracted netlist, in um2 and um.
 
     Transistors are X or M lines with nodes d g s b, a kit fet model and ad, as, pd, ps;
     capacitors, resistors and kit MIM capacitors and poly resistors carry no junction and are
     passed over. Anything else, a second subcircuit, or no transistor on VP or VREF fails.
     """
     scale = KIT_SCALE_M
-    found = {node: [0.0, 0.0] for node in NODES}
+    found = {name: [0.0, 0.0] for name in SETS}
     seen: set[str] = set()
     subcircuits = 0
     inside = False
@@ -274,7 +289,7 @@ def table_sums(table: dict) -> dict[str, Sums]:
     devices = table.get("devices") if isinstance(table, dict) else None
     if not isinstance(devices, dict) or not devices:
         raise CheckError("the sizing table has no devices")
-    found = {node: [0.0, 0.0] for node in NODES}
+    found = {name: [0.0, 0.0] for name in SETS}
     for device, size in devices.items():
         junctions = size.get("junctions") if isinstance(size, dict) else None
         if not isinstance(junctions, list) or not junctions:
@@ -573,7 +588,8 @@ def _missing(name: str, note: str) -> Verdict:
 
 
 def check(extracted: dict[str, Sums], table: dict, wells_measured: dict) -> list[Verdict]:
-    """One verdict for each junction sum into VP and VREF and each p-well and deep n-well figure."""
+    """One verdict for each junction sum into VP and VREF, for M4's inner stack where either side
+    has one, and for each p-well and deep n-well figure."""
     expected = table_sums(table)
     verdicts = []
     for node in NODES:
@@ -582,6 +598,18 @@ def check(extracted: dict[str, Sums], table: dict, wells_measured: dict) -> list
         found, wanted = extracted[node], expected[node]
         verdicts.append(_verdict(f"junctions into {node}, area um2", found.area_um2, wanted.area_um2))
         verdicts.append(_verdict(f"junctions into {node}, perimeter um", found.perimeter_um, wanted.perimeter_um))
+    for name in INNER_SETS:
+        wanted, found = expected[name], extracted.get(name)
+        if found is None:
+            if wanted.area_um2 or wanted.perimeter_um:
+                raise CheckError(f"the extracted sums have no {name}, which the table holds")
+            continue
+        if not (found.area_um2 or found.perimeter_um or wanted.area_um2 or wanted.perimeter_um):
+            continue
+        note = "scaled on its own by the sizing"
+        verdicts.append(_verdict(f"junctions of {name} into vss, area um2", found.area_um2, wanted.area_um2, note))
+        verdicts.append(_verdict(f"junctions of {name} into vss, perimeter um", found.perimeter_um,
+                                 wanted.perimeter_um, note))
 
     table_pockets = _pockets(table.get("pockets"), "the sizing table")
     measured = _pockets(wells_measured, "the measured wells")

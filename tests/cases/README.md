@@ -40,6 +40,12 @@ redrawn_sizing.json is the sizing table of the first study after `python -m
 mallard_cells.vref.sizing --redraw` drew M3 in two rows. It is generated, and the tests of the
 redrawn section of the sizing report read its record of what changed.
 
+vref_sizing_variant_d.json is the variant C table of commit 170e844 with its variant set to D and
+drawn again by mallard_cells.vref.sizing.report.redraw, so that M4 sits in the substrate and M2
+alone in the stage-two pocket. It is generated, says so in its own "generated" entry, and holds
+sizes that were not searched for D. The tests of the layout generator, the extracted junction
+check, the dummy repair and the schematic generator draw variant D from it.
+
 extraction/ holds hand-written inputs of mallard_cells.vref.extraction. two_devices.ext is a cut
 of a flat Magic extraction in its own form, with M4's drain-end dummy (its first terminal empty,
 its second holding 185600 squares of 5 nm, 4.64 um2) and M4's first series device, and a MIM
