@@ -692,7 +692,8 @@ Review of the extracted reference
 ---------------------------------
 
 The extracted reference was reviewed once more with a second extraction of the same GDS and with
-the tc bench rerun at tighter solver tolerances. Of its findings, W1 and W3 are recorded here.
+the tc bench rerun at tighter solver tolerances, and a study of variant D against the first
+layout. Of its findings, W1, W2, W3, W5, W6 and W8 are recorded here.
 W3's figures were rerun here with the tc bench of the layout change on the repaired netlist at
 tt: 9051.4 ppm/C for tc_wide at reltol 1e-4 and 7838.9 ppm/C for tc at 1e-5, as the review
 gave, each after one transient operating point in ngspice's log.
@@ -722,6 +723,20 @@ gave, each after one transient operating point in ngspice's log.
        change); ``tests/test_second_extraction.py`` (all 56 transistors within 0.001 um2 and um;
        Magic's own figures differ on the six shorted dummies alone)
      - open, tool: the tc row; the fault catches
+   * - W2
+     - the tc row leans on M4's p-well
+     - on the repaired extraction of the first layout VREF is a convex parabola over temperature;
+       20 % less junction area on VREF gives 156.7 ppm/C at ff, and the sizing's common scan of
+       that design gave 174.1
+     - high
+     - stage two sized twice, as variant C and as variant D (M4 in the substrate with its body on
+       VSS, M2 alone in the pocket), each by the same search, K sweep and choice of CO and CR; the
+       variant with the lower worst figure over the junction grid is kept
+     - section Variants C and D of the sizing report (``make sizing`` of this change): worst
+       figure over the grid 222.1 ppm/C for C and 303.3 ppm/C for D, so C is kept
+     - open: C is kept and its worst figure over the grid misses the 135 ppm/C target; on the
+       drawn junctions of the new layout the own tc check gives 138.3, 140.6 and 148.9 ppm/C at
+       tt, ss and ff (``make vref-tc`` of this change)
    * - W3
      - DC solutions on the extracted netlist can be false
      - with reltol 1e-5 the tc sweep starts on a state in which the cell returns up to 16 uA
@@ -744,3 +759,41 @@ gave, each after one transient operating point in ngspice's log.
        reference layout page
      - fixed for tc (within 0.13 ppm/C at reltol 1e-4 and the default); tc_wide at 1e-4 open:
        the sweep below 0 C gets no further than -5 C at tt (listed miss)
+   * - W5
+     - variant D holds only while VP and VREF leak by one factor
+     - on the schematic with M4's bodies at VSS, VP at 0.8 with VREF at 1.2 gives 286.7 ppm/C at
+       ss where the common scales gave 125.3; 15 % of the VREF branch leaks away at ss and 85 C
+     - high
+     - the junctions into VP and into VREF scaled each on its own on a 3 x 3 grid (in D with M4's
+       inner stack a third set); the leakage share at ss and 85 C weighs as a bound of the search
+       (3000 ppm/C a doubling of its miss, 400 before); L3 down to 1 um and L2 down to 0.3 um in
+       the search's grid; the grid run on the six best candidates of each search, the width of
+       M4, every width of the K sweep and the kept design
+     - ``test_grid_points_of_c_and_d``, ``test_each_set_of_variant_d_scales_on_its_own``,
+       ``test_robust_tc_takes_the_worst_scale_in_either_order``,
+       ``test_leakage_share_is_the_larger_of_the_two_supplies``; section Temperature
+       coefficient against the layout of the sizing report
+     - open: the leakage share of the kept C is 11.7 % at VP and 13.4 % at VREF against 3 %, and
+       its worst figure over the grid is 222.1 ppm/C (VP at 1.2, VREF at 0.8, ss); three attempts
+       are recorded in the sizing report, the best at 185.6 ppm/C (M4 at twice its width, over the area bound)
+   * - W6
+     - M4's inner stack diffusions leak to the substrate in variant D
+     - 175.2 pA leaves M4's top device and 166.7 pA its bottom one at ss and 85 C; the inner
+       diffusions at 0.8 give 135.6 ppm/C at ff
+     - medium
+     - M4's inner nets a third set of the grid in variant D (27 points); the extracted-area check
+       sums that set per node and holds it to 0.8 to 1.2 of the table
+     - ``test_each_set_of_variant_d_scales_on_its_own``, ``test_band_of_m4s_inner_stack``,
+       ``test_an_extraction_without_m4s_inner_stack_fails_against_d``,
+       ``test_m4_inner_junctions_that_the_table_lacks_fail``; D's worst grid point in the sizing
+       report (ss at VP 0.8, VREF 1.2 and M4's inner stack 1.2)
+     - fixed in the study; C is kept, so the kept layout has no such set
+   * - W8
+     - variant D slows start-up
+     - M4's body effect halves the VREF branch: ss at 0 C took 2.85 s against 1.76 s in C on the
+       first design
+     - low
+     - start-up at ss and 0 C reported for both variants
+     - section Variants C and D of the sizing report: 1578 ms for C and 2495 ms for D at ss and
+       0 C with the MIM capacitance high
+     - recorded; the window at -20 C belongs to the crossings, which are not run yet

@@ -14,18 +14,36 @@ The picture is made from the built cell by
 ``python benches/review/layout_picture.py build/vref/mag/mallard_vref.mag doc/vref_layout.png``.
 Metal 3 to 5 and the MIM units are drawn as outlines.
 
+Another sizing table, such as the variant D test table, is drawn into a build folder of its own,
+and its schematic with it, so that the committed files stay those of ``cells/vref/sizing.json``::
+
+    python -m mallard_cells.vref.layout --table TABLE --out build/vref_d --wells build/vref_d/well_junctions.spice
+    python -m mallard_cells.vref.generate --table TABLE --out build/vref_d
+    python -m mallard_cells.cli netlist build/vref_d/mallard_vref.sch --out build/vref_d
+
+DRC and LVS then run from a signoff configuration in that folder that includes
+``signoff/vref.limits.toml`` and names ``build/vref_d/mag`` and ``build/vref_d/mallard_vref.spice``
+(``signoff run build/vref_d/vref_d.toml --only drc,lvs``). ``signoff extract`` writes
+``build/extracted/mallard_vref.spice`` for either, so ``make vref-tc`` must run again before the
+tests that read the extraction of ``make vref``.
+
 Floorplan
 ---------
 
 Stage two runs along the bottom and stage one along the top. M3 sits at the lower left in its
-two rows, the stage-two pocket (on VO) to its right with M2's p-well (on VP) and M4's p-well
-(on VREF), and M1 and M14 above the pocket in the substrate. The M15 pocket is turned a quarter
-so that its 60 um fingers run along the top edge, followed by the M12 pocket, M11 and M13. The
-generator refuses a table that lists a device in another pocket than the floorplan draws, or a
-device in a p-well whose body in the table is VSS (design review V7), so M1 and M11 stay in the
-substrate beside M2 and M12. Boxes are the outsides of the guard rings with the metal 2 stubs
-that leave them, in um from the lower left corner of the cell, as ``layout.floorplan`` placed
-them for ``make vref`` of this change.
+two rows, and its drain and gate (VREF) leave by its right side. The stage-two pocket (on VO)
+holds M2's p-well (on VP) and M4's p-well (on VREF) side by side. Where the pocket fits beside
+M3 under the sheet, it lies flat to the right of M3. Where it does not, as for the committed
+table with M3 in 15 fingers, it is turned a quarter clockwise, so that M2's well lies above M4's,
+and it is placed where M4's source column passes under the CR landing. M1 and M14 sit above the
+pocket in the substrate. The M15 pocket is turned a quarter so that its 40 um fingers run along
+the top edge, followed by the M12 pocket, M11 and M13. Stage one rests on the parts of stage two
+under its span, and the turned pocket with M1 and M14 rises beside it. The generator refuses a
+table that lists a device in another pocket than the floorplan draws, or a device in a p-well
+whose body in the table is VSS (design review V7), so M1 and M11 stay in the substrate beside
+M2 and M12. Boxes are the outsides of the guard rings with the metal 2 stubs that leave them, in
+um from the lower left corner of the cell, as ``layout.floorplan`` placed them for ``make vref``
+of this change.
 
 .. list-table::
    :header-rows: 1
@@ -34,47 +52,109 @@ them for ``make vref`` of this change.
      - x
      - y
      - size
-   * - M3, two rows of 11 fingers
-     - 0.500 to 61.145
-     - 0.460 to 42.250
-     - 60.645 x 41.790
-   * - stage-two pocket, M2 and M4
-     - 61.945 to 107.700
-     - 0.460 to 25.110
-     - 45.755 x 24.650
+   * - M3, two rows of 15 fingers
+     - 0.500 to 82.605
+     - 0.275 to 43.105
+     - 82.105 x 42.830
+   * - stage-two pocket, M2 and M4, turned
+     - 83.405 to 108.055
+     - 0.460 to 46.215
+     - 24.650 x 45.755
    * - M1 stack
-     - 61.945 to 95.615
-     - 25.710 to 28.860
-     - 33.670 x 3.150
+     - 83.405 to 117.075
+     - 46.815 to 49.765
+     - 33.670 x 2.950
    * - M14 stack
-     - 61.945 to 95.795
-     - 29.660 to 34.190
+     - 83.405 to 117.255
+     - 50.565 to 55.095
      - 33.850 x 4.530
    * - M15 pocket, turned
-     - 0.500 to 67.880
-     - 42.850 to 56.100
-     - 67.380 x 13.250
+     - 0.500 to 48.180
+     - 43.705 to 60.635
+     - 47.680 x 16.930
    * - M12 pocket
-     - 72.220 to 80.440
-     - 42.850 to 54.530
+     - 52.520 to 60.740
+     - 43.705 to 55.385
      - 8.220 x 11.680
    * - M11
-     - 81.240 to 85.500
-     - 46.950 to 50.470
+     - 61.540 to 65.800
+     - 46.305 to 52.825
+     - 4.260 x 6.520
+   * - M13
+     - 66.600 to 72.860
+     - 43.705 to 50.225
+     - 6.260 x 6.520
+
+Magic draws the implants of a 5 V tap 0.275 um beyond the tap, outside the drawn boxes, so M3
+sits that far above the bottom edge and the outline that the generator reports counts them.
+
+The generator draws variants C and D of the sizing table and refuses any other. In variant D
+the stage-two pocket holds M2's p-well alone, and M4 stands in the substrate in its own p+ ring,
+its body on VSS, to the right of the pocket with their bottoms aligned. M1 and M14 then sit
+above M4 rather than above the pocket. M4's drain column is joined across the gap to the
+pocket's n+ ring on VO, which leaves upward along the pocket's left side for the VO branch under
+stage one. M4's gate leaves upward for the VP channel and its source downward for the VREF trunk.
+For ``tests/cases/vref_sizing_variant_d.json`` (the sizes of the first variant C table, with M3
+in 11 fingers and M15 in 6 fingers of 60 um) the pocket lies flat, stage one spans stage two,
+and the cell keeps the outline of the capacitor sheet, 7505.5 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part, variant D
+     - x
+     - y
+     - size
+   * - M3, two rows of 11 fingers
+     - 0.500 to 61.445
+     - 0.275 to 41.765
+     - 60.945 x 41.490
+   * - stage-two pocket, M2
+     - 62.245 to 72.985
+     - 0.460 to 24.810
+     - 10.740 x 24.350
+   * - M4 stack
+     - 73.785 to 107.455
+     - 0.460 to 19.110
+     - 33.670 x 18.650
+   * - M1 stack
+     - 73.785 to 107.455
+     - 25.410 to 28.560
+     - 33.670 x 3.150
+   * - M14 stack
+     - 73.785 to 107.635
+     - 29.360 to 33.890
+     - 33.850 x 4.530
+   * - M15 pocket, turned
+     - 0.500 to 68.180
+     - 42.365 to 55.315
+     - 67.680 x 12.950
+   * - M12 pocket
+     - 72.520 to 80.740
+     - 42.365 to 54.045
+     - 8.220 x 11.680
+   * - M11
+     - 81.540 to 85.800
+     - 46.465 to 49.985
      - 4.260 x 3.520
    * - M13
-     - 86.300 to 92.560
-     - 42.850 to 53.370
+     - 86.600 to 92.860
+     - 42.365 to 52.885
      - 6.260 x 10.520
 
 Devices are wired on local interconnect, metal 1 and metal 2. Each part joins its own terminals
 inside its rings (sources to the ring, a diode's gate to its drain, every drain in a pocket to
-the pocket's n+ ring) and leaves on metal 2 stubs. The trunks are VREF along the bottom edge,
-VO up the right side with branches under stage one and above it, VP between the stage-two
-pocket and M1, VX above M11 and M13, and VDD along the top of stage one only. The guard rings on
-VSS are joined by metal 1 bridges and reach the metal 3 sheet through via stacks where a ring
-crosses a gap between capacitor units (10 stacks). The supply pins lie on metal 2 at the cell
-edge (VSS on the left, VDD on the top, VREF on the bottom), and the probe pins vo, vp and vx are
+the pocket's n+ ring) and leaves on metal 2 stubs. VREF runs from M3 down the gap at its right
+to the bottom edge, and on to M4, up that gap to the side of a turned pocket or along the bottom
+edge under a flat row. VO has a branch under stage one, which starts between the stage-one
+pockets, a trunk up the right side and a return above stage one. Where stage two rises beside
+stage one, the branch climbs to the return in the gap between them, and the turned pocket joins
+the trunk along the bottom edge under the free slot. VP runs between the stage-two pocket and
+M1, VX above M11 and M13, and VDD along the top edge over the M15 pocket and down between the
+stage-one pockets. The guard rings on VSS are joined by metal 1 bridges and reach the metal 3
+sheet through via stacks where a ring crosses a gap between capacitor units (7 stacks for the
+committed table, 10 for the variant D table). The supply pins lie on metal 2 at the cell edge
+(VSS on the left, VDD on the top, VREF on the bottom), and the probe pins vo, vp and vx are
 labelled on their trunks.
 
 Capacitors and shield
@@ -86,8 +166,13 @@ capm.2a spacing of 0.84 um. CR fills the bottom row from the left over stage two
 slot of that row is left free, and CO fills the top row over stage one. The metal 4 plates of
 each capacitor are joined across the gaps and drop in the free slot by via 3 onto a metal 3 pad,
 1.34 um from every unit (capm.11), and by via 2 onto metal 2. The VO landing joins the VO trunk,
-and the VREF landing runs to M4's source column. A metal 5 plate on VSS covers the whole sheet,
-tied to a metal 4 island in the free slot. The plate is drawn in the cell, so signoff's
+and the VREF landing runs to M4's source column. The turned pocket lays that column across the
+landing, which drops straight onto it. Where the turned pocket also lies across the VO landing's
+way to the trunk, that landing drops onto the pocket's n+ ring on VO below it. In variant D the
+column lies in the substrate, and the landing runs across to it and down it to the source's via,
+on metal 2 over the parts it passes. The landing routes are refused where they would come within
+0.14 um of metal 2 of another net. A metal 5 plate on VSS covers the whole sheet, tied to a metal 4 island in the free
+slot. The plate is drawn in the cell, so signoff's
 extraction sees it. No VDD metal lies under CR, whose row ends below stage one, and no VDD wire
 comes within 2.6 um of a VO or VREF wire (``test_no_vdd_metal_under_cr_or_beside_vo_and_vref``). The LEF, with metal 5 blocked over the plate, is not written yet
 (``unbuilt:vref:metal5_shield``).
@@ -110,6 +195,13 @@ well at 1.000. Run by hand on signoff's netlist as it stands
 (``--netlist build/extracted/mallard_vref.spice``), the same sums are 1.99 and 1.60 times the
 table, which is the extraction fault described next.
 
+In variant D the sizing scales a third set on its own, the diffusions inside M4's stack (nets
+``m4_n*``) to the substrate. The check sums that set in the same way and holds it to 0.8 to 1.2 of
+the table too. It is checked wherever the table or the extraction holds any of it, so a layout
+that draws M4 in the substrate fails against a variant C table. On the repaired netlist of the
+variant D test table all three sums are 1.000 of the table (vp 21.68 um2, vref 74.25 um2,
+m4_inner 10.08 um2 and 97.26 um), with the three pockets' wells at 1.000.
+
 Shorted dummies in the extraction
 ---------------------------------
 
@@ -118,14 +210,20 @@ Magic's extractor records such a device with its diffusion on one terminal and n
 other, and ext2spice, which writes signoff's netlist, then puts the whole node's junction area
 in place of that none. In signoff's netlist the dummy on VO at the end of M4 carries
 52.7 um2 of VO diffusion inside VREF's p-well (4.64 um2 drawn), the dummy on VP at the end of
-M1 carries 21.7 um2 of VP diffusion in the substrate (0.12 um2 drawn), and the dummy on VO at
-the end of M14 carries 55.7 um2 (0.29 um2 drawn). The junction from VO into VREF leaks far more
-than the layout does, and the tc row reads 302.1, 373.1 and 265.6 ppm/C at tt, ss and ff.
+M1 carries 21.6 um2 of VP diffusion in the substrate (0.12 um2 drawn), and the dummy on VO at
+the end of M14 carries 60.3 um2 (0.29 um2 drawn). The junction from VO into VREF leaks far more
+than the layout does, and the tc row reads 198.5, 225.6 and 195.1 ppm/C at tt, ss and ff
+(``signoff run signoff/vref.toml`` on this layout; 302.1, 373.1 and 265.6 on the first one).
 Magic's own record of M4's dummy also holds less than drawn, 4.64 um2 where the outer diffusion
 and half of the inner one give 6.96 um2 (``test_the_drawn_vo_diffusion_of_m4_matches_the_table``
-measures the drawn strip). With the extractor's figures in place of ext2spice's, the tc row
-read 153.9, 160.6 and 137.0 ppm/C in a run of the own check below while it still took the
-shorted devices from the flat extraction; the committed check takes them from the drawing.
+measures the drawn strip). On the first layout, with the extractor's figures in place of
+ext2spice's, the tc row read 153.9, 160.6 and 137.0 ppm/C in a run of the own check below while
+it still took the shorted devices from the flat extraction; the committed check takes them from
+the drawing.
+
+In variant D both dummies of M4 sit in the substrate with their gates on VSS. The repair pairs
+them with the table's dummy entries by model, size, gate and body as before, and on the variant D
+test table it repairs the same six devices.
 
 The tc row therefore stays open with a reason starting with ``tool:`` in ``signoff/pending``.
 The own check that stands in (``python -m mallard_cells.vref.extraction``) takes signoff's
@@ -232,21 +330,21 @@ this change at ngspice's default tolerance, at reltol 1e-4, and at reltol 1e-4 w
      - reltol 1e-4, abstol 1e-16
    * - tc
      - tt, ss, ff
-     - 138.04, 134.85, 140.98
-     - 137.92, 134.81, 140.98
-     - 136.92, 134.84, 140.98
+     - 138.31, 140.57, 148.93
+     - 138.29, 140.57, 148.93
+     - 138.30, 140.57, 148.93
    * - tc_wide
      - tt, ss, ff
-     - 172.04, 145.78, 169.39
+     - 152.86, 135.64, 166.84
      - not printed
      - not printed
 
-The tc figure agrees within 0.13 ppm/C between the two tolerances. At reltol 1e-4 the sweep below
-0 C gets no further than -5 C at tt, -12 C at ss and -19 C at ff, where gmin and source stepping
-fail, so tc_wide has no figure at that tolerance (a listed miss). With abstol 1e-16 as well,
-VREF at 0 C and tt reads about 12 uV lower and the tc figure 1.1 ppm/C lower (also a listed
-miss), and at the default reltol that abstol moves tc_wide at tt from 172.0 to 174.8 ppm/C. The
-cold end of the extracted netlist is settled only to about ten microvolts. In a trial run of
+The tc figure agrees within 0.03 ppm/C between the two tolerances, and within 0.01 ppm/C with
+abstol 1e-16 as well. At reltol 1e-4 the sweep below 0 C gets no further than -12 C at tt and
+-16 C at ss and ff, where gmin and source stepping fail, so tc_wide has no figure at that
+tolerance (a listed miss). On the layout of the earlier table (M3 in 11 fingers) the abstol
+moved VREF at 0 C and tt by about 12 uV and the tc figure by 1.1 ppm/C, and the cold end of that
+extracted netlist was settled only to about ten microvolts. In a trial run of
 this change, not kept as a command, the same netlist with the parallel fingers of each device
 merged into one instance swept down to -20 C at reltol 1e-4, so the trouble lies in how ngspice
 solves the many parallel fingers rather than in the circuit. The old
@@ -264,8 +362,8 @@ netlist. The point at 27 C starts from scratch, and the others follow it up to 8
 figure of those points is held to the tc bench at the default tolerance within 2 ppm/C at tt,
 ss and ff. ``python -m mallard_cells.vref.temperature_ops --netlist
 build/vref/repaired/mallard_vref.spice --out build/vref/temperature_ops`` of this change gave the
-figures below in 236 s, and ``tests/test_temperature_ops.py`` runs the same comparison. Of its
-258 operating points, only the start at ss needed gmin stepping.
+figures below in 352 s, and ``tests/test_temperature_ops.py`` runs the same comparison. All of its
+258 operating points converged by plain Newton.
 
 .. list-table::
    :header-rows: 1
@@ -275,38 +373,40 @@ figures below in 236 s, and ``tests/test_temperature_ops.py`` runs the same comp
      - tc bench (ppm/C)
      - difference
    * - tt
-     - 137.18
-     - 138.04
-     - -0.87
+     - 138.39
+     - 138.31
+     - +0.08
    * - ss
-     - 136.12
-     - 134.85
-     - +1.27
+     - 140.58
+     - 140.57
+     - +0.01
    * - ff
-     - 141.08
-     - 140.98
-     - +0.09
+     - 148.99
+     - 148.93
+     - +0.06
 
-From 27 to 85 C the two methods agree within 3.3 uV point by point, and from 0 to 26 C they
-differ by 8 to 37 uV. VREF at 0 C is the top of the box at tt and ss, so the cold end sets the
-difference. In a trial run, nodesets written with 17 digits instead of the shortest form of the
-same numbers moved the cold points by up to 15 uV and gave 137.93, 134.77 and 141.08 ppm/C, so
-the margin at ss depends on how the seed is written. At reltol 1e-5 the chains up to 85 C
-converged, but the chains down failed at 7 C (tt), 16 C (ss) and 12 C (ff).
+From 27 to 85 C the two methods agree within 3.5 uV point by point, and from 0 to 26 C they
+differ by up to 24 uV (ss). VREF at 85 C is the top of the box at every corner, so the cold end
+does not set the figure.
 
-An earlier review's op decks gave 123.9 ppm/C at tt. That figure was not reproduced. Trial runs
-of op decks of this change, each from scratch with ``.temp``, gave 138.04, 134.85 and 140.98
-ppm/C at the default tolerance and 137.91 at tt at reltol 1e-4. The same decks at gmin 1e-12 gave
-1846.7 ppm/C, and without the well junctions 144.2 ppm/C at tt.
+The remaining figures of this section are from the layout of the earlier table (M3 in 11
+fingers), where VREF at 0 C was the top of the box at tt and ss and the two methods differed by
+8 to 37 uV at the cold end. There, nodesets written with 17 digits instead of the shortest form
+of the same numbers moved the cold points by up to 15 uV and gave 137.93, 134.77 and 141.08
+ppm/C, so the margin at ss depended on how the seed is written. At reltol 1e-5 the chains up to
+85 C converged, but the chains down failed at 7 C (tt), 16 C (ss) and 12 C (ff). An earlier
+review's op decks gave 123.9 ppm/C at tt, which was not reproduced. Op decks each from scratch
+with ``.temp`` gave 138.04, 134.85 and 140.98 ppm/C at the default tolerance and 137.91 at tt at
+reltol 1e-4. The same decks at gmin 1e-12 gave 1846.7 ppm/C, and without the well junctions
+144.2 ppm/C at tt.
 
 Rows on the schematic and after extraction
 ------------------------------------------
 
-Schematic: ``signoff sim signoff/vref.toml BENCH --corner C --schematic`` (signoff 1.6c) on the
-netlist of the first layout change, and for tc and tc_wide on the benches of the state check
-(section False states). Extracted: ``signoff run signoff/vref.toml`` (signoff 1.6c) with the
-benches of the state check. Drawn dummies: ``python -m mallard_cells.vref.extraction tc --all``
-on the repaired netlist of that extraction. Mismatch is 30 samples at tt.
+Schematic: ``signoff sim signoff/vref.toml tc ls psrr op noise startup --schematic`` (signoff
+1.6c) on the netlist of this change. Extracted: ``signoff run signoff/vref.toml`` (signoff 1.6c)
+on this change. Drawn dummies: ``python -m mallard_cells.vref.extraction tc --all`` on the
+repaired netlist of that extraction. Mismatch is 30 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -318,28 +418,28 @@ on the repaired netlist of that extraction. Mismatch is 30 samples at tt.
      - drawn dummies
    * - tc (150 ppm/C)
      - tt, ss, ff
-     - 144.0, 148.3, 140.5
-     - 302.1, 373.1, 265.6
-     - 138.0, 134.9, 141.0
+     - 138.3, 140.4, 148.3
+     - 198.5, 225.6, 195.1
+     - 138.3, 140.6, 148.9
    * - ls (1000 ppm/V)
      - tt, ss, ff
-     - 459.6, 484.1, 497.5
-     - 459.9, 479.8, 496.0
-     - 466.4, 488.2, 500.9
+     - 800.6, 836.8, 813.3
+     - 799.9, 832.4, 810.5
+     - 801.6, 840.3, 819.1
    * - psrr (-40 dB)
      - tt, ss, ff
-     - -55.2, -54.7, -56.2
-     - -50.5, -50.3, -50.8
-     - -51.3, -51.2, -51.7
+     - -56.4, -55.7, -57.3
+     - -51.6, -51.4, -51.9
+     - -52.4, -52.3, -52.8
    * - supply_current (1 nA)
      - tt, ss, ff
-     - 0.129, 0.059, 0.283
-     - 0.129, 0.059, 0.283
-     - 0.129, 0.059, 0.283
+     - 0.183, 0.083, 0.410
+     - 0.183, 0.082, 0.411
+     - 0.183, 0.082, 0.411
    * - mc_vref (10 %)
      - tt
-     - 0.41 %
-     - 0.42 %
+     - 0.54 %
+     - 0.55 %
      - not run
    * - area (8000 um2)
      - cell
@@ -348,30 +448,30 @@ on the repaired netlist of that extraction. Mismatch is 30 samples at tt.
      - not run
    * - tc_wide, stretch (150 ppm/C)
      - tt, ss, ff
-     - 209.0, 216.0, 194.5
-     - 244.5, 302.1, 214.8
-     - 172.0, 145.8, 169.4
+     - 192.4, 187.5, 189.7
+     - 160.5, 182.6, 157.7
+     - 152.9, 135.6, 166.8
    * - supply_current_hot, stretch (1 nA)
      - tt, ss, ff
-     - 3.90, 2.11, 7.43
-     - 3.89, 2.10, 7.44
+     - 5.24, 2.69, 10.38
+     - 5.21, 2.66, 10.38
      - not run
    * - startup, stretch (10 ms)
      - tt, ss, ff
-     - 95.7, 169.5, 56.0
-     - 103.1, 178.5, 60.3
-     - 101.6, 176.8, 59.5
+     - 80.1, 132.0, 49.2
+     - 85.5, 134.6, 52.7
+     - 84.3, 134.1, 51.9
    * - noise, stretch (100 uVrms)
      - tt, ss, ff
-     - not run
-     - 13.8, 11.1, 15.6
+     - 15.5, 13.7, 16.7
+     - 14.4, 12.2, 15.7
      - not run
 
-After extraction ls, psrr, supply_current, mc_vref and area are met and their pending rows are
-dropped. The extracted netlist loses about 4.4 dB of PSRR against the schematic, and with the
-dummies' drawn junctions it still loses 3.5 dB, so most of the loss does not come from the
-dummies. The extraction carries 1874 fF of wiring capacitance. The start-up at ss and 0 C after
-extraction, the design target of design review V6, was not run.
+After extraction every binding row but tc is met, and tc stands as a 'tool:' row with the own
+check at 148.9 ppm/C at ff, 0.7 % under the limit. The extracted netlist loses about 4.8 dB of
+PSRR against the schematic, and with the dummies' drawn junctions it still loses 4 dB, so most of
+the loss does not come from the dummies. The start-up at ss and 0 C after extraction was not
+run; the sizing's run of the generated netlist gives 1578 ms (sizing report, Variants C and D).
 
 Stack form
 ----------

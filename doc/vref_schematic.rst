@@ -7,7 +7,7 @@ VDD). The schematic is written by ``mallard_cells.vref.generate`` from the table
 in one place, and a test fails when the committed schematic differs from what the table gives.
 Every transistor is a kit device carrying the AD, AS, PD and PS that the layout generator draws.
 The series devices of the stacked arrays M14, M1 and M4 are separate instances, with the two
-shorted dummies of each array. M3 is drawn in two rows of 11 fingers to keep its diffusion
+shorted dummies of each array. M3 is drawn in two rows of 15 fingers to keep its diffusion
 within the tap distance (design review V4), so it is two instances, M3_1 and M3_2, each with its
 own row's width. CO is four units and CR three units of sky130_fd_pr__cap_mim_m3_1,
 30 x 30 um, with the metal 4 plate on VO and VREF. The cell holds no ideal element.
@@ -48,7 +48,7 @@ review R20). A bench instantiates it as ``xwells`` beside the cell ``xdut``, fro
      - diodes
    * - dnw_m15
      - vdd
-     - pw2dn vo to vdd (526.72 um2), ps2dn vss to vdd (678.11 um2)
+     - pw2dn vo to vdd (531.18 um2), ps2dn vss to vdd (649.56 um2)
    * - dnw_m12
      - vdd
      - pw2dn vx to vdd (23.51 um2), ps2dn vss to vdd (49.17 um2)
@@ -110,6 +110,12 @@ figure and exits 1 (reference layout page, section False states and solver toler
 
 Results on the schematic
 ------------------------
+
+The schematic figures of the present table, which the sizing chose against the junction grid
+(design review W2 and W5), are those of the reference layout page (section Rows on the schematic
+and after extraction): tc 138.3, 140.4 and 148.3 ppm/C at tt, ss and ff, ls at most 836.8 ppm/V,
+psrr at most -55.7 dB, 0.41 nA at ff and sigma/mean 0.54 %. Runs A to C below were made on the
+earlier table of the robust sizing and were not run again.
 
 Run A is ``signoff run signoff/vref.toml`` (signoff 1.6c) on the change of the robust sizing
 (design review V1 to V11), whose table the sizing study chose against junctions scaled by 0.8 to

@@ -1,11 +1,11 @@
 Sizing of the voltage reference
 ================================
 
-The reference follows "A 0.4 V, 19 pW Subthreshold Voltage Reference Generator Using Separate Line Sensitivity and Temperature Coefficient Correction Stages" (sections 2, 3 and 5), ported to SKY130. The sizing is found by simulation of a generated netlist of the whole reference, in which every transistor carries the junction areas that the layout generator draws, every deep n-well pocket has its p-well and substrate diodes on its named net, and stage two is the load of stage one. The junction areas come from the geometry of the device and stacked-array primitives, and the pocket areas from ``mallard_cells.pocket``, whose drawing is still to be built and checked in DRC. The kept sizes are written to ``cells/vref/sizing.json``.
+The reference follows "A 0.4 V, 19 pW Subthreshold Voltage Reference Generator Using Separate Line Sensitivity and Temperature Coefficient Correction Stages" (sections 2, 3 and 5), ported to SKY130. The sizing is found by simulation of a generated netlist of the whole reference, in which every transistor carries the junction areas that the layout generator draws, every deep n-well pocket has its p-well and substrate diodes on its named net, and stage two is the load of stage one. The junction areas come from the geometry of the device and stacked-array primitives, and the pocket areas from ``mallard_cells.pocket``, which also draws the pockets of the layout. The kept sizes are written to ``cells/vref/sizing.json``.
 
-The temperature coefficient must hold against the layout, whose junctions will not be exactly those of the table. The search therefore judges each candidate with every junction that leaks into VP or VREF scaled by 0.8, 1, 1.2, and keeps the worst box TC over those scales and tt, ss and ff. The design target on that figure is 135 ppm/C. A junction leaks into the net on its p side when that net is a p-well, so the scaled set holds the diffusions on VP and VREF, the drains and dummies of M2 and M4 inside the p-wells on VP and VREF, and the p-well diodes of the stage-two pocket.
+The temperature coefficient must hold against the layout, whose junctions will not be exactly those of the table, and the junctions into VP and into VREF are different junctions in silicon. The study therefore judges a design on a grid: the junctions that leak into VP and those that leak into VREF are each scaled by 0.8, 1, 1.2 on their own (nine points), and in variant D M4's inner stack diffusions, which leak to the substrate, form a third set (27 points). The figure is the worst box TC over the grid and tt, ss and ff, and its design target is 135 ppm/C. A junction leaks into the net on its p side when that net is a p-well, so the set of VP holds the diffusions on VP, M2's drain and dummies inside the p-well on VP and that p-well's diode, and the set of VREF holds the diffusions on VREF, and in variant C M4's drain and dummies in its p-well on VREF and that p-well's diode.
 
-This page is written by ``make sizing`` (``python -m mallard_cells.vref.sizing``), and every figure on it was made by that command in one run of 58.4 minutes with 8 workers, seed 1. Its ngspice runs use gmin = 1e-15, one thread each, in a run folder for each job under ``build/sizing``.
+This page is written by ``make sizing`` (``python -m mallard_cells.vref.sizing``), and every figure on it was made by that command: the extraction, stage one and the variants in a run of 19.9 minutes, and stage two in a run with ``--resume`` of 78.9 minutes that took the variants from that run's checkpoint and repeated the extraction, with 8 workers, seed 1. Its ngspice runs use gmin = 1e-15, one thread each, in a run folder for each job under ``build/sizing``.
 
 Binding rows on the generated netlist
 -------------------------------------
@@ -21,107 +21,107 @@ The table holds the rows of the specification as the generated netlist meets the
      - state
    * - tc at tt
      - 150 ppm/C
-     - 144
+     - 138
      - met
    * - tc at ss
      - 150 ppm/C
-     - 148
+     - 140
      - met
    * - tc at ff
      - 150 ppm/C
-     - 140
+     - 148
      - met
-   * - tc at tt, junctions into VP and VREF at 0.8 to 1.2
+   * - tc at tt, worst over the junction grid
      - 150 ppm/C
-     - 164
+     - 201
      - not met
-   * - tc at ss, junctions into VP and VREF at 0.8 to 1.2
+   * - tc at ss, worst over the junction grid
      - 150 ppm/C
-     - 169
+     - 222
      - not met
-   * - tc at ff, junctions into VP and VREF at 0.8 to 1.2
+   * - tc at ff, worst over the junction grid
      - 150 ppm/C
-     - 174
+     - 197
      - not met
    * - ls at tt
      - 1000 ppm/V
-     - 460
+     - 800
      - met
    * - ls at ss
      - 1000 ppm/V
-     - 483
+     - 839
      - met
    * - ls at ff
      - 1000 ppm/V
-     - 497
+     - 812
      - met
    * - psrr at tt, both paths, MIM high and low
      - -40 dB
-     - -46.8
+     - -47.3
      - met
    * - psrr at ss, both paths, MIM high and low
      - -40 dB
-     - -45.8
+     - -46.4
      - met
    * - psrr at ff, both paths, MIM high and low
      - -40 dB
-     - -47.9
+     - -48.3
      - met
    * - supply_current at tt
      - 1 nA
-     - 0.129
+     - 0.183
      - met
    * - supply_current at ss
      - 1 nA
-     - 0.0594
+     - 0.0826
      - met
    * - supply_current at ff
      - 1 nA
-     - 0.283
+     - 0.41
      - met
    * - mc_vref at tt
      - 0.1
-     - 0.00425
+     - 0.00504
      - met
    * - area (floorplan estimate)
      - 8000 um2
-     - 7175
-     - met
+     - 8118
+     - not met
    * - tc_wide at tt (stretch)
      - 150 ppm/C
-     - 218
+     - 192
      - not met
    * - tc_wide at ss (stretch)
      - 150 ppm/C
-     - 223
+     - 185
      - not met
    * - tc_wide at ff (stretch)
      - 150 ppm/C
-     - 200
+     - 188
      - not met
    * - startup at tt 27 C (stretch)
      - 10 ms
-     - 96.9
+     - 81.4
      - not met
    * - startup at ss 27 C, MIM high (stretch)
      - 10 ms
-     - 172
+     - 134
      - not met
    * - startup at ff 27 C, MIM low (stretch)
      - 10 ms
-     - 57.1
+     - 50.4
      - not met
    * - startup at ss 0 C, MIM high (stretch)
      - 10 ms
-     - 1.92e+03
+     - 1.58e+03
      - not met
 
-Not met on the generated netlist: tc at tt, junctions into VP and VREF at 0.8 to 1.2, tc at ss, junctions into VP and VREF at 0.8 to 1.2, tc at ff, junctions into VP and VREF at 0.8 to 1.2, tc_wide at tt (stretch), tc_wide at ss (stretch), tc_wide at ff (stretch), startup at tt 27 C (stretch), startup at ss 27 C, MIM high (stretch), startup at ff 27 C, MIM low (stretch), startup at ss 0 C, MIM high (stretch). The best figures found are those above, and the search that found them is described below.
+Not met on the generated netlist: tc at tt, worst over the junction grid, tc at ss, worst over the junction grid, tc at ff, worst over the junction grid, area (floorplan estimate), tc_wide at tt (stretch), tc_wide at ss (stretch), tc_wide at ff (stretch), startup at tt 27 C (stretch), startup at ss 27 C, MIM high (stretch), startup at ff 27 C, MIM low (stretch), startup at ss 0 C, MIM high (stretch). The best figures found are those above, and the search that found them is described below.
 
 Kept sizes
 ----------
 
-Variant C, with the stage-one pockets on vdd. L15 = 0.68 um.
+Variant C, with the stage-one pockets on vdd. L15 = 0.69 um.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +133,9 @@ Variant C, with the stage-one pockets on vdd. L15 = 0.68 um.
      - drawn as
    * - M15
      - nfet_g5v0d10v5
-     - 360
-     - 0.68
-     - 6 fingers
+     - 400
+     - 0.69
+     - 10 fingers
    * - M14
      - nfet_g5v0d10v5
      - 2
@@ -148,12 +148,12 @@ Variant C, with the stage-one pockets on vdd. L15 = 0.68 um.
      - 1 finger
    * - M11
      - nfet_g5v0d10v5
-     - 1
+     - 4
      - 2
      - 1 finger
    * - M13
      - nfet_g5v0d10v5
-     - 8
+     - 4
      - 4
      - 1 finger
    * - M2
@@ -163,7 +163,7 @@ Variant C, with the stage-one pockets on vdd. L15 = 0.68 um.
      - 7 fingers
    * - M1
      - nfet_01v8
-     - 0.8
+     - 0.6
      - 20
      - stack of 4 x 5 um
    * - M4
@@ -173,9 +173,9 @@ Variant C, with the stage-one pockets on vdd. L15 = 0.68 um.
      - stack of 4 x 5 um
    * - M3
      - nfet_g5v0d10v5
-     - 410.74
+     - 580.2
      - 5
-     - 11 fingers
+     - 15 fingers
    * - CO
      - cap_mim_m3_1
      - 30
@@ -319,11 +319,11 @@ Each geometry was swept in VGS at VDS of 0.1 V and the supply, at its own source
 Stage one and equation 18
 -------------------------
 
-With the document's C1 = -3.64 and the extracted n14 = 1.4, n15 = 2.19 and lambda_D of M12 at 0.5 um of 32.1 mV/V, equation 18 gives L15 = 0.678 um, and the variants were searched with L15 = 0.68 um. The kept variant has X = I13/I15 from 0.696 to 0.751 over 1.2 to 3.3 V (tt, 27 C, stage two connected), and the least-squares fit of ln(1 - X) = C1 X + C2 over that range gives C1 = -3.63 and C2 = 1.34 (R2 = 0.999), against the document's C1 = -3.64 and C2 = 0.98, printed for comparison only.
+With the document's C1 = -3.64 and the extracted n14 = 1.4, n15 = 2.19 and lambda_D of M12 at 0.5 um of 32.1 mV/V, equation 18 gives L15 = 0.678 um, and the variants were searched with L15 = 0.68 um. The kept variant has X = I13/I15 from 0.638 to 0.694 over 1.2 to 3.3 V (tt, 27 C, stage two connected), and the least-squares fit of ln(1 - X) = C1 X + C2 over that range gives C1 = -3 and C2 = 0.902 (R2 = 0.999), against the document's C1 = -3.64 and C2 = 0.98, printed for comparison only.
 
 X is read from the simulated currents of the generated netlist, with stage two connected, so I15 = I14 + I13 + I2 + I4 holds at every point. The weak-inversion solver of equations 11 to 17 in ``mallard_cells.vref.sizing.equations`` is tested but is not used for the sizing. Note that a fit of ln(1 - X) over the document's own range of 0.57 to 0.85 gives C1 = -3.64 and C2 = 1.30 (``tests/test_sizing_equations.py``), so the document's C2 = 0.98 does not follow from its range.
 
-With the refitted C1, equation 18 asks lambda_D of M15 to be 1/2.09 of that of M12, 15.3 mV/V, which the DIBL table puts at L15 = 0.678 um. The study then keeps L15 = 0.68 um.
+With the refitted C1, equation 18 asks lambda_D of M15 to be 1/2.18 of that of M12, 14.7 mV/V, which the DIBL table puts at L15 = 0.69 um. The study then keeps L15 = 0.69 um.
 
 .. list-table::
    :header-rows: 1
@@ -363,52 +363,117 @@ Each configuration was searched from the same start with the same grid. The tabl
      - pocket coupling from VDD
      - candidates
    * - A/vdd
-     - -15.0 mV
-     - 0.391 V
-     - 1.07e+03 / 1.25e+03 / 1.77e+03
-     - 1.44e+03 / 1.47e+03 / 1.49e+03
-     - 28 / 12.4 / 63.8
-     - 1836
+     - 0.9 mV
+     - 0.404 V
+     - 2.07e+03 / 3e+03 / 1.37e+03
+     - 1.02e+03 / 969 / 1.1e+03
+     - 44.5 / 16.6 / 123
+     - 1889
      - none
      - 168 (0 not converged)
    * - B/vdd
-     - 112.7 mV
-     - 0.562 V
-     - 876 / 1.54e+03 / 1.58e+03
-     - 1.04e+03 / 903 / 1.17e+03
-     - 290 / 110 / 780
-     - 3002
-     - vo 119 fF, vx 42.7 fF
+     - 65.2 mV
+     - 0.517 V
+     - 792 / 1.52e+03 / 1.58e+03
+     - 1.05e+03 / 897 / 1.22e+03
+     - 212 / 79.2 / 586
+     - 2795
+     - vo 105 fF, vx 42.6 fF
      - 168 (0 not converged)
    * - B/source
-     - 83.2 mV
-     - 0.519 V
-     - 804 / 1.53e+03 / 1.61e+03
-     - 1.09e+03 / 1.01e+03 / 1.12e+03
-     - 113 / 51.6 / 244
-     - 2490
+     - 90.0 mV
+     - 0.447 V
+     - 785 / 1.52e+03 / 1.63e+03
+     - 719 / 856 / 742
+     - 132 / 64.7 / 268
+     - 2658
      - vo 0 fF, vx 0 fF
      - 168 (0 not converged)
    * - C/vdd
-     - 17.9 mV
-     - 0.503 V
-     - 145 / 154 / 143
-     - 431 / 456 / 435
-     - 202 / 89.9 / 435
+     - 24.0 mV
+     - 0.519 V
+     - 206 / 225 / 214
+     - 550 / 554 / 559
+     - 237 / 105 / 503
      - 4638
      - vo 145 fF, vp 0 fF, vref 0 fF, vx 14.5 fF
      - 168 (0 not converged)
    * - C/source
-     - 2.4 mV
-     - 0.452 V
-     - 174 / 192 / 165
-     - 455 / 469 / 465
-     - 182 / 81.5 / 401
-     - 4490
+     - 26.9 mV
+     - 0.549 V
+     - 217 / 233 / 224
+     - 846 / 818 / 872
+     - 142 / 60.9 / 334
+     - 4244
      - vo 0 fF, vp 0 fF, vref 0 fF, vx 0 fF
      - 168 (0 not converged)
 
-Kept: C/vdd. It holds the VO floor with 17.9 mV of margin and has the lowest score of the configurations that hold it (B/vdd, B/source, C/vdd, C/source).
+Kept: C/vdd. It holds the VO floor with 24.0 mV of margin and has the lowest score of the configurations that hold it (A/vdd, B/vdd, B/source, C/vdd, C/source).
+
+Variants C and D
+----------------
+
+Stage two was sized twice on the kept stage-one configuration: as variant C, with M2 and M4 each in a p-well on its source inside the pocket on VO, and as variant D, with M2 alone in that pocket and M4 in the substrate with its body on VSS. Each went through the same search, grid, M4 width, K sweep, choice of CO and CR and start-up runs, and every figure below is from that variant's own final run in this run of ``make sizing``. The leakage share is the junction leakage of the node over its branch at ss and 85 C, the larger of 1.2 and 3.3 V. PSRR is the worst of tt, ss and ff with both paths, and start-up is the settle time at ss and 0 C with the MIM capacitance high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - variant C
+     - variant D
+   * - box TC tt / ss / ff, drawn (ppm/C)
+     - 138 / 140.1 / 148.1
+     - 125 / 132.9 / 149.5
+   * - worst box TC over the grid (ppm/C)
+     - 222.1
+     - 303.3
+   * - worst at tt, at scales
+     - 201.2 at vp 1.2, vref 0.8, m4_inner 1
+     - 257.3 at vp 1.2, vref 0.8, m4_inner 0.8
+   * - worst at ss, at scales
+     - 222.1 at vp 1.2, vref 0.8, m4_inner 1
+     - 303.3 at vp 0.8, vref 1.2, m4_inner 1.2
+   * - worst at ff, at scales
+     - 196.7 at vp 1.2, vref 0.8, m4_inner 1
+     - 268.5 at vp 1.2, vref 0.8, m4_inner 0.8
+   * - leakage share at VP, ss, 85 C (%)
+     - 11.7
+     - 17.6
+   * - leakage share at VREF, ss, 85 C (%)
+     - 13.4
+     - 17.9
+   * - LS at 27 C, tt / ss / ff (ppm/V)
+     - 800 / 838.7 / 812
+     - 874 / 818.6 / 941
+   * - LS at 85 C, tt / ss / ff (ppm/V)
+     - 1652 / 2743 / 1374
+     - 1158 / 1177 / 1204
+   * - PSRR, MIM high (dB)
+     - -47.68
+     - -47.54
+   * - PSRR, MIM low (dB)
+     - -46.37
+     - -46.86
+   * - current at 27 C, tt / ss / ff (pA)
+     - 183.1 / 82.59 / 409.6
+     - 320.2 / 119.5 / 890.4
+   * - current at 85 C, tt / ss / ff (pA)
+     - 5235 / 2689 / 1.038e+04
+     - 9814 / 4280 / 2.347e+04
+   * - start-up at ss, 0 C (ms)
+     - 1578
+     - 2495
+   * - CO / CR units
+     - 4 / 3
+     - 0 / 1
+   * - floorplan (um2)
+     - 8118
+     - 3624
+   * - M2, M3 (W/L in um)
+     - 128/0.5, 580.23/5
+     - 64/0.5, 96/4
+
+Variant C has the lower worst figure over the grid and is kept.
 
 Temperature compensation and K
 ------------------------------
@@ -432,16 +497,16 @@ Equation 8, rewritten with an n for each device and the source term of M2 (body 
      - n
    * - tt
      - M1
-     - 0.8
+     - 0.6
      - 20
      - 1
      - 1
      - 4
-     - 9.05
-     - 226
-     - 0.2649
-     - -1.61
-     - 1.473
+     - 9.28
+     - 309
+     - 0.2731
+     - -1.57
+     - 1.475
    * - tt
      - M2
      - 128.03
@@ -449,23 +514,23 @@ Equation 8, rewritten with an n for each device and the source term of M2 (body 
      - 7
      - 1
      - 1
-     - 9.01
-     - 0.0352
-     - 0.001519
-     - -2.6
+     - 9.23
+     - 0.0361
+     - 0.002447
+     - -2.59
      - 1.442
    * - tt
      - M3
-     - 384
+     - 576
      - 5
-     - 10
+     - 15
      - 2
      - 1
-     - 6.31
-     - 0.0822
-     - 0.1312
-     - -2.61
-     - 1.173
+     - 8.57
+     - 0.0744
+     - 0.1282
+     - -2.62
+     - 1.172
    * - tt
      - M4
      - 16
@@ -473,23 +538,23 @@ Equation 8, rewritten with an n for each device and the source term of M2 (body 
      - 1
      - 1
      - 4
-     - 6.3
-     - 7.87
-     - 0.1345
-     - -2.04
+     - 8.56
+     - 10.7
+     - 0.1458
+     - -2.01
      - 1.419
    * - ss
      - M1
-     - 0.8
+     - 0.6
      - 20
      - 1
      - 1
      - 4
-     - 5.81
-     - 145
-     - 0.269
-     - -1.65
-     - 1.469
+     - 5.94
+     - 198
+     - 0.279
+     - -1.61
+     - 1.471
    * - ss
      - M2
      - 128.03
@@ -497,23 +562,23 @@ Equation 8, rewritten with an n for each device and the source term of M2 (body 
      - 7
      - 1
      - 1
-     - 5.77
-     - 0.0225
-     - 0.001253
+     - 5.89
+     - 0.023
+     - 0.00208
      - -2.65
      - 1.441
    * - ss
      - M3
-     - 384
+     - 576
      - 5
-     - 10
+     - 15
      - 2
      - 1
-     - 3.96
-     - 0.0515
-     - 0.1377
-     - -2.65
-     - 1.167
+     - 5.51
+     - 0.0478
+     - 0.1355
+     - -2.66
+     - 1.166
    * - ss
      - M4
      - 16
@@ -521,23 +586,23 @@ Equation 8, rewritten with an n for each device and the source term of M2 (body 
      - 1
      - 1
      - 4
-     - 3.94
-     - 4.93
-     - 0.1323
-     - -2.1
+     - 5.5
+     - 6.88
+     - 0.1445
+     - -2.06
      - 1.418
    * - ff
      - M1
-     - 0.8
+     - 0.6
      - 20
      - 1
      - 1
      - 4
-     - 14.1
-     - 353
-     - 0.2609
-     - -1.56
-     - 1.477
+     - 14.5
+     - 483
+     - 0.2673
+     - -1.52
+     - 1.48
    * - ff
      - M2
      - 128.03
@@ -545,23 +610,23 @@ Equation 8, rewritten with an n for each device and the source term of M2 (body 
      - 7
      - 1
      - 1
-     - 14.1
-     - 0.055
-     - 0.00185
+     - 14.5
+     - 0.0565
+     - 0.002825
      - -2.54
      - 1.443
    * - ff
      - M3
-     - 384
+     - 576
      - 5
-     - 10
+     - 15
      - 2
      - 1
-     - 10.1
-     - 0.131
-     - 0.1248
-     - -2.57
-     - 1.181
+     - 13.3
+     - 0.116
+     - 0.121
+     - -2.58
+     - 1.179
    * - ff
      - M4
      - 16
@@ -569,13 +634,13 @@ Equation 8, rewritten with an n for each device and the source term of M2 (body 
      - 1
      - 1
      - 4
-     - 10.1
-     - 12.6
-     - 0.1368
-     - -1.99
+     - 13.3
+     - 16.6
+     - 0.147
+     - -1.95
      - 1.42
 
-M3 was swept over 21 widths from a quarter to four times the width that K at tt predicts (216 um), in steps of up to 1.182, and then again in steps of 2 % over one coarse step either side of the best robust point and of the lowest TC at each corner, with the drawn junctions and with the leakage off. Equation 8 has no junctions, so the swept K that the check holds it to is the K of the lowest box TC at each corner with the leakage off; the optimum with the drawn junctions and the K at which the slope of VREF at 27 C changes sign (leakage off) are given beside it. The check holds predicted and swept K within a factor of 1.25 either way. The document's 3.83 against 3.87 is context only.
+M3 was swept over 21 widths from a quarter to four times the width that K at tt predicts (303 um), in steps of up to 1.186, and then again in steps of 2 % over one coarse step either side of the best robust point and of the lowest TC at each corner, with the drawn junctions and with the leakage off. Equation 8 has no junctions, so the swept K that the check holds it to is the K of the lowest box TC at each corner with the leakage off; the optimum with the drawn junctions and the K at which the slope of VREF at 27 C changes sign (leakage off) are given beside it. The check holds predicted and swept K within a factor of 1.25 either way. The document's 3.83 against 3.87 is context only.
 
 .. list-table::
    :header-rows: 1
@@ -592,42 +657,42 @@ M3 was swept over 21 widths from a quarter to four times the width that K at tt 
      - predicted / swept there
      - K of zero slope at 27 C
    * - tt
-     - 66.68
-     - 0.5741
-     - 118.4
-     - 88.86
-     - 1.009
-     - 1.332
+     - 59.27
+     - 0.6438
+     - 112.8
+     - 76.11
+     - 1.012
+     - 1.483
      - does not agree
-     - 66.15
-     - 1.79
-     - 116.9
+     - 57.68
+     - 1.956
+     - 101.8
    * - ss
-     - 66.68
-     - 0.6133
-     - 123.1
-     - 104.1
-     - 1.011
-     - 1.183
-     - agrees
-     - 69.43
-     - 1.773
-     - 130
-   * - ff
-     - 66.68
-     - 0.5077
-     - 110.8
-     - 76.67
-     - 1.009
-     - 1.445
+     - 59.27
+     - 0.6599
+     - 114.7
+     - 83.41
+     - 1.02
+     - 1.375
      - does not agree
-     - 61.11
-     - 1.813
-     - 103.1
+     - 56.97
+     - 2.013
+     - 108.5
+   * - ff
+     - 59.27
+     - 0.6011
+     - 108.1
+     - 68.43
+     - 1.007
+     - 1.58
+     - does not agree
+     - 56.97
+     - 1.898
+     - 93.77
 
-The check misses at tt and ff (1.33, 1.45) and holds elsewhere. Against the K at which the slope of VREF at 27 C changes sign, which is the condition that equation 8 solves, the prediction is 1.01 at tt, 0.947 at ss, 1.07 at ff times the simulated value; the lowest box TC from 0 to 85 C falls at a lower K, where the curvature of VREF balances the slope over the box.
+The check misses at tt and ss and ff (1.48, 1.37, 1.58) and holds elsewhere. Against the K at which the slope of VREF at 27 C changes sign, which is the condition that equation 8 solves, the prediction is 1.11 at tt, 1.06 at ss, 1.15 at ff times the simulated value; the lowest box TC from 0 to 85 C falls at a lower K, where the curvature of VREF balances the slope over the box.
 
-The kept K is 62.3, the point of the sweep (or the mismatch run's own width) with the lowest score. The lowest worst TC over the junction scales falls at K = 64.1.
+The kept K is 58.8, the point of the sweep (or the mismatch run's own width) with the lowest score. The lowest worst TC over the junction grid falls at K = 53.7.
 
 .. list-table::
    :header-rows: 1
@@ -641,1311 +706,1197 @@ The kept K is 62.3, the point of the sweep (or the mismatch run's own width) wit
      - TC off tt
      - TC off ss
      - TC off ff
-     - worst at 0.8 to 1.2
+     - worst over the grid
      - area (um2)
      - score
-   * - 54.07
+   * - 75.64
      - coarse
-     - 473.5
-     - 938.1
-     - 925.3
-     - 983.9
-     - 681
-     - 580.9
-     - 793.6
-     - 1050
-     - 4527
-     - 1.071e+04
-   * - 63.92
+     - 451.4
+     - 937.8
+     - 923.5
+     - 986.4
+     - 728.5
+     - 644.4
+     - 830.4
+     - 1042
+     - 4432
+     - 1.787e+04
+   * - 89.73
      - coarse
-     - 400.6
-     - 862.1
-     - 845.2
-     - 909.2
-     - 621.1
-     - 523.6
-     - 731
-     - 971.7
-     - 4904
-     - 1.026e+04
-   * - 75.56
+     - 380.5
+     - 896.1
+     - 891
+     - 936.7
+     - 669
+     - 587.8
+     - 767.1
+     - 994.3
+     - 4531
+     - 1.674e+04
+   * - 106.44
      - coarse
-     - 338.9
-     - 783.9
-     - 763.2
-     - 832.7
-     - 559.6
-     - 464.6
-     - 666.5
-     - 892.1
-     - 4922
-     - 9772
-   * - 89.32
+     - 320.8
+     - 823.3
+     - 817.3
+     - 863
+     - 606.1
+     - 528.3
+     - 701
+     - 918.3
+     - 4560
+     - 1.614e+04
+   * - 126.27
      - coarse
-     - 286.7
-     - 742.9
-     - 732.3
-     - 782.8
-     - 497.2
-     - 404.5
-     - 600.9
-     - 844.4
-     - 4983
-     - 9324
-   * - 105.59
+     - 270.4
+     - 738.9
+     - 729.6
+     - 780.1
+     - 543.1
+     - 468.5
+     - 633.9
+     - 831.7
+     - 4625
+     - 1.572e+04
+   * - 149.79
      - coarse
-     - 242.5
-     - 665
-     - 652.3
-     - 705.4
-     - 432
-     - 341.9
-     - 532.8
-     - 764.4
-     - 5231
-     - 8754
-   * - 124.82
+     - 227.9
+     - 661.3
+     - 651.4
+     - 701.6
+     - 477.2
+     - 405.9
+     - 564.2
+     - 751
+     - 4795
+     - 1.509e+04
+   * - 177.7
      - coarse
-     - 205.2
-     - 574.4
-     - 554.6
-     - 618.1
-     - 365.7
-     - 278.8
-     - 462.8
-     - 672.7
-     - 5120
-     - 8088
-   * - 147.56
-     - coarse
-     - 173.5
-     - 491.1
-     - 468.6
-     - 535.5
-     - 296.6
-     - 213
-     - 390.3
-     - 587.6
-     - 5320
-     - 7349
-   * - 174.44
-     - coarse
-     - 146.8
-     - 434.1
-     - 419.9
-     - 470.3
-     - 228.7
-     - 153
-     - 315.7
-     - 522.9
-     - 5213
-     - 6610
-   * - 203.98
-     - fine
-     - 125.5
-     - 350.2
-     - 330.7
-     - 385.7
-     - 173.5
-     - 106
-     - 251.3
-     - 433.6
-     - 5643
-     - 5718
-   * - 206.21
-     - coarse
-     - 124.2
-     - 345.4
-     - 325.9
-     - 380.6
-     - 169.9
-     - 102.9
-     - 247.1
-     - 428.3
-     - 5663
-     - 5653
-   * - 208.06
-     - fine
-     - 123.1
-     - 341.2
-     - 321.8
-     - 376.3
-     - 166.9
-     - 100.3
-     - 243.5
-     - 423.8
-     - 5680
-     - 5596
-   * - 212.23
-     - fine
-     - 120.7
-     - 332.6
-     - 313
-     - 367.4
-     - 160.5
-     - 95.07
-     - 235.7
-     - 414.3
-     - 5717
-     - 5480
-   * - 216.47
-     - fine
-     - 118.3
-     - 323.9
-     - 304
-     - 358.5
-     - 154.1
-     - 89.78
-     - 228.2
-     - 404.8
-     - 5756
-     - 5359
-   * - 220.8
-     - fine
-     - 116
-     - 315.4
-     - 295.2
-     - 349.4
-     - 147.8
-     - 84.48
-     - 220.8
-     - 395.5
-     - 5794
-     - 5235
-   * - 225.22
-     - fine
-     - 113.7
-     - 306.8
-     - 286.7
-     - 340.3
-     - 141.6
-     - 79.46
-     - 213.4
-     - 386.1
-     - 5827
-     - 5108
-   * - 229.72
-     - fine
-     - 111.5
-     - 298.4
-     - 278.2
-     - 331.7
-     - 135.6
-     - 74.64
-     - 206
-     - 376.7
-     - 5864
-     - 4986
-   * - 234.31
-     - fine
-     - 109.3
-     - 290.4
-     - 269.7
-     - 323.2
-     - 129.6
-     - 69.86
-     - 199
-     - 367.9
-     - 5911
-     - 4860
-   * - 239
-     - fine
-     - 107.1
-     - 282.2
-     - 261.3
-     - 314.6
-     - 124
-     - 65.17
      - 192.1
-     - 358.9
-     - 5958
-     - 4732
-   * - 241.14
-     - fine
-     - 106.2
-     - 298.9
-     - 285.7
-     - 325.7
-     - 121.7
-     - 63.4
-     - 189.1
-     - 372.6
-     - 6179
-     - 4826
-   * - 243.78
-     - coarse
-     - 105
-     - 294.6
-     - 281.1
-     - 321
-     - 118.6
-     - 60.96
-     - 185.3
-     - 367.8
-     - 6219
-     - 4755
-   * - 245.96
-     - fine
-     - 104.1
-     - 291
-     - 277.6
-     - 317.2
-     - 116
-     - 59.38
-     - 182.3
-     - 363.9
-     - 6252
-     - 4698
-   * - 248.66
-     - fine
-     - 103
-     - 286.7
-     - 273.2
-     - 312.7
-     - 113
-     - 61.89
-     - 178.6
-     - 359.1
-     - 6282
-     - 4631
-   * - 250.88
-     - fine
-     - 102.1
-     - 283.2
-     - 269.7
-     - 309.1
-     - 110.4
-     - 64.53
-     - 175.5
-     - 355.1
-     - 6301
-     - 4574
-   * - 253.63
-     - fine
-     - 101
-     - 279
-     - 265.3
-     - 304.8
-     - 107.4
-     - 67.15
-     - 171.9
-     - 350.3
-     - 6324
-     - 4505
-   * - 255.9
-     - fine
-     - 100.1
-     - 275.5
-     - 261.7
-     - 301.2
-     - 105.1
-     - 69.67
-     - 168.9
-     - 346.5
-     - 6326
-     - 4447
-   * - 258.7
-     - fine
-     - 98.97
-     - 271.4
-     - 257.4
-     - 296.8
-     - 102.3
-     - 72.09
-     - 165.3
+     - 604.3
+     - 601.8
+     - 637.8
+     - 409.4
      - 341.9
-     - 6326
-     - 4378
-   * - 261.01
-     - fine
-     - 98.1
-     - 268
-     - 253.9
-     - 293.2
-     - 99.97
-     - 74.88
-     - 162.4
-     - 338.2
-     - 6326
-     - 4318
-   * - 263.88
-     - fine
-     - 97.03
-     - 263.9
-     - 249.4
-     - 288.8
-     - 97.14
-     - 77.47
-     - 158.8
-     - 333.6
-     - 6327
-     - 4245
-   * - 266.23
-     - fine
-     - 96.19
-     - 260.6
-     - 246
-     - 285.4
-     - 94.87
-     - 78.95
-     - 155.9
-     - 329.9
-     - 6349
-     - 4189
-   * - 269.15
-     - fine
-     - 95.14
-     - 256.3
-     - 241.7
-     - 281
-     - 92.02
-     - 82.35
-     - 152.4
-     - 325.3
-     - 6377
-     - 4115
-   * - 271.56
-     - fine
-     - 94.3
-     - 253
-     - 238.5
-     - 277.5
-     - 89.71
-     - 84.18
-     - 149.8
-     - 321.6
-     - 6400
-     - 4056
-   * - 274.54
-     - fine
-     - 93.27
-     - 248.8
-     - 234.3
-     - 273.1
-     - 86.98
-     - 87.8
-     - 146.4
-     - 317.1
-     - 6428
-     - 3980
-   * - 276.99
-     - fine
-     - 92.44
-     - 245.4
-     - 230.9
-     - 269.7
-     - 84.91
-     - 90
-     - 143.7
-     - 313.4
-     - 6452
-     - 3920
-   * - 280.03
-     - fine
-     - 91.45
-     - 229.4
-     - 210
-     - 256.6
-     - 82.52
-     - 92.9
-     - 140.5
-     - 298.2
-     - 6472
-     - 3726
-   * - 282.53
-     - fine
-     - 90.62
-     - 226.1
-     - 206.5
-     - 253.1
-     - 80.37
-     - 95.2
-     - 137.8
-     - 294.3
-     - 6472
-     - 3660
-   * - 285.06
-     - fine
-     - 89.83
-     - 222.9
-     - 203.1
-     - 249.7
-     - 78.31
-     - 98.24
-     - 135.1
-     - 290.8
-     - 6497
-     - 3596
-   * - 285.63
-     - fine
-     - 89.66
-     - 222.2
-     - 202.3
-     - 249
-     - 77.85
-     - 98.28
-     - 134.5
-     - 290
-     - 6503
-     - 3583
-   * - 288.18
+     - 492.4
+     - 687.9
+     - 5116
+     - 1.395e+04
+   * - 210.8
      - coarse
-     - 88.86
-     - 218.9
-     - 198.8
-     - 245.5
-     - 77.51
-     - 101.3
-     - 131.8
-     - 286.4
-     - 6532
-     - 3516
-   * - 290.76
-     - fine
-     - 88.08
-     - 215.7
-     - 195.3
-     - 242
-     - 79.61
-     - 104
-     - 129.1
-     - 282.8
-     - 6561
-     - 3450
-   * - 291.34
-     - fine
-     - 87.88
-     - 214.9
-     - 194.5
-     - 241.2
-     - 80.43
-     - 104.4
-     - 128.4
-     - 281.9
-     - 6568
-     - 3433
-   * - 293.94
-     - fine
-     - 87.12
-     - 211.7
-     - 191.3
-     - 237.8
-     - 82.35
-     - 107.3
-     - 126
+     - 162
+     - 513.9
+     - 508.6
+     - 548.9
+     - 341.1
      - 278.3
-     - 6597
-     - 3367
-   * - 296.57
-     - fine
-     - 86.34
-     - 208.4
-     - 188.1
-     - 234.3
-     - 84.63
-     - 110.5
-     - 123.5
-     - 274.7
-     - 6627
-     - 3300
-   * - 299.82
-     - fine
-     - 85.4
-     - 204.3
-     - 184.1
-     - 230.4
-     - 87.68
-     - 114
-     - 120.4
-     - 270.2
-     - 6661
-     - 3222
-   * - 302.51
-     - fine
-     - 84.65
-     - 201.1
-     - 180.8
-     - 227.2
-     - 90.43
-     - 116.5
-     - 118
-     - 266.6
-     - 6661
-     - 3158
-   * - 305.82
-     - fine
-     - 83.72
-     - 197.4
-     - 176.8
-     - 223.2
-     - 92.86
-     - 119.7
-     - 114.9
-     - 262.1
-     - 6661
-     - 3077
-   * - 308.56
-     - fine
-     - 82.99
-     - 194.3
-     - 173.5
-     - 220
-     - 95.6
-     - 123
-     - 112.4
-     - 258.7
-     - 6661
-     - 3011
-   * - 311.94
-     - fine
-     - 82.09
-     - 190.6
-     - 169.5
-     - 216
-     - 98.86
-     - 126.8
-     - 109.3
-     - 254.6
-     - 6661
-     - 2929
-   * - 314.73
-     - fine
-     - 81.36
-     - 187.5
-     - 166.2
-     - 212.7
-     - 101.2
-     - 129.7
-     - 106.8
-     - 251.2
-     - 6661
-     - 2859
-   * - 318.17
-     - fine
-     - 80.48
-     - 183.8
-     - 162.2
-     - 208.8
-     - 104.4
-     - 133.4
-     - 104
-     - 247
-     - 6661
-     - 2774
-   * - 321.02
-     - fine
-     - 79.76
-     - 197.6
-     - 182.2
-     - 218.1
-     - 106.8
-     - 136.3
-     - 101.8
-     - 258.5
-     - 6500
-     - 2917
-   * - 324.54
-     - fine
-     - 78.9
-     - 194
-     - 178.3
-     - 214.1
-     - 110.3
-     - 140.5
-     - 99.01
-     - 254.4
-     - 6536
-     - 2834
-   * - 327.44
-     - fine
-     - 78.21
-     - 191
-     - 175.1
-     - 211
-     - 113.1
-     - 143.9
-     - 96.76
-     - 251.1
-     - 6565
-     - 2766
-   * - 331.03
-     - fine
-     - 77.35
-     - 187.3
-     - 171.2
-     - 207.2
-     - 116.4
-     - 147.4
-     - 93.97
-     - 247
-     - 6601
-     - 2684
-   * - 333.99
-     - fine
-     - 76.67
-     - 184.4
-     - 168.2
+     - 419.4
+     - 595.5
+     - 5441
+     - 1.347e+04
+   * - 250.07
+     - coarse
+     - 136.5
+     - 448.2
+     - 449.1
+     - 476.7
+     - 269.4
+     - 211.6
+     - 342.4
+     - 527.6
+     - 5735
+     - 1.225e+04
+   * - 296.65
+     - coarse
+     - 115.1
+     - 359.2
+     - 357
+     - 386.1
      - 204.2
-     - 119
-     - 150.6
-     - 91.69
-     - 243.6
-     - 6631
-     - 2619
-   * - 336.99
+     - 152.8
+     - 269.1
+     - 428.5
+     - 6104
+     - 1.152e+04
+   * - 349.31
      - fine
-     - 75.99
-     - 181.4
-     - 165.2
-     - 201.3
-     - 121.7
-     - 153.8
-     - 93.91
-     - 240.3
-     - 6661
-     - 2553
-   * - 337.65
-     - fine
-     - 75.83
-     - 180.6
-     - 164.5
-     - 200.6
-     - 122.4
-     - 155.1
-     - 94.38
-     - 239.4
-     - 6661
-     - 2537
-   * - 340.67
+     - 97.74
+     - 305.8
+     - 308.7
+     - 325.6
+     - 150.2
+     - 105.6
+     - 207.2
+     - 379.2
+     - 6455
+     - 1.032e+04
+   * - 351.91
      - coarse
-     - 75.17
-     - 177.7
-     - 161.7
-     - 197.7
-     - 125
-     - 158.1
-     - 96.73
-     - 236.1
-     - 6661
-     - 2471
-   * - 343.73
-     - fine
-     - 74.5
-     - 174.8
-     - 158.7
-     - 194.7
-     - 128.3
-     - 162.1
-     - 99.45
-     - 232.7
-     - 6661
-     - 2402
-   * - 344.4
-     - fine
-     - 74.34
-     - 174.1
-     - 158
-     - 194
-     - 129.2
-     - 162.8
-     - 99.77
-     - 232
-     - 6661
-     - 2385
-   * - 347.48
-     - fine
-     - 73.69
-     - 171.4
-     - 155
-     - 191
-     - 131.8
-     - 166.2
-     - 102.6
-     - 228.9
-     - 6661
-     - 2316
-   * - 350.6
-     - fine
-     - 73.03
-     - 168.6
-     - 152
-     - 188
-     - 134.6
-     - 169.4
-     - 105.3
-     - 225.8
-     - 6661
-     - 2244
-   * - 354.43
-     - fine
-     - 72.25
-     - 165.3
-     - 148.5
-     - 184.4
-     - 138.6
-     - 174.3
-     - 108.4
-     - 222
-     - 6661
-     - 2157
-   * - 357.61
-     - fine
-     - 71.61
-     - 162.6
-     - 145.5
-     - 181.5
-     - 142
-     - 177.7
-     - 111.1
-     - 218.9
-     - 6661
-     - 2084
-   * - 361.52
-     - fine
-     - 70.83
+     - 97.02
+     - 302.9
+     - 305.7
+     - 322.4
      - 147.9
-     - 126.2
-     - 169.3
-     - 145.7
-     - 182.2
-     - 114.2
-     - 205
-     - 6874
-     - 1810
-   * - 364.76
-     - fine
-     - 70.19
-     - 145
-     - 123.2
-     - 166.3
-     - 148.7
-     - 186.2
-     - 117.1
-     - 201.7
-     - 6898
-     - 1732
-   * - 368.75
-     - fine
-     - 69.43
-     - 141.5
-     - 120.6
-     - 163
-     - 152.6
-     - 191.6
-     - 120.6
-     - 197.8
-     - 6928
-     - 1639
-   * - 372.06
-     - fine
-     - 68.81
-     - 138.7
-     - 122.7
-     - 160.2
-     - 155.8
-     - 195.2
-     - 123.2
-     - 194.6
-     - 6953
-     - 1562
-   * - 376.13
-     - fine
-     - 68.08
-     - 135.3
-     - 125.8
-     - 156.8
-     - 159.5
-     - 200.1
-     - 126.6
-     - 190.7
-     - 6983
-     - 1467
-   * - 379.5
-     - fine
-     - 67.47
-     - 132.7
-     - 128.4
-     - 154
-     - 162.3
+     - 103.6
      - 204.5
-     - 129.6
-     - 187.5
-     - 7008
-     - 1386
-   * - 383.65
+     - 376.3
+     - 6455
+     - 1.028e+04
+   * - 356.3
      - fine
-     - 66.75
-     - 129.5
-     - 131.5
+     - 95.82
+     - 298
+     - 300.8
+     - 317.1
+     - 144.1
+     - 100.2
+     - 200.1
+     - 371.9
+     - 6455
+     - 1.02e+04
+   * - 363.42
+     - fine
+     - 93.95
+     - 279.9
+     - 279.3
+     - 301.4
+     - 138.3
+     - 95.38
+     - 193.4
+     - 354.3
+     - 6564
+     - 1.027e+04
+   * - 370.69
+     - fine
+     - 92.1
+     - 272.1
+     - 271.4
+     - 293.3
+     - 132.6
+     - 90.5
+     - 186.5
+     - 347.1
+     - 6614
+     - 1.015e+04
+   * - 378.11
+     - fine
+     - 90.3
+     - 264.4
+     - 263.7
+     - 285.3
+     - 127
+     - 85.67
+     - 179.9
+     - 340
+     - 6665
+     - 1.002e+04
+   * - 385.67
+     - fine
+     - 88.52
+     - 256.8
+     - 256
+     - 277.3
+     - 121.3
+     - 80.76
+     - 173.3
+     - 332.9
+     - 6716
+     - 9902
+   * - 393.38
+     - fine
+     - 86.79
+     - 249.4
+     - 248.5
+     - 269.4
+     - 115.9
+     - 76.31
+     - 166.7
+     - 325.9
+     - 6758
+     - 9776
+   * - 401.25
+     - fine
+     - 85.08
+     - 255.4
+     - 258.8
+     - 271.8
+     - 110.8
+     - 72.06
+     - 160.6
+     - 333.1
+     - 6863
+     - 9444
+   * - 409.27
+     - fine
+     - 83.41
+     - 248
+     - 251.3
+     - 264.3
+     - 105.6
+     - 70.39
+     - 154.5
+     - 326.5
+     - 6912
+     - 9320
+   * - 414.38
+     - fine
+     - 82.39
+     - 243.5
+     - 246.8
+     - 259.7
+     - 102.4
+     - 73.19
      - 150.7
-     - 167
-     - 210.3
-     - 133.3
-     - 183.9
-     - 7039
-     - 1287
-   * - 387.09
-     - fine
-     - 66.15
-     - 128.3
-     - 134.4
-     - 147.8
-     - 170.9
-     - 214.8
-     - 136.4
-     - 180.9
-     - 7065
-     - 1266
-   * - 391.32
-     - fine
-     - 65.44
-     - 131.5
-     - 137.4
-     - 144.4
-     - 174.5
-     - 220.1
-     - 140.1
-     - 177.3
-     - 7096
-     - 1263
-   * - 394.83
-     - fine
-     - 64.86
-     - 134.5
-     - 140.4
-     - 141.6
-     - 178.2
-     - 224.4
-     - 143.2
-     - 174.4
-     - 7099
-     - 1261
-   * - 399.15
-     - fine
-     - 64.14
-     - 138
-     - 143.8
-     - 138.1
-     - 182.7
-     - 229
-     - 147
-     - 170.7
-     - 7099
-     - 1258
-   * - 402.73
+     - 322.4
+     - 6942
+     - 9241
+   * - 417.46
      - coarse
-     - 63.58
-     - 137.9
-     - 142.5
-     - 146.1
-     - 185.9
-     - 234.4
-     - 150.1
-     - 180.5
-     - 7123
-     - 1216
-   * - 407.13
+     - 81.79
+     - 241
+     - 244.3
+     - 256.8
+     - 100.4
+     - 75.57
+     - 148.4
+     - 319.9
+     - 6961
+     - 9193
+   * - 422.67
+     - fine
+     - 80.78
+     - 236.7
+     - 239.9
+     - 252.1
+     - 97.19
+     - 78.62
+     - 144.6
+     - 315.8
+     - 6992
+     - 9111
+   * - 425.81
+     - fine
+     - 80.18
+     - 234
+     - 237.3
+     - 249.2
+     - 95.42
+     - 80.82
+     - 142.2
+     - 313.2
+     - 7011
+     - 9060
+   * - 431.12
+     - fine
+     - 79.2
+     - 229.7
+     - 232.9
+     - 244.6
+     - 92.49
+     - 83.32
+     - 138.5
+     - 309
+     - 7030
+     - 8978
+   * - 434.33
+     - fine
+     - 78.62
+     - 227.1
+     - 230.2
+     - 242
+     - 90.74
+     - 85.39
+     - 136.5
+     - 306.5
+     - 7030
+     - 8931
+   * - 439.74
+     - fine
+     - 77.63
+     - 222.8
+     - 225.9
+     - 237.6
+     - 87.79
+     - 83.58
+     - 133
+     - 302.6
+     - 7030
+     - 8850
+   * - 443.01
+     - fine
+     - 77.06
+     - 210.5
+     - 210.3
+     - 227.6
+     - 86.07
+     - 89.43
+     - 130.9
+     - 290.3
+     - 7193
+     - 8941
+   * - 448.54
+     - fine
+     - 76.11
+     - 206
+     - 205.8
+     - 223.1
+     - 83.31
+     - 92.58
+     - 127.3
+     - 286.4
+     - 7223
+     - 8871
+   * - 451.87
+     - fine
+     - 75.55
+     - 203.3
+     - 203
+     - 220.4
+     - 84.97
+     - 94.46
+     - 125.2
+     - 283.9
+     - 7242
+     - 8830
+   * - 457.51
+     - fine
+     - 74.62
+     - 199.2
+     - 198.9
+     - 215.9
+     - 86.4
+     - 96.1
+     - 121.7
+     - 279.9
+     - 7273
+     - 8761
+   * - 460.91
+     - fine
+     - 74.07
+     - 196.7
+     - 196.4
+     - 213.3
+     - 90.18
+     - 100.9
+     - 119.6
+     - 277.5
+     - 7291
+     - 8719
+   * - 466.66
+     - fine
+     - 73.16
+     - 192.6
+     - 192.2
+     - 208.7
+     - 93.39
+     - 103.6
+     - 116
+     - 273.6
+     - 7302
+     - 8635
+   * - 470.13
+     - fine
+     - 72.62
+     - 190.2
+     - 189.6
+     - 206
+     - 95.53
+     - 106.3
+     - 114
+     - 271.1
+     - 7302
+     - 8580
+   * - 475.99
+     - fine
+     - 71.72
+     - 186
+     - 185.4
+     - 201.7
+     - 97.26
+     - 106.7
+     - 110.8
+     - 267
+     - 7302
+     - 8490
+   * - 479.53
+     - fine
+     - 71.2
+     - 183.6
+     - 182.9
+     - 199.3
+     - 100.8
+     - 112.3
+     - 108.9
+     - 264.7
+     - 7302
+     - 8438
+   * - 485.51
+     - fine
+     - 70.31
+     - 191.4
+     - 194.6
+     - 204.1
+     - 104.5
+     - 115.4
+     - 105.7
+     - 273.5
+     - 7438
+     - 8283
+   * - 489.12
+     - fine
+     - 69.81
+     - 189.1
+     - 192.1
+     - 201.7
+     - 106.4
+     - 118.4
+     - 103.9
+     - 271.1
+     - 7457
+     - 8243
+   * - 491.57
+     - fine
+     - 69.46
+     - 187.4
+     - 190.4
+     - 200
+     - 107.1
+     - 117.4
+     - 102.6
+     - 269.5
+     - 7471
+     - 8215
+   * - 495.22
+     - coarse
+     - 68.95
+     - 184.9
+     - 188
+     - 197.6
+     - 110.5
+     - 122.3
+     - 100.6
+     - 267.1
+     - 7491
+     - 8174
+   * - 498.9
+     - fine
+     - 68.43
+     - 182.5
+     - 185.4
+     - 195.1
+     - 113.1
+     - 125.6
+     - 98.64
+     - 264.8
+     - 7511
+     - 8130
+   * - 501.4
+     - fine
+     - 68.09
+     - 180.8
+     - 183.8
+     - 193.4
+     - 114.1
+     - 125.4
+     - 99.46
+     - 263.5
+     - 7525
+     - 8102
+   * - 505.12
+     - fine
+     - 67.58
+     - 178.3
+     - 181.2
+     - 190.9
+     - 116.4
+     - 128.4
+     - 101.8
+     - 261.2
+     - 7546
+     - 8058
+   * - 511.43
+     - fine
+     - 66.76
+     - 174.4
+     - 177.2
+     - 186.8
+     - 119
+     - 129.8
+     - 104.3
+     - 257.6
+     - 7574
+     - 7982
+   * - 515.23
+     - fine
+     - 66.27
+     - 172.2
+     - 174.9
+     - 184.3
+     - 123.1
+     - 135.7
+     - 107.4
+     - 255.4
+     - 7574
+     - 7925
+   * - 521.66
+     - fine
+     - 65.45
+     - 159.6
+     - 159.3
+     - 173.2
+     - 126.9
+     - 139.6
+     - 111.1
+     - 242.3
+     - 7808
+     - 8055
+   * - 525.53
+     - fine
+     - 64.96
+     - 157.3
+     - 156.9
+     - 170.7
+     - 129.2
+     - 141.6
+     - 113.6
+     - 239.9
+     - 7830
+     - 8005
+   * - 532.09
+     - fine
+     - 64.16
+     - 153.4
+     - 152.9
+     - 166.8
+     - 131.6
+     - 143.7
+     - 116.7
+     - 236.2
+     - 7847
+     - 7919
+   * - 536.04
+     - fine
+     - 63.69
+     - 151.2
+     - 150.6
+     - 164.5
+     - 135.8
+     - 148.8
+     - 119.7
+     - 233.9
+     - 7847
+     - 7861
+   * - 542.73
      - fine
      - 62.9
-     - 141
-     - 145.3
-     - 142.7
-     - 190
-     - 239.2
-     - 153.7
-     - 177
-     - 7152
-     - 1213
-   * - 410.78
-     - fine
-     - 62.34
-     - 143.9
-     - 148.1
-     - 140.1
-     - 193.8
-     - 243.2
-     - 156.8
-     - 174.1
-     - 7175
-     - 1210
-   * - 419
-     - fine
-     - 61.11
-     - 150
-     - 153.4
-     - 136
-     - 202.3
-     - 253.6
-     - 164.5
-     - 177.4
-     - 7229
-     - 1329
-   * - 427.38
-     - fine
-     - 59.92
-     - 156.4
+     - 147.3
+     - 146.6
      - 160.7
-     - 142.6
-     - 210.6
-     - 264.4
-     - 172.2
-     - 184.8
-     - 7283
-     - 1572
-   * - 435.93
+     - 140.2
+     - 153.5
+     - 123.9
+     - 230.2
+     - 7847
+     - 7762
+   * - 546.76
      - fine
-     - 58.74
-     - 162
-     - 166.5
-     - 148.5
-     - 218.9
-     - 273.7
-     - 179.7
-     - 191.4
+     - 62.45
+     - 145
+     - 144.3
+     - 158.4
+     - 142.1
+     - 155.9
+     - 125.8
+     - 227.9
+     - 7847
+     - 7703
+   * - 553.59
+     - fine
+     - 61.68
+     - 141.2
+     - 140.3
+     - 154.6
+     - 145.2
+     - 159
+     - 129.1
+     - 224.1
+     - 7847
+     - 7600
+   * - 557.7
+     - fine
+     - 61.21
+     - 138.8
+     - 137.8
+     - 152.2
+     - 149.4
+     - 163.2
+     - 132.1
+     - 221.8
+     - 7847
+     - 7536
+   * - 564.66
+     - fine
+     - 60.47
+     - 145.8
+     - 148.3
+     - 156.5
+     - 153.7
+     - 168
+     - 135.9
+     - 229.7
+     - 8118
+     - 7493
+   * - 568.85
+     - fine
+     - 60.02
+     - 143.6
+     - 145.9
+     - 154.2
+     - 156.3
+     - 171
+     - 138.9
+     - 227.5
+     - 8118
+     - 7430
+   * - 575.95
+     - fine
+     - 59.27
+     - 140
+     - 142.1
+     - 150.3
+     - 159.4
+     - 173.6
+     - 142.2
+     - 224.1
+     - 8118
+     - 7323
+   * - 580.23
+     - fine
+     - 58.84
+     - 138
+     - 140.1
+     - 148.1
+     - 163.1
+     - 178.7
+     - 145.7
+     - 222
+     - 8118
      - 7315
-     - 1751
-   * - 444.65
+   * - 587.47
+     - coarse
+     - 58.12
+     - 134.6
+     - 136.6
+     - 144.3
+     - 167.7
+     - 183.8
+     - 149.9
+     - 218.7
+     - 8118
+     - 7319
+   * - 591.83
      - fine
-     - 57.59
-     - 171.2
-     - 176.4
-     - 156.1
-     - 227.1
-     - 283
+     - 57.68
+     - 134.3
+     - 134.4
+     - 141.9
+     - 170.3
      - 186.9
-     - 202.5
-     - 7313
-     - 2051
-   * - 453.54
+     - 152.7
+     - 216.6
+     - 8118
+     - 7321
+   * - 599.22
      - fine
-     - 56.45
-     - 178.1
-     - 182.5
-     - 162.6
-     - 236.1
-     - 292.3
-     - 194.7
-     - 209
-     - 7367
-     - 2239
-   * - 462.61
+     - 56.97
+     - 138.6
+     - 132.4
+     - 138.5
+     - 175.2
+     - 191.9
+     - 157.2
+     - 213.1
+     - 8118
+     - 7324
+   * - 611.2
      - fine
-     - 55.35
-     - 184.9
-     - 190.8
-     - 169.9
-     - 245.2
-     - 302.6
-     - 203
-     - 219.1
-     - 7421
-     - 2474
-   * - 471.86
+     - 55.86
+     - 146.5
+     - 140.8
+     - 142.4
+     - 181.6
+     - 196.8
+     - 163.4
+     - 198.7
+     - 8391
+     - 7729
+   * - 623.43
      - fine
-     - 54.27
-     - 191.8
-     - 198.6
-     - 177.4
-     - 255.1
-     - 312.7
-     - 211.7
-     - 226.2
-     - 7476
-     - 2687
-   * - 476.08
-     - coarse
-     - 53.79
-     - 195.8
-     - 202
-     - 180.9
-     - 259
-     - 317
-     - 215.5
-     - 229.8
-     - 7501
-     - 2780
-   * - 481.3
+     - 54.77
+     - 152.9
+     - 147
+     - 149.2
+     - 190.9
+     - 208
+     - 171.6
+     - 193.1
+     - 8391
+     - 7822
+   * - 635.9
      - fine
-     - 53.21
-     - 196.4
-     - 199.9
-     - 182.7
-     - 264.9
-     - 323.3
-     - 220.3
-     - 228.3
-     - 7501
-     - 2685
-   * - 562.8
+     - 53.69
+     - 159.3
+     - 152.7
+     - 155.7
+     - 198.8
+     - 215.9
+     - 179.3
+     - 187.4
+     - 8391
+     - 8008
+   * - 648.61
+     - fine
+     - 52.64
+     - 163.6
+     - 156.1
+     - 161.1
+     - 206.6
+     - 224.1
+     - 186.9
+     - 192.4
+     - 8662
+     - 7975
+   * - 661.59
+     - fine
+     - 51.6
+     - 170.9
+     - 163.6
+     - 167.7
+     - 214.4
+     - 231.9
+     - 194.1
+     - 192.3
+     - 8662
+     - 8177
+   * - 674.82
+     - fine
+     - 50.59
+     - 177.3
+     - 170
+     - 175
+     - 224.7
+     - 244.1
+     - 203.1
+     - 200.9
+     - 8662
+     - 8357
+   * - 688.31
+     - fine
+     - 49.6
+     - 187
+     - 179
+     - 183.9
+     - 232.8
+     - 253.4
+     - 211.4
+     - 217.7
+     - 8935
+     - 9006
+   * - 696.91
      - coarse
-     - 45.5
-     - 260
-     - 265.4
-     - 245.2
-     - 349.7
-     - 407
-     - 295.4
-     - 299.4
-     - 8228
-     - 4392
-   * - 665.32
+     - 48.99
+     - 191.5
+     - 183.5
+     - 188.9
+     - 238.3
+     - 258.7
+     - 216.7
+     - 223.6
+     - 8935
+     - 9126
+   * - 702.08
+     - fine
+     - 48.63
+     - 194.1
+     - 186.9
+     - 191.4
+     - 241.4
+     - 262.5
+     - 220.1
+     - 227.7
+     - 8935
+     - 9194
+   * - 826.73
      - coarse
-     - 38.48
-     - 340.3
-     - 351.5
-     - 324.4
-     - 446
-     - 501
-     - 391.5
-     - 398.6
-     - 9045
-     - 6129
-   * - 786.5
+     - 41.29
+     - 257.2
+     - 245.7
+     - 256.7
+     - 321.9
+     - 346.3
+     - 296.3
+     - 312.6
+     - 9751
+     - 1.07e+04
+   * - 980.73
      - coarse
-     - 32.56
-     - 445.5
-     - 487.8
-     - 423.1
-     - 546.3
-     - 598.2
-     - 497.2
-     - 522.5
-     - 1.008e+04
-     - 8191
-   * - 929.77
+     - 34.81
+     - 338.4
+     - 324.3
+     - 340.4
+     - 421.9
+     - 442
+     - 393.2
+     - 432.9
+     - 1.082e+04
+     - 1.263e+04
+   * - 1163.4
      - coarse
-     - 27.54
-     - 563.1
-     - 613.5
-     - 536
-     - 651.1
-     - 701.2
-     - 607.9
-     - 640
-     - 1.101e+04
-     - 9700
-   * - 1099.1
+     - 29.35
+     - 441.9
+     - 430.4
+     - 443.3
+     - 524.8
+     - 538.8
+     - 503.5
+     - 574.7
+     - 1.185e+04
+     - 1.468e+04
+   * - 1380.1
      - coarse
-     - 23.3
-     - 687.6
-     - 747.2
-     - 661.8
-     - 760.1
-     - 806.8
-     - 723.2
-     - 761
-     - 1.216e+04
-     - 1.113e+04
-   * - 1299.3
+     - 24.74
+     - 552.5
+     - 541.9
+     - 557.6
+     - 632.4
+     - 641.7
+     - 619.3
+     - 695.9
+     - 1.318e+04
+     - 1.635e+04
+   * - 1637.2
      - coarse
-     - 19.71
-     - 811
-     - 876.7
-     - 787.3
-     - 875.9
-     - 919.8
-     - 844.4
-     - 881.2
-     - 1.35e+04
-     - 1.24e+04
-   * - 1536
+     - 20.85
+     - 682.7
+     - 674.1
+     - 690.9
+     - 746.6
+     - 747.8
+     - 740.6
+     - 842.5
+     - 1.473e+04
+     - 1.825e+04
+   * - 1942.2
      - coarse
-     - 16.67
-     - 951.1
-     - 1035
-     - 928.5
-     - 996.8
-     - 1040
-     - 972.1
-     - 1055
-     - 1.492e+04
-     - 1.377e+04
+     - 17.58
+     - 820.3
+     - 813.6
+     - 831.7
+     - 865.5
+     - 861.2
+     - 868.9
+     - 1001
+     - 1.649e+04
+     - 2.011e+04
+   * - 2304
+     - coarse
+     - 14.82
+     - 973.4
+     - 976.3
+     - 986.7
+     - 991.6
+     - 981.3
+     - 1003
+     - 1180
+     - 1.861e+04
+     - 2.216e+04
 
 Temperature coefficient against the layout
 ------------------------------------------
 
-The kept sizing was run with every junction that leaks into VP or VREF at 0.8, 1, 1.2 of its drawn size, and once with those junctions shrunk to 0.1 % (leakage off). The worst box TC over the scales is 174.1 ppm/C, against the design target of 135 ppm/C and the row's 150 ppm/C: the target is missed.
+The kept sizing was run at every point of its junction grid, and once with every set shrunk to 0.1 % (leakage off). The worst box TC over the grid is 222.1 ppm/C, against the design target of 135 ppm/C and the row's 150 ppm/C: the target is missed. The leakage at ss and 85 C is 11.7 % of the branch at VP and 13.4 % at VREF, against 3 %: the bound is missed.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - TC at 0.8 (ppm/C)
-     - TC at 1 (ppm/C)
-     - TC at 1.2 (ppm/C)
+     - TC, drawn (ppm/C)
      - leakage off
-     - worst
+     - worst over the grid
+     - at scales
    * - tt
-     - 158.6
-     - 143.9
-     - 164.2
-     - 193.8
-     - 164.2
+     - 138
+     - 163.1
+     - 201.2
+     - vp 1.2, vref 0.8, m4_inner 1
    * - ss
-     - 169.2
-     - 148.1
-     - 149.7
-     - 243.2
-     - 169.2
-   * - ff
-     - 139
      - 140.1
-     - 174.1
-     - 156.8
-     - 174.1
+     - 178.6
+     - 222.1
+     - vp 1.2, vref 0.8, m4_inner 1
+   * - ff
+     - 148.1
+     - 145.8
+     - 196.7
+     - vp 1.2, vref 0.8, m4_inner 1
 
-The worst figure of 174.1 ppm/C is taken apart as follows. With the leakage off, the best corner keeps 156.8 ppm/C, the curvature of VREF over temperature. The other corners add 86.3 ppm/C to it with the leakage off (corner spread), and the leakage at 0.8 to 1.2 of the drawn junctions takes 69.08 ppm/C off, since M3's width was chosen with the junctions in place.
+Box TC in ppm/C at every point of the grid:
 
-VREF against temperature at 3.3 V, with the leakage on (drawn junctions) and off:
+.. list-table::
+   :header-rows: 1
+
+   * - scales
+     - tt
+     - ss
+     - ff
+   * - vp 0.8, vref 0.8, m4_inner 1
+     - 138.8
+     - 138
+     - 131.9
+   * - vp 0.8, vref 1, m4_inner 1
+     - 138.7
+     - 138.6
+     - 131.7
+   * - vp 0.8, vref 1.2, m4_inner 1
+     - 140.7
+     - 142.3
+     - 132.9
+   * - vp 1, vref 0.8, m4_inner 1
+     - 150.4
+     - 157.1
+     - 157.4
+   * - vp 1, vref 1, m4_inner 1
+     - 138
+     - 140.1
+     - 148.1
+   * - vp 1, vref 1.2, m4_inner 1
+     - 128.9
+     - 124.1
+     - 138.7
+   * - vp 1.2, vref 0.8, m4_inner 1
+     - 201.2
+     - 222.1
+     - 196.7
+   * - vp 1.2, vref 1, m4_inner 1
+     - 188.7
+     - 205
+     - 187.5
+   * - vp 1.2, vref 1.2, m4_inner 1
+     - 176.2
+     - 187.8
+     - 178.3
+
+The worst figure of 222.1 ppm/C is taken apart as follows. With the leakage off, the best corner keeps 145.8 ppm/C, the curvature of VREF over temperature. The other corners add 32.77 ppm/C to it with the leakage off (corner spread), and the leakage over the junction grid adds 43.47 ppm/C.
+
+VREF against temperature at 3.3 V on the drawn junctions, with the leakage off, and at each corner's worst grid point:
 
 .. list-table::
    :header-rows: 1
 
    * - temp (C)
+     - tt drawn (mV)
      - tt off (mV)
-     - tt on (mV)
+     - tt worst (mV)
+     - ss drawn (mV)
      - ss off (mV)
-     - ss on (mV)
+     - ss worst (mV)
+     - ff drawn (mV)
      - ff off (mV)
-     - ff on (mV)
+     - ff worst (mV)
    * - 0
-     - 130.36
-     - 130.39
-     - 136.78
-     - 136.85
-     - 124.01
-     - 124.03
+     - 128.31
+     - 128.28
+     - 128.29
+     - 135.47
+     - 135.42
+     - 135.44
+     - 121.2
+     - 121.19
+     - 121.2
    * - 5
-     - 130.09
-     - 130.14
-     - 136.5
-     - 136.58
-     - 123.76
-     - 123.79
-   * - 10
-     - 129.84
-     - 129.89
-     - 136.23
-     - 136.32
-     - 123.53
-     - 123.57
-   * - 15
-     - 129.6
-     - 129.67
-     - 135.97
-     - 136.09
-     - 123.32
-     - 123.36
-   * - 20
-     - 129.37
-     - 129.47
-     - 135.72
-     - 135.87
-     - 123.12
-     - 123.18
-   * - 25
-     - 129.16
-     - 129.29
-     - 135.48
-     - 135.68
-     - 122.95
-     - 123.02
-   * - 27
-     - 129.08
-     - 129.22
-     - 135.4
-     - 135.61
-     - 122.88
-     - 122.97
-   * - 30
-     - 128.97
-     - 129.13
-     - 135.26
-     - 135.51
-     - 122.79
-     - 122.89
-   * - 35
-     - 128.8
-     - 129
-     - 135.06
-     - 135.36
-     - 122.66
-     - 122.79
-   * - 40
-     - 128.65
-     - 128.9
-     - 134.87
-     - 135.25
-     - 122.54
-     - 122.71
-   * - 45
-     - 128.52
-     - 128.84
-     - 134.7
+     - 128.07
+     - 128.03
+     - 128.06
+     - 135.23
      - 135.17
-     - 122.46
-     - 122.67
-   * - 50
-     - 128.41
-     - 128.81
-     - 134.54
-     - 135.14
-     - 122.4
-     - 122.67
-   * - 55
-     - 128.33
-     - 128.83
-     - 134.41
-     - 135.14
-     - 122.37
-     - 122.71
-   * - 60
-     - 128.27
-     - 128.9
+     - 135.21
+     - 120.97
+     - 120.95
+     - 120.97
+   * - 10
+     - 127.85
+     - 127.8
+     - 127.85
+     - 135
+     - 134.93
+     - 135
+     - 120.76
+     - 120.73
+     - 120.76
+   * - 15
+     - 127.64
+     - 127.58
+     - 127.65
+     - 134.8
+     - 134.7
+     - 134.81
+     - 120.57
+     - 120.53
+     - 120.57
+   * - 20
+     - 127.46
+     - 127.38
+     - 127.48
+     - 134.61
+     - 134.49
+     - 134.63
+     - 120.4
+     - 120.34
+     - 120.41
+   * - 25
+     - 127.3
+     - 127.2
+     - 127.32
+     - 134.45
      - 134.29
-     - 135.2
-     - 122.37
-     - 122.8
-   * - 65
-     - 128.24
-     - 129.02
-     - 134.2
-     - 135.31
-     - 122.4
-     - 122.94
-   * - 70
-     - 128.24
-     - 129.2
-     - 134.13
-     - 135.48
-     - 122.46
-     - 123.13
-   * - 75
-     - 128.26
-     - 129.45
+     - 134.48
+     - 120.25
+     - 120.18
+     - 120.26
+   * - 27
+     - 127.24
+     - 127.13
+     - 127.27
+     - 134.39
+     - 134.21
+     - 134.43
+     - 120.19
+     - 120.12
+     - 120.21
+   * - 30
+     - 127.16
+     - 127.03
+     - 127.2
+     - 134.31
+     - 134.11
+     - 134.36
+     - 120.12
+     - 120.04
+     - 120.14
+   * - 35
+     - 127.05
+     - 126.88
+     - 127.1
+     - 134.19
+     - 133.94
+     - 134.27
+     - 120.02
+     - 119.92
+     - 120.06
+   * - 40
+     - 126.97
+     - 126.76
+     - 127.04
+     - 134.11
+     - 133.79
+     - 134.22
+     - 119.96
+     - 119.82
+     - 120
+   * - 45
+     - 126.93
+     - 126.66
+     - 127.02
      - 134.07
-     - 135.72
-     - 122.56
-     - 123.39
+     - 133.67
+     - 134.21
+     - 119.93
+     - 119.75
+     - 119.99
+   * - 50
+     - 126.92
+     - 126.58
+     - 127.05
+     - 134.06
+     - 133.56
+     - 134.25
+     - 119.93
+     - 119.71
+     - 120.02
+   * - 55
+     - 126.96
+     - 126.53
+     - 127.13
+     - 134.1
+     - 133.48
+     - 134.36
+     - 119.98
+     - 119.7
+     - 120.1
+   * - 60
+     - 127.04
+     - 126.51
+     - 127.27
+     - 134.2
+     - 133.42
+     - 134.53
+     - 120.08
+     - 119.72
+     - 120.23
+   * - 65
+     - 127.18
+     - 126.52
+     - 127.48
+     - 134.35
+     - 133.39
+     - 134.78
+     - 120.23
+     - 119.77
+     - 120.43
+   * - 70
+     - 127.38
+     - 126.56
+     - 127.76
+     - 134.56
+     - 133.38
+     - 135.11
+     - 120.43
+     - 119.86
+     - 120.69
+   * - 75
+     - 127.65
+     - 126.63
+     - 128.14
+     - 134.85
+     - 133.4
+     - 135.55
+     - 120.69
+     - 119.99
+     - 121.04
    * - 80
-     - 128.32
-     - 129.77
-     - 134.03
-     - 136.01
-     - 122.69
-     - 123.73
+     - 127.99
+     - 126.74
+     - 128.61
+     - 135.21
+     - 133.45
+     - 136.09
+     - 121.03
+     - 120.15
+     - 121.47
    * - 85
-     - 128.4
-     - 130.17
-     - 133.99
-     - 136.35
-     - 122.85
-     - 124.14
+     - 128.41
+     - 126.87
+     - 129.2
+     - 135.67
+     - 133.52
+     - 136.76
+     - 121.44
+     - 120.35
+     - 122.01
 
 Attempts
 ~~~~~~~~
 
-The study then ran three attempts on the kept sizing, each changing stage two in a different way, every trial at tt, ss and ff and at each junction scale. The table gives the best trial of each by its worst figure, with the bounds of the search that it misses (on the drawn junctions) and its floorplan. The best robust figure found is 174.1 ppm/C, by the kept sizing, against the target of 135 ppm/C.
+The study then ran three attempts on the kept sizing, each with a different means against the leakage share, every trial at tt, ss and ff and at each point of the junction grid. The table gives the best trial of each by its worst figure, with its leakage share at ss and 85 C, the bounds of the search that it misses (on the drawn junctions) and its floorplan. The best robust figure found is 185.6 ppm/C, by attempt wider M4 and M3, against the target of 135 ppm/C.
 
 .. list-table::
    :header-rows: 1
@@ -1953,36 +1904,40 @@ The study then ran three attempts on the kept sizing, each changing stage two in
    * - attempt
      - change
      - run
-     - worst TC at 0.8 to 1.2 (ppm/C)
+     - worst TC over the grid (ppm/C)
      - box TC, drawn (ppm/C)
+     - leakage share VP / VREF (%)
      - floorplan (um2)
      - bounds missed
-   * - shorter M3
-     - L3 at 4 um instead of 5 um, W3 at 0.9 to 1.4 times the width that holds K: less drain area on VREF and less area
-     - attempt 1: 5 trials, 0 not converged
-     - 239.2
-     - tt 159.8, ss 174.7, ff 198.7
-     - 6651
+   * - shortest M3
+     - L3 at 1 um instead of 5 um, W3 at 0.1 to 1 times the width that keeps W3/L3: M3's drain area on VREF falls with L3 at a fixed current, and the short device carries more current per square, so K is found again at a smaller W3
+     - attempt 1: 6 trials, 0 not converged
+     - 4170
+     - tt 3967, ss 3897, ff 4086
+     - 11.7 / 11
+     - 4128
      - hot_leakage_share, tc_limit
-   * - narrower M1 and M2
-     - M1 at 0.56 um and M2 at 89.6 um, 0.7 of their widths or M1's least, W3 at 0.85 to 1.15 times the width that holds K: less of M2's drain in the p-well on VP
+   * - shorter M2
+     - L2 at 0.4 um instead of 0.5 um, W2 at 0.5 to 1 times the width that holds (W/L)2, W3 at 0.9 to 1.1 times: less of M2's drain on VO, which leaks into VP, for the branch current
      - attempt 2: 5 trials, 0 not converged
-     - 397.5
-     - tt 325.3, ss 321.9, ff 343.2
-     - 5792
-     - branch_over_leakage, hot_leakage_share, tc_limit
+     - 237.6
+     - tt 206.6, ss 191.7, ff 206.3
+     - 16.7 / 17.2
+     - 8099
+     - branch_over_leakage, hot_leakage_share, tc_limit, area 8099 um2
    * - wider M4 and M3
-     - M4 at twice its width and W3 at 1.7 to 2.3 times: more current in the VREF branch against the fixed part of its junctions, the well diode of M4's p-well
+     - M4 at twice its width and W3 at 1.7 to 2.3 times: more current in the VREF branch against its junctions, within what the 1 nA limit leaves at ff
      - attempt 3: 5 trials, 0 not converged
-     - 188.5
-     - tt 127, ss 136.2, ff 153.6
-     - 1.04e+04
-     - hot_leakage_share, vo_floor, tc_limit, area 10404 um2
+     - 185.6
+     - tt 155.8, ss 153.3, ff 151.4
+     - 11.7 / 15.8
+     - 1.299e+04
+     - hot_leakage_share, tc_limit, area 12994 um2
 
 Floorplan estimate
 ------------------
 
-The area bound of the search is the outline of a floorplan of the drawn primitives: every device in the substrate with its guard ring, and every pocket with its rings and half the deep n-well spacing, placed in rows with a channel of six tracks on metal 1 and metal 2 between neighbours and between rows. Each box may be turned, and the smallest outline over every turn and row width is kept. For the kept sizing the outline is 71.44 x 100.44 um, 7175.4 um2, against 7200 um2; the boxes alone cover 5652.7 um2. The capacitor plates lie over the outline and may not exceed it.
+The area bound of the search is the outline of a floorplan of the drawn primitives: every device in the substrate with its guard ring, and every pocket with its rings and half the deep n-well spacing, placed in rows with a channel of six tracks on metal 1 and metal 2 between neighbours and between rows. Each box may be turned, and the smallest outline over every turn and row width is kept. For the kept sizing the outline is 51.44 x 157.81 um, 8118 um2, against 7200 um2; the boxes alone cover 6493.3 um2. The capacitor plates lie over the outline and may not exceed it.
 
 .. list-table::
    :header-rows: 1
@@ -1990,18 +1945,21 @@ The area bound of the search is the outline of a floorplan of the drawn primitiv
    * - row, left to right
      - width (um)
      - height (um)
-   * - M3, M13
-     - 69.615
-     - 41.49
-   * - dnw_stage2, dnw_m12, M11
-     - 71.275
+   * - M3, M14
+     - 50.1
+     - 81.805
+   * - dnw_stage2
+     - 50.295
      - 28.89
    * - dnw_m15
-     - 71.44
-     - 16.71
-   * - M14, M1
-     - 70.5
-     - 4.23
+     - 51.44
+     - 20.69
+   * - dnw_m12, M13, M11
+     - 31.44
+     - 11.68
+   * - M1
+     - 33.61
+     - 2.59
 
 .. list-table::
    :header-rows: 1
@@ -2012,31 +1970,31 @@ The area bound of the search is the outline of a floorplan of the drawn primitiv
      - turned
    * - M1
      - 33.61
-     - 2.79
+     - 2.59
      - no
    * - M11
      - 3.96
-     - 3.22
-     - yes
+     - 6.22
+     - no
    * - M13
      - 5.96
-     - 10.22
+     - 6.22
      - no
    * - M14
      - 33.85
      - 4.23
-     - no
+     - yes
    * - M3
-     - 60.615
-     - 41.49
-     - no
+     - 81.805
+     - 42.83
+     - yes
    * - dnw_m12
      - 11.68
      - 15.44
-     - no
+     - yes
    * - dnw_m15
-     - 16.71
-     - 71.44
+     - 20.69
+     - 51.44
      - yes
    * - dnw_stage2
      - 50.295
@@ -2057,47 +2015,47 @@ Each branch must carry at least 20 times the junction leakage of its nodes (well
      - where
      - state
    * - branch_over_leakage
-     - 22.9
+     - 28.3
      - 20
      - ss, vref at -20 C, 3.3 V
      - met
    * - hot_leakage_share
-     - 0.162
+     - 0.134
      - 0.03
      - ss, 85 C, vref at 1.2 V
      - not met
    * - current_typical_low
-     - 1.29e-10
+     - 1.83e-10
      - 1e-10
      - tt, 27 C, 3.3 V
      - met
    * - current_typical_high
-     - 1.29e-10
+     - 1.83e-10
      - 3.5e-10
      - tt, 27 C, 3.3 V
      - met
    * - current_fast
-     - 2.83e-10
+     - 4.1e-10
      - 1e-09
      - ff, 27 C, 3.3 V
      - met
    * - vo_floor
-     - 0.00355
+     - 0.0192
      - 0
      - ss, 0 C, 1.2 V (VO less VP + 4 kT/q + 50 mV)
      - met
    * - vo_ceiling
-     - 0.489
+     - 0.571
      - 1.5
      - ff, 85 C, 3.3 V
      - met
    * - tc_limit
      - 148
      - 150
-     - ss, 0 to 85 C, drawn junctions
+     - ff, 0 to 85 C, drawn junctions
      - met
 
-The leakage of each node is the sum of the junction currents of every diffusion and well diode on it, at ss and 3.3 V. The leakage at VO, the pocket of M2 and M4 included, is recorded and held only by the VO floor.
+The leakage of each node is the sum of the junction currents of every diffusion and well diode on it, at ss and 3.3 V. The leakage at VO, the stage-two pocket included, is recorded and held only by the VO floor.
 
 .. list-table::
    :header-rows: 1
@@ -2111,75 +2069,75 @@ The leakage of each node is the sum of the junction currents of every diffusion 
    * - vo
      - -20
      - M14
-     - 0.321
-     - 0.00924
-     - 34.7
+     - 0.652
+     - 0.00944
+     - 69
    * - vo
      - 0
      - M14
-     - 1.61
-     - 0.0128
+     - 3.92
+     - 0.0131
+     - 300
+   * - vo
+     - 85
+     - M14
+     - 614
+     - 244
+     - 2.52
+   * - vp
+     - -20
+     - M1
+     - 0.112
+     - 0.00111
+     - 101
+   * - vp
+     - 0
+     - M1
+     - 0.714
+     - 0.00241
+     - 296
+   * - vp
+     - 85
+     - M1
+     - 209
+     - 24.5
+     - 8.54
+   * - vx
+     - -20
+     - M11
+     - 0.797
+     - 0.00633
      - 126
-   * - vo
-     - 85
-     - M14
-     - 176
-     - 245
-     - 0.719
-   * - vp
-     - -20
-     - M1
-     - 0.111
-     - 0.00105
-     - 105
-   * - vp
-     - 0
-     - M1
-     - 0.704
-     - 0.00233
-     - 302
-   * - vp
-     - 85
-     - M1
-     - 199
-     - 23.1
-     - 8.6
-   * - vx
-     - -20
-     - M11
-     - 0.349
-     - 0.00632
-     - 55.3
    * - vx
      - 0
      - M11
-     - 1.69
-     - 0.00632
-     - 268
+     - 4.35
+     - 0.00634
+     - 687
    * - vx
      - 85
      - M11
-     - 208
-     - 1.29
-     - 162
+     - 729
+     - 1.68
+     - 433
    * - vref
      - -20
      - M3
-     - 0.0328
-     - 0.00143
-     - 22.9
+     - 0.0434
+     - 0.00154
+     - 28.3
    * - vref
      - 0
      - M3
-     - 0.31
-     - 0.00259
-     - 120
+     - 0.416
+     - 0.00282
+     - 148
    * - vref
      - 85
      - M3
-     - 289
-     - 45.2
-     - 6.4
+     - 401
+     - 52.6
+     - 7.62
 
 Operating targets
 -----------------
@@ -2193,15 +2151,15 @@ Operating targets
      - state
    * - VREF at tt, 27 C
      - 80 to 200 mV
-     - 129
+     - 127
      - met
    * - VP at tt, 27 C
      - 120 to 250 mV
-     - 264
+     - 272
      - not met
    * - current at tt, 27 C, 3.3 V
      - 100 to 350 pA
-     - 129
+     - 183
      - met
 
 Operating points
@@ -2220,134 +2178,134 @@ Operating points
    * - tt
      - 0
      - 1.2
-     - 0.391
-     - 236
-     - 130
-     - 10.1
+     - 0.421
+     - 243
+     - 128
+     - 13.7
    * - tt
      - 0
      - 3.3
-     - 0.399
-     - 236
-     - 130
-     - 17.1
+     - 0.443
+     - 243
+     - 128
+     - 24.5
    * - tt
      - 27
      - 1.2
-     - 0.406
-     - 264
-     - 129
-     - 77.7
+     - 0.45
+     - 272
+     - 127
+     - 105
    * - tt
      - 27
      - 3.3
-     - 0.417
-     - 264
-     - 129
-     - 129
+     - 0.475
+     - 272
+     - 127
+     - 183
    * - tt
      - 85
      - 1.2
-     - 0.435
-     - 328
-     - 130
-     - 2.51e+03
+     - 0.503
+     - 341
+     - 128
+     - 3.13e+03
    * - tt
      - 85
      - 3.3
-     - 0.464
-     - 330
-     - 130
-     - 3.9e+03
+     - 0.546
+     - 342
+     - 128
+     - 5.24e+03
    * - ss
      - 0
      - 1.2
-     - 0.388
-     - 240
-     - 137
-     - 4.43
-   * - ss
-     - 0
-     - 3.3
-     - 0.398
-     - 240
-     - 137
-     - 7.37
-   * - ss
-     - 27
-     - 1.2
-     - 0.398
-     - 268
+     - 0.412
+     - 248
      - 135
-     - 36.6
+     - 5.93
+   * - ss
+     - 0
+     - 3.3
+     - 0.434
+     - 249
+     - 135
+     - 10.4
    * - ss
      - 27
-     - 3.3
-     - 0.41
-     - 268
-     - 136
-     - 59.4
-   * - ss
-     - 85
      - 1.2
-     - 0.4
-     - 331
-     - 135
-     - 1.43e+03
-   * - ss
-     - 85
-     - 3.3
      - 0.436
-     - 334
+     - 278
+     - 134
+     - 48.4
+   * - ss
+     - 27
+     - 3.3
+     - 0.462
+     - 278
+     - 134
+     - 82.6
+   * - ss
+     - 85
+     - 1.2
+     - 0.462
+     - 347
+     - 135
+     - 1.68e+03
+   * - ss
+     - 85
+     - 3.3
+     - 0.516
+     - 349
      - 136
-     - 2.11e+03
+     - 2.69e+03
    * - ff
      - 0
      - 1.2
-     - 0.394
-     - 232
-     - 124
-     - 23
+     - 0.431
+     - 237
+     - 121
+     - 31.7
    * - ff
      - 0
      - 3.3
-     - 0.403
-     - 232
-     - 124
-     - 39.9
+     - 0.453
+     - 237
+     - 121
+     - 58.2
    * - ff
      - 27
      - 1.2
-     - 0.415
-     - 260
-     - 123
-     - 166
+     - 0.464
+     - 266
+     - 120
+     - 227
    * - ff
      - 27
      - 3.3
-     - 0.428
-     - 260
-     - 123
-     - 283
+     - 0.49
+     - 266
+     - 120
+     - 410
    * - ff
      - 85
      - 1.2
-     - 0.463
-     - 325
-     - 124
-     - 4.59e+03
+     - 0.532
+     - 334
+     - 121
+     - 5.97e+03
    * - ff
      - 85
      - 3.3
-     - 0.489
-     - 325
-     - 124
-     - 7.43e+03
+     - 0.571
+     - 335
+     - 121
+     - 1.04e+04
 
 Mismatch and M4
 ---------------
 
-A Monte Carlo of 30 mismatch samples (tt, 27 C, 3.3 V, seed 11) was run for each width of M4, with the rest of the search's best sizing. The smallest width whose sigma/mean of VREF stays under 0.7 x 0.1 and whose bounds are missed by no more than the search's own (width 16 um) is kept: W4 = 16 um. No width held both, so the width with the lowest score among those that hold the mismatch margin is kept.
+A Monte Carlo of 30 mismatch samples (tt, 27 C, 3.3 V, seed 11) was run for each width of M4, with the rest of the search's best sizing. The smallest width whose sigma/mean of VREF stays under 0.7 x 0.1 and whose bounds are missed by no more than the search's own (width 16 um) is kept: W4 = 16 um.
 
 .. list-table::
    :header-rows: 1
@@ -2358,55 +2316,55 @@ A Monte Carlo of 30 mismatch samples (tt, 27 C, 3.3 V, seed 11) was run for each
      - bound penalty
      - score
    * - 1
-     - 0.00746
-     - 82.1
-     - 1.58e+04
-     - 1.96e+04
+     - 0.0086
+     - 79.1
+     - 2.66e+04
+     - 3.03e+04
    * - 2
-     - 0.00602
-     - 94.4
-     - 1.29e+04
-     - 1.5e+04
+     - 0.00708
+     - 91.4
+     - 2.18e+04
+     - 2.38e+04
    * - 4
-     - 0.00521
-     - 107
-     - 9.73e+03
-     - 1.08e+04
+     - 0.00617
+     - 104
+     - 1.71e+04
+     - 1.82e+04
    * - 6
-     - 0.00487
-     - 114
-     - 7.68e+03
-     - 8.42e+03
+     - 0.00577
+     - 111
+     - 1.43e+04
+     - 1.5e+04
    * - 8
-     - 0.00467
-     - 119
-     - 6.06e+03
-     - 6.62e+03
+     - 0.00554
+     - 116
+     - 1.23e+04
+     - 1.28e+04
    * - 12
-     - 0.00442
-     - 125
-     - 2.98e+03
-     - 3.31e+03
+     - 0.00523
+     - 122
+     - 8.97e+03
+     - 9.29e+03
    * - 16
-     - 0.00425
-     - 130
-     - 1.03e+03
-     - 1.28e+03
+     - 0.00504
+     - 127
+     - 7e+03
+     - 7.25e+03
    * - 24
-     - 0.00405
-     - 137
-     - 3.88e+03
-     - 4.28e+03
+     - 0.0048
+     - 134
+     - 9.8e+03
+     - 1.02e+04
    * - 32
-     - 0.00337
-     - 142
-     - 5.64e+03
-     - 6.17e+03
+     - 0.00417
+     - 139
+     - 1.18e+04
+     - 1.23e+04
 
 CO, CR and supply rejection
 ---------------------------
 
-Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1, whose plates at the capm.2a spacing fit over the 7175 um2 floorplan, was run in .ac from 1 Hz to 10 kHz at 3.3 V and 27 C with every pocket diode, at tt, ss and ff with the MIM capacitance high and low. The path through VO is the highest VREF/VDD with no coupling from VDD to VREF, and it must hold -52.02 dB, half of the -46 dB design point. Both paths are the same run with c2 = 0.251 % of C(VREF) from VDD to VREF, the share that the layout may add. No pair whose plates fit over the outline holds the path through VO, so the pair with the lowest path is kept, CO = 4 and CR = 3 units, at -51.51 dB: the budget of the path is missed, and both paths together give -45.76 dB against -46 dB.
+Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1, whose plates at the capm.2a spacing fit over the 8118 um2 floorplan, was run in .ac from 1 Hz to 10 kHz at 3.3 V and 27 C with every pocket diode, at tt, ss and ff with the MIM capacitance high and low. The path through VO is the highest VREF/VDD with no coupling from VDD to VREF, and it must hold -52.02 dB, half of the -46 dB design point. Both paths are the same run with c2 = 0.251 % of C(VREF) from VDD to VREF, the share that the layout may add. The smallest pair that holds the path through VO is CO = 4 and CR = 3 units, and fewer CR units break a tie, because VREF settles last.
 
 .. list-table::
    :header-rows: 1
@@ -2422,99 +2380,99 @@ Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1, whose plates at 
    * - chosen
      - 4 / 3
      - tt high
-     - -56.8
-     - -48.09
-     - -29.6
-     - -27.2
-     - 9.05
+     - -57.85
+     - -48.45
+     - -29.5
+     - -28.3
+     - 10.1
    * - chosen
      - 4 / 3
      - tt low
-     - -53.62
-     - -46.78
+     - -54.81
+     - -47.3
      - -27.7
-     - -25.9
-     - 7.75
+     - -27.1
+     - 8.79
    * - chosen
      - 4 / 3
      - ss high
-     - -54.66
-     - -47.24
+     - -55.73
+     - -47.68
      - -28.8
-     - -25.9
-     - 9.13
+     - -27
+     - 10.2
    * - chosen
      - 4 / 3
      - ss low
-     - -51.51
-     - -45.76
+     - -52.73
+     - -46.37
      - -26.9
-     - -24.6
-     - 7.83
+     - -25.8
+     - 8.86
    * - chosen
      - 4 / 3
      - ff high
-     - -59.41
-     - -48.95
-     - -30.6
-     - -28.8
-     - 8.98
+     - -60.37
+     - -49.23
+     - -30.4
+     - -30
+     - 10
    * - chosen
      - 4 / 3
      - ff low
-     - -56.18
-     - -47.86
-     - -28.7
-     - -27.5
-     - 7.68
+     - -57.29
+     - -48.26
+     - -28.5
+     - -28.8
+     - 8.71
    * - without CO
      - 0 / 3
      - tt high
-     - -36.7
-     - -35.34
-     - -9.48
-     - -27.2
-     - 8.9
+     - -37.68
+     - -36.18
+     - -9.36
+     - -28.3
+     - 9.94
    * - without CO
      - 0 / 3
      - tt low
-     - -35.33
-     - -34.16
-     - -9.45
-     - -25.9
-     - 7.6
+     - -36.47
+     - -35.15
+     - -9.34
+     - -27.1
+     - 8.64
    * - without CO
      - 0 / 3
      - ss high
-     - -35.59
-     - -34.39
-     - -9.7
-     - -25.9
-     - 8.95
+     - -36.59
+     - -35.26
+     - -9.62
+     - -27
+     - 9.99
    * - without CO
      - 0 / 3
      - ss low
-     - -34.23
-     - -33.2
-     - -9.67
-     - -24.6
-     - 7.65
+     - -35.39
+     - -34.22
+     - -9.6
+     - -25.8
+     - 8.69
    * - without CO
      - 0 / 3
      - ff high
-     - -38
-     - -36.45
-     - -9.16
-     - -28.8
-     - 8.85
+     - -38.98
+     - -37.26
+     - -9.02
+     - -30
+     - 9.89
    * - without CO
      - 0 / 3
      - ff low
-     - -36.63
-     - -35.29
-     - -9.13
-     - -27.5
-     - 7.56
+     - -37.76
+     - -36.25
+     - -9
+     - -28.8
+     - 8.59
 
 .. list-table::
    :header-rows: 1
@@ -2525,112 +2483,64 @@ Each pair of CO and CR, in units of 30 x 30 um of cap_mim_m3_1, whose plates at 
      - worst with both paths (dB)
    * - 0
      - 1
-     - -29.5
-     - -28.89
+     - -31.37
+     - -30.62
    * - 0
      - 2
-     - -32.18
-     - -31.36
+     - -33.61
+     - -32.65
    * - 0
      - 3
-     - -34.23
-     - -33.2
-   * - 0
-     - 4
-     - -35.89
-     - -34.65
-   * - 0
-     - 5
-     - -37.28
-     - -35.84
-   * - 0
-     - 6
-     - -38.48
-     - -36.84
+     - -35.39
+     - -34.22
    * - 1
      - 1
-     - -37.82
-     - -36.3
+     - -39.71
+     - -37.85
    * - 1
      - 2
-     - -40.45
-     - -38.43
+     - -41.9
+     - -39.57
    * - 1
      - 3
-     - -42.46
-     - -39.99
-   * - 1
-     - 4
-     - -44.09
-     - -41.18
-   * - 1
-     - 5
-     - -45.47
-     - -42.14
-   * - 1
-     - 6
-     - -46.65
-     - -42.93
+     - -43.65
+     - -40.87
    * - 2
      - 1
-     - -42
-     - -39.64
+     - -43.89
+     - -41.04
    * - 2
      - 2
-     - -44.6
-     - -41.54
+     - -46.07
+     - -42.55
    * - 2
      - 3
-     - -46.61
-     - -42.9
-   * - 2
-     - 4
-     - -48.23
-     - -43.92
-   * - 2
-     - 5
-     - -49.6
-     - -44.73
+     - -47.81
+     - -43.67
    * - 3
      - 1
-     - -44.8
-     - -41.68
+     - -46.69
+     - -42.96
    * - 3
      - 2
-     - -47.4
-     - -43.41
+     - -48.87
+     - -44.31
    * - 3
      - 3
-     - -49.4
-     - -44.61
-   * - 3
-     - 4
-     - -51.03
-     - -45.51
+     - -50.61
+     - -45.29
    * - 4
      - 1
-     - -46.92
-     - -43.1
+     - -48.81
+     - -44.27
    * - 4
      - 2
-     - -49.52
-     - -44.68
+     - -50.99
+     - -45.49
    * - 4
      - 3
-     - -51.51
-     - -45.76
-   * - 5
-     - 1
-     - -48.62
-     - -44.16
-   * - 5
-     - 2
-     - -51.22
-     - -45.61
-   * - 6
-     - 1
-     - -50.04
-     - -44.98
+     - -52.73
+     - -46.37
 
 Start-up
 --------
@@ -2644,17 +2554,17 @@ The settle time runs from the end of a 100 us ramp of VDD to 3.3 V until VREF st
      - settle (ms)
      - VREF (mV)
    * - tt 27 C
-     - 96.95
-     - 129
+     - 81.43
+     - 127
    * - ss 27 C, MIM high
-     - 172
-     - 136
+     - 134.3
+     - 134
    * - ff 27 C, MIM low
-     - 57.05
-     - 123
+     - 50.4
+     - 120
    * - ss 0 C, MIM high
-     - 1925
-     - 137
+     - 1578
+     - 135
 
 .. list-table::
    :header-rows: 1
@@ -2665,24 +2575,24 @@ The settle time runs from the end of a 100 us ramp of VDD to 3.3 V until VREF st
      - VREF (ms)
      - sum (ms)
    * - ss 27 C
-     - 96.9
-     - 37.4
-     - 305
-     - 439
+     - 106
+     - 37.6
+     - 247
+     - 391
    * - ss 0 C
-     - 786
-     - 275
-     - 4.04e+03
-     - 5.1e+03
+     - 817
+     - 278
+     - 3.32e+03
+     - 4.41e+03
 
-The cold start-up of 1925 ms misses the design target of 1 s. CO and CR are not cut below what the path through VO needs, so the figure is recorded.
+The cold start-up of 1578 ms misses the design target of 1 s. CO and CR are not cut below what the path through VO needs, so the figure is recorded.
 
 gmin
 ----
 
-The operating point at tt, 27 C and 3.3 V was rerun at ten times lower gmin: VREF moved by 1 uV and the current by 0.00776 %.
+The operating point at tt, 27 C and 3.3 V was rerun at ten times lower gmin: VREF moved by 2 uV and the current by 0.0082 %.
 
 Search
 ------
 
-Each configuration was searched from the same start point with a (mu + lambda) search on a fixed grid of widths and lengths, 6 generations of 24 candidates. The kept configuration was then searched on from the leaders of its variant search for 12 generations of 32: 416 candidates in all, of which 0 did not converge and were dropped. The score is the worst box TC over tt, ss and ff and the three junction scales (the variants were compared on the drawn junctions alone), plus for each bound a penalty for every doubling of its relative miss: 3000 ppm/C for the VO floor and ceiling, the current bounds, the box TC over 150 ppm/C on the drawn junctions and the floorplan over 7200 um2, 1000 for LS over 1000 ppm/V, 800 for VREF outside 80 to 200 mV or VP outside 120 to 250 mV at 27 C, and 400 for each of the two leakage bounds. The leakage bounds weigh least because in an earlier run of ``make sizing`` that weighted every bound at 2000, the best point of every configuration missed the hot leakage share by nine times or more, and the weight drove VREF of the kept point to 26 mV and its box TC to 661 to 1180 ppm/C. The bounds are judged on the drawn junctions. The TC bound came in after a run whose search, with the area bound and without the TC bound, kept a floorplan of 4813 um2 with a box TC of 298 to 324 ppm/C on the drawn junctions: it traded the specification's row for the area share and the leakage share. Each deck holds four cores, a candidate at one scale each, in the order in which the candidates were made, and a deck that does not converge is run again one core a deck, so the ranking does not depend on the number of workers; two cores in one deck can differ from the same core alone by about 0.1 ppm/C, because ngspice steps every circuit of a deck together.
+Each configuration was searched from the same start point with a (mu + lambda) search on a fixed grid of widths and lengths, 6 generations of 24 candidates. The kept configuration was then searched on from the leaders of its variant search for 12 generations of 32, once as variant C and once as variant D, each from the same leaders. The kept variant's search made 416 candidates, of which 0 did not converge and were dropped. Each search ranks its candidates on the drawn junctions, and its best 6 are then run over the whole junction grid and ranked again. The score is the worst box TC over tt, ss and ff and the grid points that were run, plus for each bound a penalty for every doubling of its relative miss: 3000 ppm/C for the VO floor and ceiling, the current bounds, the leakage share at VP, VREF and VX at ss and 85 C, the box TC over 150 ppm/C on the drawn junctions and the floorplan over 7200 um2, 1000 for LS over 1000 ppm/V, 800 for VREF outside 80 to 200 mV or VP outside 120 to 250 mV at 27 C, and 400 for the cold floor of 20 times the leakage. The leakage share weighs as a bound since the study of the first layout: at 400 the search kept 16.2 % at VREF, and that share made the box TC follow the junctions. The grid of M3's length reaches down to 1 um, since a shorter M3 puts less drain on VREF for the same current, and that of M2 down to 0.3 um (below 0.26 um the kit generator staggers the gate contacts of a device with fingers). A shorter M2 at the same W/L carries less current, not more, so its drain on VO leaks a larger share into VP (attempt shorter M2). The bounds are judged on the drawn junctions. The TC bound came in after a run whose search, with the area bound and without the TC bound, kept a floorplan of 4813 um2 with a box TC of 298 to 324 ppm/C on the drawn junctions: it traded the specification's row for the area share and the leakage share. Each deck holds four cores, a candidate at one grid point each, in the order in which the candidates were made, and a deck that does not converge is run again one core a deck, so the ranking does not depend on the number of workers; two cores in one deck can differ from the same core alone by about 0.1 ppm/C, because ngspice steps every circuit of a deck together.
