@@ -497,3 +497,19 @@ def test_k_check_of_the_committed_table(corner):
     from conftest import ROOT
     chosen = json.loads((ROOT / "cells" / "vref" / "sizing.json").read_text())["chosen_by"]
     assert study.k_agrees(chosen["k_predicted"][corner], chosen["k_optimum_leakage_off"][corner])
+
+
+def test_the_temperature_sweep_at_one_supply_gives_the_grids_box_figure(tmp_path):
+    need("ngspice")
+    need("magic")
+    from mallard_cells.vref.sizing import figures
+    from mallard_cells.vref.sizing.evaluate import SUPPLIES, simulate
+    core = [("kept", reference_netlist(sizing("C", "vdd"), tmp_path / "probes"))]
+    whole = simulate(core, "tt", tmp_path / "whole")[0]
+    alone = simulate(core, "tt", tmp_path / "alone", supplies=study.TC_SUPPLY)[0]
+    assert list(alone.supplies) == [3.3] and list(alone.temps) == list(whole.temps)
+    # the two sweeps reach each point from different neighbours, so they agree to the solver tolerance
+    assert figures.tc(alone) == pytest.approx(figures.tc(whole), abs=0.5)
+    with pytest.raises(ValueError, match="neither the sizing grid nor one supply"):
+        simulate(core, "tt", tmp_path / "two", supplies=(1.2, 3.3))
+    assert len(SUPPLIES) > 1
