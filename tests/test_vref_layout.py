@@ -26,22 +26,25 @@ def test_the_d_table_fits_the_floorplan_with_m4_in_the_substrate():
     assert "M4" in layout.plan_of(TABLE_D)[1]
 
 
+def _set_body(table, device, body):
+    for junction in table["devices"][device]["junctions"]:
+        junction["body"] = body
+
+
 def test_a_d_table_that_lists_m4_in_the_pocket_is_refused():
     table = copy.deepcopy(TABLE_D)
     table["pockets"]["dnw_stage2"]["devices"].append("M4")
     with pytest.raises(layout.LayoutError, match="lists M4 in dnw_stage2"):
         layout.check_pockets(table)
     # the same with M4's body on its well, as variant C draws it
-    for junction in table["devices"]["M4"]["junctions"]:
-        junction["body"] = "vref"
+    _set_body(table, "M4", "vref")
     with pytest.raises(layout.LayoutError, match="lists M4 in dnw_stage2"):
         layout.check_pockets(table)
 
 
 def test_a_d_table_with_m4_on_a_well_body_is_refused():
     table = copy.deepcopy(TABLE_D)
-    for junction in table["devices"]["M4"]["junctions"]:
-        junction["body"] = "vref"
+    _set_body(table, "M4", "vref")
     with pytest.raises(layout.LayoutError, match="M4 is drawn in the substrate, but its body in the table is vref"):
         layout.check_pockets(table)
 
@@ -69,16 +72,14 @@ def test_a_table_that_lists_m1_in_the_pocket_is_refused_by_the_floorplan():
 
 def test_a_device_in_a_well_with_its_body_on_vss_is_refused():
     table = copy.deepcopy(TABLE)
-    for junction in table["devices"]["M4"]["junctions"]:
-        junction["body"] = "vss"
+    _set_body(table, "M4", "vss")
     with pytest.raises(layout.LayoutError, match="M4 sits in a p-well"):
         layout.check_pockets(table)
 
 
 def test_a_substrate_device_with_its_body_on_a_well_is_refused():
     table = copy.deepcopy(TABLE)
-    for junction in table["devices"]["M1"]["junctions"]:
-        junction["body"] = "vp"
+    _set_body(table, "M1", "vp")
     with pytest.raises(layout.LayoutError, match="M1 is drawn in the substrate"):
         layout.check_pockets(table)
 

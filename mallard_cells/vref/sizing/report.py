@@ -8,7 +8,7 @@ from . import equations
 from .circuit import ROLES, Sizing
 from .netlist import Layout
 from .floorplan import AREA_BUDGET
-from .study import CORNERS, PROBES, k_of
+from .study import CORNERS, NOMINAL, PROBES, k_of, point_name
 
 COMMAND = "make sizing"
 TC_LIMIT = 150.0
@@ -599,8 +599,7 @@ def robust_section(report: dict) -> list[str]:
                  "junctions in place."), ""]
     curves = final["curves"]
     temps = list(next(iter(curves.values())))
-    drawn_point = next(key.split(" ", 1)[1] for key in curves if key.split(" ", 1)[1] not in ("off",)
-                       and all(part.endswith(" 1") for part in key.split(" ", 1)[1].split(", ")))
+    drawn_point = point_name(NOMINAL)
     columns = []
     for corner in CORNERS:
         columns += [(f"{corner} {drawn_point}", f"{corner} drawn"), (f"{corner} off", f"{corner} off"),
