@@ -42,7 +42,11 @@ left, are drains and odd ones are sources.
      - W/nf from 0.42 um to 100 um
    * - l
      - gate length
-     - 0.15 um (``nfet_01v8``) or 0.5 um (5 V devices) to 100 um
+     - 0.15 um (``nfet_01v8``) or 0.5 um (5 V devices) to 100 um. The kit's combined ngspice
+       models bin the three devices only up to L = 20.2 um (the largest lmax of
+       ``nshort_model``, ``nhv_model`` and ``phv_model`` in
+       ``libs.tech/combined/continuous/models_fet.spice``), so a longer device can be drawn
+       and checked by LVS but not simulated. A longer channel is drawn as a stacked array.
    * - nf
      - fingers
      - 1 or more; ``nfet_01v8`` with more than one finger needs L of 0.26 um or more,
@@ -177,7 +181,9 @@ GB = VP, SB = VP``.
    * - l
      - gate length
      - 0.26 um (``nfet_01v8``) or 0.5 um (5 V devices) to 100 um, because the poly contacts of
-       neighbouring fingers come closer than the poly spacing below 0.26 um
+       neighbouring fingers come closer than the poly spacing below 0.26 um. As for the device,
+       the kit's models simulate no L above 20.2 um, and a longer channel is drawn as a stacked
+       array.
    * - fingers
      - fingers of each device
      - 1 or more, even for the common-centroid order
@@ -429,7 +435,9 @@ The test cells of ``cells/primitives/testcells.toml`` are signed off by
 ``signoff run signoff/primitives.toml``: DRC on the kit's KLayout deck and Magic's full rules,
 LVS with pins and device sizes, and extraction. Each test cell's schematic instantiates the
 primitive's symbol, so the netlist check of a primitive is the LVS of its test cells. Areas
-are from ``build/signoff/primitives/report.json`` of that run.
+are from ``build/signoff/primitives/report.json`` of that run. ``lu_mirror_p5_drawn`` and
+``pocket_netlist_crash`` are layout and LVS cases only, because their mirrors' gate lengths
+(43.72 um and 21.01 um) lie above the kit's model bins.
 
 .. list-table::
    :header-rows: 1

@@ -422,7 +422,7 @@ repaired netlist of that extraction. Mismatch is 30 samples at tt.
      - 198.5, 225.6, 195.1
      - 138.3, 140.6, 148.9
    * - ls (1000 ppm/V)
-     - tt, ss, ff
+     - tt, ss, ff at 27 C
      - 800.6, 836.8, 813.3
      - 799.9, 832.4, 810.5
      - 801.6, 840.3, 819.1
@@ -467,8 +467,11 @@ repaired netlist of that extraction. Mismatch is 30 samples at tt.
      - 14.4, 12.2, 15.7
      - not run
 
-After extraction every binding row but tc is met, and tc stands as a 'tool:' row with the own
-check at 148.9 ppm/C at ff, 0.7 % under the limit. The extracted netlist loses about 4.8 dB of
+At the specification's corners (tt, ss and ff at 27 C) every binding row but tc is met after
+extraction, and tc stands as a 'tool:' row with the own check at 148.9 ppm/C at ff, 0.7 % under
+the limit. LS from 1.2 to 3.3 V fails its limit at 85 C at tt, ss and ff, with 1652, 2743 and
+1374 ppm/V on the generated netlist of the sizing (sizing report, Variants C and D), and stays
+open in ``signoff/pending`` with the crossings. The extracted netlist loses about 4.8 dB of
 PSRR against the schematic, and with the dummies' drawn junctions it still loses 4 dB, so most of
 the loss does not come from the dummies. The start-up at ss and 0 C after extraction was not
 run; the sizing's run of the generated netlist gives 1578 ms (sizing report, Variants C and D).

@@ -113,9 +113,9 @@ Results on the schematic
 
 The schematic figures of the present table, which the sizing chose against the junction grid
 (design review W2 and W5), are those of the reference layout page (section Rows on the schematic
-and after extraction): tc 138.3, 140.4 and 148.3 ppm/C at tt, ss and ff, ls at most 836.8 ppm/V,
-psrr at most -55.7 dB, 0.41 nA at ff and sigma/mean 0.54 %. Runs A to C below were made on the
-earlier table of the robust sizing and were not run again.
+and after extraction): tc 138.3, 140.4 and 148.3 ppm/C at tt, ss and ff, ls at most 836.8
+ppm/V at 27 C, psrr at most -55.7 dB, 0.41 nA at ff and sigma/mean 0.54 %. Runs A to C below
+were made on the earlier table of the robust sizing and were not run again.
 
 Run A is ``signoff run signoff/vref.toml`` (signoff 1.6c) on the change of the robust sizing
 (design review V1 to V11), whose table the sizing study chose against junctions scaled by 0.8 to
